@@ -1,0 +1,3 @@
+* TAP well and substrate ties
+.subckt TAP VDD VSS
+.ends TAP

@@ -1,0 +1,115 @@
+// elstak command line
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("elstak-cli-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn files_under(folder: &Path) -> Vec<PathBuf> {
+    let mut found = Vec::new();
+    for entry in std::fs::read_dir(folder).unwrap() {
+        let path = entry.unwrap().path();
+        if path.is_dir() {
+            found.extend(files_under(&path));
+        } else {
+            found.push(path);
+        }
+    }
+    found
+}
+
+/// Runs elstak with `args` into a fresh folder; returns success, standard error and the files written.
+fn elstak(name: &str, args: &[&str]) -> (bool, String, Vec<PathBuf>) {
+    let out = scratch(name);
+    let output = Command::new(env!("CARGO_BIN_EXE_elstak"))
+        .args(args)
+        .arg("--out")
+        .arg(&out)
+        .output()
+        .unwrap();
+    let files = files_under(&out);
+    std::fs::remove_dir_all(&out).unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stderr).into_owned(), files)
+}
+
+fn assert_refused(name: &str, args: &[&str], names: &str) {
+    let (ok, stderr, files) = elstak(name, args);
+    assert!(!ok, "{args:?} was accepted");
+    assert_eq!(stderr.lines().count(), 1, "{stderr}");
+    assert!(stderr.contains(names), "{args:?}: {stderr} does not name {names}");
+    assert!(files.is_empty(), "{args:?} wrote {files:?}");
+}
+
+#[test]
+fn library_writes_every_cell_and_the_site() {
+    let (ok, stderr, files) = elstak("library", &["library"]);
+    assert!(ok, "{stderr}");
+    let mut names: Vec<String> = files.iter().map(|path| path.file_name().unwrap().to_string_lossy().into_owned()).collect();
+    names.sort();
+    let expected = [
+        "FILL.gds", "FILL.lef", "INV_S1.gds", "INV_S1.lef", "TAP.gds", "TAP.lef", "TIEHI.gds", "TIEHI.lef", "site.lef",
+    ];
+    assert_eq!(names, expected);
+}
+
+#[test]
+fn one_cell_at_its_only_drive() {
+    let (ok, stderr, files) = elstak("inv1", &["cell", "INV", "--drive", "1", "--stack", "on", "--spacing", "0"]);
+    assert!(ok, "{stderr}");
+    assert_eq!(files.len(), 2);
+    assert!(files.iter().any(|path| path.ends_with("gds/INV_S1.gds")));
+}
+
+#[test]
+fn unknown_cell_is_refused() {
+    assert_refused("unknown", &["cell", "XOR9"], "'XOR9'");
+}
+
+#[test]
+fn drive_just_past_the_largest_is_refused() {
+    assert_refused("drive2", &["cell", "INV", "--drive", "2"], "drive 2");
+}
+
+#[test]
+fn unparsable_drive_is_refused() {
+    assert_refused("drive_text", &["cell", "INV", "--drive", "two"], "'two'");
+}
+
+#[test]
+fn negative_spacing_is_refused() {
+    assert_refused("spacing_negative", &["cell", "INV", "--spacing", "-0.001"], "'-0.001'");
+}
+
+#[test]
+fn unparsable_spacing_is_refused() {
+    assert_refused("spacing_text", &["cell", "INV", "--spacing", "wide"], "'wide'");
+    assert_refused("spacing_nan", &["cell", "INV", "--spacing", "NaN"], "'NaN'");
+}
+
+#[test]
+fn spacing_without_a_variant_is_refused() {
+    assert_refused("spacing_wide", &["cell", "INV", "--spacing", "1"], "spacing 1");
+}
+
+#[test]
+fn other_kit_is_refused() {
+    assert_refused("kit_cell", &["cell", "INV", "--kit", "nokit"], "'nokit'");
+    assert_refused("kit_library", &["library", "--kit", "nokit"], "'nokit'");
+}
+
+#[test]
+fn stack_setting_is_checked() {
+    assert_refused("stack_word", &["cell", "INV", "--stack", "maybe"], "'maybe'");
+    assert_refused("stack_off", &["cell", "INV", "--stack", "off"], "stack off");
+}
+
+#[test]
+fn missing_value_is_refused() {
+    let (ok, stderr, files) = elstak("missing", &["cell", "INV", "--drive"]);
+    assert!(!ok && files.is_empty(), "{stderr}");
+}

@@ -1,0 +1,114 @@
+// Cell families
+
+mod fill;
+mod inv;
+mod tap;
+mod tie;
+
+use crate::geom::Nm;
+use crate::layout::Cell;
+use crate::Error;
+
+/// A family draws one cell for a drive and a stack setting.
+pub struct Family {
+    pub name: &'static str,
+    pub drives: &'static [u32],
+    /// Stack settings the family draws; the first is the default.
+    pub stacks: &'static [bool],
+    draw: fn(u32, bool) -> Result<Cell, Error>,
+}
+
+pub const FAMILIES: [Family; 4] = [
+    Family { name: "INV", drives: &[1], stacks: &[true], draw: inv::inv },
+    Family { name: "TIEHI", drives: &[1], stacks: &[false], draw: tie::tiehi },
+    Family { name: "TAP", drives: &[1], stacks: &[false], draw: tap::tap },
+    Family { name: "FILL", drives: &[1], stacks: &[false], draw: fill::fill },
+];
+
+/// The cells of the library, each with the parameters that name it.
+pub const LIBRARY: [(&str, u32, bool); 4] = [("INV", 1, true), ("TIEHI", 1, false), ("TAP", 1, false), ("FILL", 1, false)];
+
+pub fn family(name: &str) -> Result<&'static Family, Error> {
+    FAMILIES.iter().find(|family| family.name == name).ok_or_else(|| {
+        let known: Vec<&str> = FAMILIES.iter().map(|family| family.name).collect();
+        Error::new(format!("unknown cell '{name}': the families are {}", known.join(", ")))
+    })
+}
+
+/// Draws one cell. `stack` None takes the family's default; a spacing other than zero
+/// asks for a wide-spacing variant, which no family draws yet.
+pub fn draw(name: &str, drive: u32, stack: Option<bool>, spacing: Nm) -> Result<Cell, Error> {
+    let family = family(name)?;
+    if !family.drives.contains(&drive) {
+        let drives: Vec<String> = family.drives.iter().map(u32::to_string).collect();
+        return Err(Error::new(format!("drive {drive}: {name} has drive {}", drives.join(", "))));
+    }
+    let stack = stack.unwrap_or(family.stacks[0]);
+    if !family.stacks.contains(&stack) {
+        let setting = if stack { "on" } else { "off" };
+        return Err(Error::new(format!("stack {setting}: {name} is not drawn with stack {setting}")));
+    }
+    if spacing < 0 {
+        return Err(Error::new(format!("spacing {}: must not be negative", crate::geom::um(spacing))));
+    }
+    if spacing > 0 {
+        return Err(Error::new(format!("spacing {}: {name} has no wide-spacing variant yet", crate::geom::um(spacing))));
+    }
+    (family.draw)(drive, stack)
+}
+
+/// Every cell of the library, in the order of the library's cell list.
+pub fn library() -> Result<Vec<Cell>, Error> {
+    LIBRARY.iter().map(|&(name, drive, stack)| draw(name, drive, Some(stack), 0)).collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn library_names_its_cells() {
+        let names: Vec<String> = library().unwrap().into_iter().map(|cell| cell.name).collect();
+        assert_eq!(names, ["INV_S1", "TIEHI", "TAP", "FILL"]);
+    }
+
+    #[test]
+    fn smallest_and_largest_drive_draw() {
+        for family in &FAMILIES {
+            let least = *family.drives.iter().min().unwrap();
+            let most = *family.drives.iter().max().unwrap();
+            assert!(draw(family.name, least, None, 0).is_ok(), "{} drive {least}", family.name);
+            assert!(draw(family.name, most, None, 0).is_ok(), "{} drive {most}", family.name);
+        }
+    }
+
+    #[test]
+    fn drive_just_past_the_largest_is_refused() {
+        for family in &FAMILIES {
+            let past = family.drives.iter().max().unwrap() + 1;
+            let error = draw(family.name, past, None, 0).unwrap_err();
+            assert!(error.to_string().starts_with(&format!("drive {past}")), "{error}");
+        }
+    }
+
+    #[test]
+    fn drive_zero_is_refused() {
+        assert!(draw("INV", 0, None, 0).unwrap_err().to_string().starts_with("drive 0"));
+    }
+
+    #[test]
+    fn unknown_family_is_named() {
+        assert!(draw("NOR3", 1, None, 0).unwrap_err().to_string().contains("'NOR3'"));
+    }
+
+    #[test]
+    fn stack_setting_the_family_lacks_is_refused() {
+        assert!(draw("TAP", 1, Some(true), 0).unwrap_err().to_string().starts_with("stack on"));
+        assert!(draw("INV", 1, Some(false), 0).unwrap_err().to_string().starts_with("stack off"));
+    }
+
+    #[test]
+    fn spacing_must_not_be_negative() {
+        assert!(draw("INV", 1, None, -5).unwrap_err().to_string().starts_with("spacing -0.005"));
+    }
+}
