@@ -1,0 +1,50 @@
+# Elstak
+
+Elstak is a thick-oxide standard-cell library for IHP SG13G2 at 3.3 V. Every cell is built from sg13_hv_nmos and sg13_hv_pmos with L = 0.45 um on a 0.42 um grid in 5.04 um rows, and every logic cell comes stacked (each transistor two in series) and non-stacked. The library serves a radiation-hardened control block beside the sg13g2_io pad ring, and it measures what stacking buys in bulk silicon.
+
+A Rust engine (engine/, cli/) draws each cell from symbolic transistor columns and writes GDS and LEF. Schematics and Verilog models in cells/ are written apart from the layout, so that LVS compares two independent views.
+
+## Building and testing
+
+On a fresh machine with the tools below, build the library with
+
+    make
+
+which writes build/gds/CELL.gds, build/lef/CELL.lef and build/lef/site.lef. Run the tests with
+
+    make test
+
+which runs the engine's own tests and then `signoff run signoff/elstak.toml`, and fails when either fails.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges the cells in the kit's DRC and LVS, extracts them, simulates them again in ngspice and compares every view. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which CI prints at the end of every run. That file also lists each part of the plan that is not built yet, so the library is complete only when it is empty.
+
+## Tools
+
+| tool | use |
+|---|---|
+| signoff | sign-off of every view |
+| cargo (Rust 1.95) | the engine and its tests |
+| KLayout, Magic, Netgen, ngspice | called by signoff |
+| IHP SG13G2 PDK in $PDK_ROOT/ihp-sg13g2 | rules, models and kit cells |
+| make, patch, git | the build, and planting faults in copies |
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| engine/, cli/ | layout engine and the `elstak` command |
+| cells/ | schematics (.spice) and Verilog models (.v) |
+| benches/ | ngspice testbenches behind the specification rows |
+| lef/ | committed abstracts, equal to the rebuilt ones |
+| signoff/ | elstak.toml, the locked elstak.limits.toml and pending |
+| doc/ | template, cells, design review and budget |
+| tests/faults/ | deliberate test bugs that signoff plants in copies |
+
+The `elstak` command draws one cell or the whole library:
+
+    elstak library --out build
+    elstak cell INV --drive 1 --stack on --spacing 0 --out build
+
+Bad input (an unknown family, a drive or stack setting the family lacks, a negative or unparsable spacing, a kit other than ihp-sg13g2) ends with one line that names the bad value and a non-zero exit, and writes no file.
