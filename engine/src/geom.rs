@@ -38,22 +38,8 @@ impl Rect {
         ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
     }
 
-    /// True when the two rectangles share area or an edge.
-    pub fn touches(&self, other: &Rect) -> bool {
-        self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
-    }
-
-    pub fn contains(&self, x: Nm, y: Nm) -> bool {
-        self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
-    }
-
     pub fn grow(&self, by: Nm) -> Rect {
         Rect::new(self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by)
-    }
-
-    /// The rectangle mirrored about the vertical line x = axis / 2.
-    pub fn flip_x(&self, axis: Nm) -> Rect {
-        Rect::new(axis - self.x1, self.y0, axis - self.x0, self.y1)
     }
 }
 
@@ -80,13 +66,6 @@ mod tests {
         let r = Rect::new(5, 9, 1, 2);
         assert_eq!((r.x0, r.y0, r.x1, r.y1), (1, 2, 5, 9));
         assert_eq!(r.area(), 28);
-    }
-
-    #[test]
-    fn touching_includes_shared_edges() {
-        let a = Rect::new(0, 0, 10, 10);
-        assert!(a.touches(&Rect::new(10, 0, 20, 10)));
-        assert!(!a.touches(&Rect::new(11, 0, 20, 10)));
     }
 
     #[test]

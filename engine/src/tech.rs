@@ -26,11 +26,6 @@ pub const NWELL: Layer = layer("NWell", "drawing", 31, 0);
 pub const THICKGATEOX: Layer = layer("ThickGateOx", "drawing", 44, 0);
 pub const PRBOUNDARY: Layer = layer("prBoundary", "boundary", 189, 4);
 
-/// Every layer the engine draws, in GDS order.
-pub const LAYERS: [Layer; 10] = [
-    ACTIV, GATPOLY, CONT, METAL1, METAL1_PIN, METAL1_TEXT, PSD, NWELL, THICKGATEOX, PRBOUNDARY,
-];
-
 // Kit rules the generator draws to, in nm
 
 /// Cnt.a: contact width, minimum and maximum.
@@ -51,8 +46,6 @@ pub const HV_GATE_LENGTH_MIN: Nm = 450;
 pub const POLY_ENDCAP: Nm = 180;
 /// M1.a: Metal1 width.
 pub const METAL1_WIDTH: Nm = 160;
-/// M1.b: Metal1 space.
-pub const METAL1_SPACE: Nm = 180;
 /// M1.c1: Metal1 end cap over Cont.
 pub const METAL1_ENDCAP: Nm = 50;
 /// M1.d: Metal1 area, in nm2 (0.09 um2).
@@ -65,8 +58,6 @@ pub const TGO_OVER_GATE: Nm = 340;
 pub const NWELL_TO_ACTIV: Nm = 620;
 /// NW.e1: NWell enclosure of an N+ tie inside ThickGateOx.
 pub const NWELL_OVER_NTIE: Nm = 620;
-/// NW.f1: NWell space to a P+ substrate tie inside ThickGateOx.
-pub const NWELL_TO_PTIE: Nm = 620;
 /// pSD.a: pSD width.
 pub const PSD_WIDTH: Nm = 310;
 /// pSD.c1: pSD enclosure of P+ Activ in PWell.

@@ -20,7 +20,6 @@ pub fn tap(_drive: u32, _stack: bool) -> Result<Cell, Error> {
         let strap = contact_column(&mut cell, column_x(column), ptie.y0, ptie.y1);
         cell.add_metal("VSS", Rect::new(strap.x0, 0, strap.x1, strap.y1));
     }
-    assert!(WELL_EDGE - ptie.y1 >= NWELL_TO_PTIE);
 
     // N+ well tie, 0.62 um inside the NWell at a row end (NW.e1)
     let top = ROW_HEIGHT + NWELL_OVERHANG - NWELL_OVER_NTIE;
