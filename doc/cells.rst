@@ -78,4 +78,4 @@ Views
      - cells/CELL.v
      - written as source
 
-The Verilog models have no specify block yet, and the abstracts carry no antenna areas. Both stand in ``signoff/pending``.
+The Verilog models have no specify block yet, and the abstracts carry no antenna areas. Both stand in ``signoff/pending``, as does the missing junction leakage (``plan:bench:well_junction``).
