@@ -52,7 +52,8 @@ fn library_writes_every_cell_and_the_site() {
     let mut names: Vec<String> = files.iter().map(|path| path.file_name().unwrap().to_string_lossy().into_owned()).collect();
     names.sort();
     let expected = [
-        "FILL.gds", "FILL.lef", "INV_S1.gds", "INV_S1.lef", "TAP.gds", "TAP.lef", "TIEHI.gds", "TIEHI.lef", "site.lef",
+        "FILL.gds", "FILL.lef", "INV_S1.gds", "INV_S1.lef", "NAND2_S1.gds", "NAND2_S1.lef", "TAP.gds", "TAP.lef",
+        "TIEHI.gds", "TIEHI.lef", "site.lef",
     ];
     assert_eq!(names, expected);
 }
@@ -63,6 +64,13 @@ fn one_cell_at_its_only_drive() {
     assert!(ok, "{stderr}");
     assert_eq!(files.len(), 2);
     assert!(files.iter().any(|path| path.ends_with("gds/INV_S1.gds")));
+}
+
+#[test]
+fn split_gate_probe_is_drawn_alone() {
+    let (ok, stderr, files) = elstak("cinv", &["cell", "CINV"]);
+    assert!(ok, "{stderr}");
+    assert!(files.iter().any(|path| path.ends_with("lef/CINV_S1.lef")));
 }
 
 #[test]

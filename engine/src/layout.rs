@@ -84,7 +84,12 @@ impl Cell {
     }
 
     pub fn add_metal(&mut self, net: &str, rect: Rect) {
-        self.shapes.push(Shape { layer: tech::METAL1, rect, net: Some(net.to_string()) });
+        self.add_net(tech::METAL1, net, rect);
+    }
+
+    /// Adds a conductor shape on any layer, with the net it belongs to.
+    pub fn add_net(&mut self, layer: Layer, net: &str, rect: Rect) {
+        self.shapes.push(Shape { layer, rect, net: Some(net.to_string()) });
     }
 
     pub fn pin(&mut self, name: &str, direction: Direction, pin_use: PinUse) {
@@ -97,18 +102,6 @@ impl Cell {
         self.pin("VSS", Direction::Inout, PinUse::Ground);
     }
 
-    /// Draws a Metal1 wire of minimum width through the given centre points, which must
-    /// turn only at right angles.
-    pub fn wire(&mut self, net: &str, points: &[(Nm, Nm)]) {
-        let half = tech::METAL1_WIDTH / 2;
-        for pair in points.windows(2) {
-            let ((xa, ya), (xb, yb)) = (pair[0], pair[1]);
-            assert!(xa == xb || ya == yb, "wire of {net} bends off a right angle");
-            let rect = Rect::new(xa.min(xb) - half, ya.min(yb) - half, xa.max(xb) + half, ya.max(yb) + half);
-            self.add_metal(net, rect);
-        }
-    }
-
     /// Metal1 rectangles of one net.
     pub fn metal(&self, net: &str) -> Vec<Rect> {
         self.shapes
@@ -116,6 +109,11 @@ impl Cell {
             .filter(|shape| shape.layer == tech::METAL1 && shape.net.as_deref() == Some(net))
             .map(|shape| shape.rect)
             .collect()
+    }
+
+    /// Shapes on one layer.
+    pub fn on(&self, layer: Layer) -> impl Iterator<Item = &Shape> {
+        self.shapes.iter().filter(move |shape| shape.layer == layer)
     }
 
     /// Nets drawn in Metal1 that are no pin, in order of first appearance.
@@ -146,12 +144,5 @@ mod tests {
         let cell = Cell::frame("X", 3, CellClass::Spacer);
         assert_eq!(cell.metal("VSS"), vec![Rect::new(0, -220, 1260, 220)]);
         assert_eq!(cell.metal("VDD"), vec![Rect::new(0, 4820, 1260, 5260)]);
-    }
-
-    #[test]
-    fn wire_covers_both_ends_in_either_order() {
-        let mut cell = Cell::frame("X", 3, CellClass::Core);
-        cell.wire("A", &[(840, 1680), (420, 1680)]);
-        assert_eq!(cell.metal("A"), vec![Rect::new(340, 1600, 920, 1760)]);
     }
 }

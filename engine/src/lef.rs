@@ -7,6 +7,7 @@ use rust_decimal::Decimal;
 
 use crate::geom::{Nm, Rect};
 use crate::layout::{Cell, CellClass, Direction, PinUse};
+use crate::tech::{Layer, METAL1, METAL2, VIA1};
 use crate::template::*;
 use crate::Error;
 
@@ -18,9 +19,9 @@ fn point(x: Nm, y: Nm) -> LefPoint {
     LefPoint::new(micron(x), micron(y))
 }
 
-fn metal1(rects: &[Rect]) -> LefLayerGeometries {
+fn geometries(layer: &str, rects: &[Rect]) -> LefLayerGeometries {
     LefLayerGeometries {
-        layer_name: "Metal1".to_string(),
+        layer_name: layer.to_string(),
         geometries: rects
             .iter()
             .map(|rect| LefGeometry::Shape(LefShape::Rect(point(rect.x0, rect.y0), point(rect.x1, rect.y1))))
@@ -38,7 +39,12 @@ fn header() -> LefLibrary {
     }
 }
 
-/// The abstract of one cell: size, site, pins on Metal1 and every other Metal1 shape as OBS.
+fn shapes_on(cell: &Cell, layer: Layer) -> Vec<Rect> {
+    cell.on(layer).map(|shape| shape.rect).collect()
+}
+
+/// The abstract of one cell: size, site, pins on Metal1, and as OBS every other Metal1 shape
+/// and every Via1 and Metal2 shape, whatever its net.
 pub fn abstract_view(cell: &Cell) -> LefLibrary {
     let class = match cell.class {
         CellClass::Core => None,
@@ -62,11 +68,17 @@ pub fn abstract_view(cell: &Cell) -> LefLibrary {
                 PinUse::Ground => LefPinUse::Ground,
             }),
             shape: (pin.pin_use != PinUse::Signal).then_some(LefPinShape::Abutment),
-            ports: vec![LefPort { class: None, layers: vec![metal1(&cell.metal(&pin.name))] }],
+            ports: vec![LefPort { class: None, layers: vec![geometries("Metal1", &cell.metal(&pin.name))] }],
             ..Default::default()
         })
         .collect();
-    let obstructions: Vec<Rect> = cell.inner_nets().iter().flat_map(|net| cell.metal(net)).collect();
+    let inner: Vec<Rect> = cell.inner_nets().iter().flat_map(|net| cell.metal(net)).collect();
+    let mut obstructions = Vec::new();
+    for (layer, rects) in [(METAL1, inner), (VIA1, shapes_on(cell, VIA1)), (METAL2, shapes_on(cell, METAL2))] {
+        if !rects.is_empty() {
+            obstructions.push(geometries(layer.name, &rects));
+        }
+    }
 
     let mut view = LefMacro::new(cell.name.clone());
     view.class = Some(LefMacroClass::Core { tp: class });
@@ -76,9 +88,7 @@ pub fn abstract_view(cell: &Cell) -> LefLibrary {
     view.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
     view.site = Some(SITE_NAME.to_string());
     view.pins = pins;
-    if !obstructions.is_empty() {
-        view.obs = vec![metal1(&obstructions)];
-    }
+    view.obs = obstructions;
 
     let mut library = header();
     library.macros.push(view);
@@ -167,5 +177,22 @@ mod tests {
         let names: Vec<&str> = view.macros[0].pins.iter().map(|pin| pin.name.as_str()).collect();
         assert_eq!(names, ["Y", "VDD", "VSS"]);
         assert_eq!(view.macros[0].obs[0].geometries.len(), cell.metal("TN").len());
+    }
+
+    #[test]
+    fn metal2_of_a_pin_net_is_an_obstruction() {
+        use crate::layout::{CellClass, Direction, PinUse};
+        let mut cell = Cell::frame("JUMP", 10, CellClass::Core);
+        cell.add_metal("A", Rect::new(760, 2210, 920, 2830));
+        cell.add_metal("A", Rect::new(3280, 2210, 3440, 2830));
+        cell.add_metal("W", Rect::new(2020, 600, 2180, 4450));
+        crate::route::route(&mut cell, &["A"]).unwrap();
+        cell.pin("A", Direction::Input, PinUse::Signal);
+        cell.supply_pins();
+        let written = text(&abstract_view(&cell)).unwrap();
+        let obs = &written[written.find("OBS").expect("no OBS")..];
+        assert!(obs.contains("LAYER Metal2 ;") && obs.contains("LAYER Via1 ;"), "{written}");
+        let pin = &written[written.find("PIN A").unwrap()..written.find("END A").unwrap()];
+        assert!(!pin.contains("Metal2"), "{pin}");
     }
 }

@@ -1,10 +1,12 @@
 // Elstak layout engine
 
 pub mod cells;
+pub mod extract;
 pub mod gds;
 pub mod geom;
 pub mod layout;
 pub mod lef;
+pub mod route;
 pub mod symbolic;
 pub mod tech;
 pub mod template;

@@ -1,13 +1,34 @@
 // Cell families
 
+mod cinv;
 mod fill;
 mod inv;
+mod nand;
 mod tap;
+mod tgmux;
 mod tie;
 
 use crate::geom::Nm;
-use crate::layout::Cell;
+use crate::layout::{Cell, CellClass};
+use crate::route::route;
+use crate::symbolic::{Column, Devices};
+use crate::template::GATE_TRACKS;
 use crate::Error;
+
+/// A logic cell's name: family, S for stacked or N, and drive.
+fn cell_name(family: &str, drive: u32, stack: bool) -> String {
+    format!("{family}_{}{drive}", if stack { "S" } else { "N" })
+}
+
+/// Draws drive-1 devices (Wn 1.00 um, Wp 2.00 um, shared gate contacts on track 4) on a
+/// frame just wide enough for them, then routes `nets` in that order.
+fn draw_routed(name: &str, class: CellClass, columns: Vec<Column>, nets: &[&str]) -> Result<Cell, Error> {
+    let devices = Devices { columns, wn: 1000, wp: 2000, gate_track: GATE_TRACKS[0] };
+    let mut cell = Cell::frame(name, devices.sites(), class);
+    devices.draw(&mut cell)?;
+    route(&mut cell, nets)?;
+    Ok(cell)
+}
 
 /// A family draws one cell for a drive and a stack setting.
 pub struct Family {
@@ -18,15 +39,20 @@ pub struct Family {
     draw: fn(u32, bool) -> Result<Cell, Error>,
 }
 
-pub const FAMILIES: [Family; 4] = [
+pub const FAMILIES: [Family; 7] = [
     Family { name: "INV", drives: &[1], stacks: &[true], draw: inv::inv },
+    Family { name: "NAND2", drives: &[1], stacks: &[true], draw: nand::nand2 },
+    Family { name: "CINV", drives: &[1], stacks: &[true], draw: cinv::cinv },
+    Family { name: "TGMUX", drives: &[1], stacks: &[true], draw: tgmux::tgmux },
     Family { name: "TIEHI", drives: &[1], stacks: &[false], draw: tie::tiehi },
     Family { name: "TAP", drives: &[1], stacks: &[false], draw: tap::tap },
     Family { name: "FILL", drives: &[1], stacks: &[false], draw: fill::fill },
 ];
 
-/// The cells of the library, each with the parameters that name it.
-pub const LIBRARY: [(&str, u32, bool); 4] = [("INV", 1, true), ("TIEHI", 1, false), ("TAP", 1, false), ("FILL", 1, false)];
+/// The cells of the library, each with the parameters that name it. CINV and TGMUX are drawn
+/// only as probes of the template, with `elstak cell`.
+pub const LIBRARY: [(&str, u32, bool); 5] =
+    [("INV", 1, true), ("NAND2", 1, true), ("TIEHI", 1, false), ("TAP", 1, false), ("FILL", 1, false)];
 
 pub fn family(name: &str) -> Result<&'static Family, Error> {
     FAMILIES.iter().find(|family| family.name == name).ok_or_else(|| {
@@ -69,7 +95,7 @@ mod tests {
     #[test]
     fn library_names_its_cells() {
         let names: Vec<String> = library().unwrap().into_iter().map(|cell| cell.name).collect();
-        assert_eq!(names, ["INV_S1", "TIEHI", "TAP", "FILL"]);
+        assert_eq!(names, ["INV_S1", "NAND2_S1", "TIEHI", "TAP", "FILL"]);
     }
 
     #[test]

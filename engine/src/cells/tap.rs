@@ -21,16 +21,20 @@ pub fn tap(_drive: u32, _stack: bool) -> Result<Cell, Error> {
         cell.add_metal("VSS", Rect::new(strap.x0, 0, strap.x1, strap.y1));
     }
 
-    // N+ well tie, 0.62 um inside the NWell at a row end (NW.e1)
-    let top = ROW_HEIGHT + NWELL_OVERHANG - NWELL_OVER_NTIE;
+    // N+ well tie, 0.62 um inside the NWell at a row end (NW.e1), under the pSD band
+    let band = ROW_HEIGHT - PSD_WIDTH;
+    let top = (ROW_HEIGHT + NWELL_OVERHANG - NWELL_OVER_NTIE).min(band - PSD_TO_NTIE);
     let ntie = Rect::new(NWELL_OVER_NTIE, top - 740, width - NWELL_OVER_NTIE, top);
     cell.add(ACTIV, ntie);
     let strap = contact_column(&mut cell, width / 2, ntie.y0, ntie.y1);
     cell.add_metal("VDD", Rect::new(strap.x0, strap.y0, strap.x1, ROW_HEIGHT));
 
-    // pSD along both sides, so that a neighbour's PFET gate keeps pSD.i1
+    // pSD along both sides, so that a neighbour's PFET gate keeps pSD.i1, and along the top
+    // edge, so that the row above meets pSD over the whole width. Without the band, two TAPs
+    // a few sites apart in mirrored rows leave a pSD neck under pSD.a at the shared edge.
     cell.add(PSD, Rect::new(0, WELL_EDGE, PSD_WIDTH, ROW_HEIGHT));
     cell.add(PSD, Rect::new(width - PSD_WIDTH, WELL_EDGE, width, ROW_HEIGHT));
+    cell.add(PSD, Rect::new(0, band, width, ROW_HEIGHT));
 
     cell.supply_pins();
     Ok(cell)

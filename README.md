@@ -2,7 +2,7 @@
 
 Elstak is a thick-oxide standard-cell library for IHP SG13G2 at 3.3 V. Every cell is built from sg13_hv_nmos and sg13_hv_pmos with L = 0.45 um on a 0.42 um grid in 5.04 um rows, and every logic cell comes stacked (each transistor two in series) and non-stacked. The library serves a radiation-hardened control block beside the sg13g2_io pad ring, and it measures what stacking buys in bulk silicon.
 
-A Rust engine (engine/, cli/) draws each cell from symbolic transistor columns and writes GDS and LEF. Schematics and Verilog models in cells/ are written apart from the layout, so that LVS compares two independent views.
+A Rust engine (engine/, cli/) draws each cell from symbolic transistor columns, wires it with a maze router on the 0.42 um grid (Metal1, and Metal2 where Metal1 is blocked), and writes GDS and LEF. Schematics and Verilog models in cells/ are written apart from the layout, so that LVS compares two independent views.
 
 ## Building and testing
 
@@ -14,7 +14,7 @@ which writes build/gds/CELL.gds, build/lef/CELL.lef and build/lef/site.lef. Run 
 
     make test
 
-which runs the engine's own tests and then `signoff run signoff/elstak.toml`, and fails when either fails.
+which runs the engine's own tests, the template probes (`signoff run signoff/probe.toml` on the drawn checks only) and then `signoff run signoff/elstak.toml`, and fails when any of them fails. The probes are two cells that are not in the library, CINV_S1 and TGMUX_S1, drawn to put the split gate contacts and the router's Metal2 jumpers through the kit's DRC and LVS before a library cell needs them.
 
 ## Sign-off
 
@@ -38,8 +38,9 @@ The project needs the `signoff` command, which judges the cells in the kit's DRC
 | cells/ | schematics (.spice) and Verilog models (.v) |
 | benches/ | ngspice testbenches behind the specification rows |
 | lef/ | committed abstracts, equal to the rebuilt ones |
-| signoff/ | elstak.toml, the locked elstak.limits.toml and pending |
+| signoff/ | elstak.toml, probe.toml, the locked elstak.limits.toml and pending |
 | doc/ | template, cells, design review and budget |
+| tests/cases/ | router cases and the probes' schematics |
 | tests/faults/ | deliberate test bugs that signoff plants in copies |
 
 The `elstak` command draws one cell or the whole library:
