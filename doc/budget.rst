@@ -1,7 +1,7 @@
 Budget
 ======
 
-CI must end within 60 minutes on a machine with 2 cores, and within 20 minutes while the library holds only its first cells. Each stage below was timed by ``.ci/run`` itself, which prints the table at the end of every run.
+CI must end within 60 minutes on a machine with 2 cores, and within 25 minutes while the library holds only its combinational cells. Drawing every cell must take less than 10 seconds on one core. Each stage below was timed by ``.ci/run`` itself, which prints the table at the end of every run, and ``make test`` prints the time of each of its three parts.
 
 Runs
 ----
@@ -14,18 +14,24 @@ Run                What ran
 CI run 0bc6068     ``.ci/run`` on a clean clone of commit 0bc6068, 2026-12-20, held to two
                    cores with ``taskset -c 0,1``, with an empty HOME and an empty cargo
                    registry, so the engine build includes fetching its crates
+CI run dbd4725     the same on commit dbd4725, 2026-12-20, with NAND2_S1, the router and
+                   the template probes
 =================  ==========================================================================
 
 Stage times
 -----------
 
-==============================  ===========  ================
-Stage                           Budget       CI run 0bc6068
-==============================  ===========  ================
-install and engine build        5 min        68 s
-draw all cells                  1 min        below 1 s
-own tests and ``signoff run``   36 min       36 s
-total                           20 min       104 s
-==============================  ===========  ================
+==============================  ===========  ================  ================
+Stage                           Budget       CI run 0bc6068    CI run dbd4725
+==============================  ===========  ================  ================
+install and engine build        5 min        68 s              82 s
+draw all cells                  10 s         below 1 s         below 1 s
+own tests                       5 min        part of the next  7 s
+template probes                 none set     not built         24 s
+``signoff run``                 31 min       36 s              38 s
+total                           25 min       104 s             151 s
+==============================  ===========  ================  ================
 
-In CI run 0bc6068, the slowest ``signoff`` checks were abutment (27 s) and logic (19 s), and the stack_node_cut fault took 4 s. Stages of the plan that are not built yet (extraction for the characteriser, characterisation, the block) are not in the table.
+In CI run dbd4725 the own tests include compiling them. The slowest ``signoff`` checks of the library were logic (29 s), abutment (27 s), spec (26 s) and drc (23 s), which run side by side, and the stack_node_cut fault took 9 s. The probes' run (``signoff/probe.toml``) covers drc, abutment, lvs, pex, lef and original on CINV_S1 and TGMUX_S1.
+
+On one core (``taskset -c 0``) and timed with GNU time, the engine drew all five library cells in under 0.01 s, and TGMUX_S1, the heaviest probe with its three Metal2 jumpers, in under 0.01 s too, on the build of CI run dbd4725. Stages of the plan that are not built yet (extraction for the characteriser, characterisation, the block) are not in the table.

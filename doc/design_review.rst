@@ -49,7 +49,7 @@ First review
      - serious
      - A gate column holds one contact, because pads on tracks 4 and 5 are 0.12 um apart, under Gat.b.
      - Split contacts at y = 1.62 and 2.42 um, with poly pads 0.50 um apart.
-     - The engine draws them (unit test ``different_gate_nets_split_the_column``), but no cell uses them, so the kit's DRC has not seen them: ``plan:engine:split_gate_cell``
+     - ``signoff`` drc, abutment and lvs on the probe CINV_S1 (``signoff/probe.toml``), in CI run dbd4725; DFFR_S1 is not drawn yet: ``plan:cell:DFFR_S1``
    * - 8
      - serious
      - DFFR_S1 may be wider than the 36 um TAP pitch.
@@ -64,7 +64,7 @@ First review
      - minor
      - Active 0.105 um from a side fails TGO.a at a row end, and a two-site TAP fails NW.e1 and pSD.b.
      - Active 0.27 um and gate 0.34 um from every side, and TAP has four sites.
-     - ``SIDE_TO_ACTIV``, ``SIDE_TO_GATE`` and ``TAP_SITES`` in template.rs, held by ``signoff`` drc and abutment in CI run 0bc6068
+     - ``SIDE_TO_ACTIV``, ``SIDE_TO_GATE`` and ``TAP_SITES`` in template.rs, held by ``signoff`` drc and abutment in CI run dbd4725
    * - 11
      - minor
      - At Wp/Wn = 2 a stacked inverter's rise is 1.45 times its fall.

@@ -3,7 +3,7 @@ Cell template
 
 Every Elstak cell stands on one frame: a 0.42 um grid in x and y, rows of 12 tracks (5.04 um), NMOS in the lower half and PMOS in the upper half, and thick gate oxide over the whole cell. The engine draws to the numbers in ``engine/src/template.rs``, which hold the values below, and to the kit rules in ``engine/src/tech.rs``. Rule names are those of the SG13G2 layout rules as the kit's KLayout deck reports them.
 
-Each value was confirmed by ``signoff`` drc (the kit's deck with every cell placed between TAPs) and abutment (every pair of row cells in every flip, 36 junctions in 10 rows) on INV_S1, TIEHI, TAP and FILL, in CI run 0bc6068 (see ``budget.rst``). Rows marked *not yet drawn* are in the template but in no cell yet, so the DRC has not confirmed them.
+Each value was confirmed by ``signoff`` drc (the kit's deck with every cell placed between TAPs) and abutment (every pair of row cells in every flip, 55 junctions in 11 rows) on INV_S1, NAND2_S1, TIEHI, TAP and FILL, in CI run dbd4725 (see ``budget.rst``). The split gate contacts and the router's Metal2 jumpers are in no library cell yet. They were confirmed in the same run on two probe cells, described under `Probes`_ below.
 
 Frame
 -----
@@ -98,7 +98,7 @@ Gate contacts and pins
      - M1.d 0.09 um2; a pad lying flat would come 0.03 um from the next contact strap
    * - Split gate contacts
      - y = 1.62 um (NMOS) and 2.42 um (PMOS)
-     - Cnt.e 0.14 um to each active exactly, poly pads 0.50 um apart (Gat.b 0.18 um); *not yet drawn*
+     - Cnt.e 0.14 um to each active exactly, poly pads 0.50 um apart (Gat.b 0.18 um), Metal1 pads 0.18 um apart (M1.b)
    * - Input pin tracks
      - Metal1 tracks 4 and 5
      - over the gate contacts
@@ -106,15 +106,74 @@ Gate contacts and pins
      - Metal1 tracks 2 to 10
      - tracks 1 and 11 are blocked by the rails (M1.b)
    * - Metal2 in cells
-     - none so far
-     - only where a cell cannot be wired on Metal1
+     - straight jumpers, 0.20 um wide, only where Metal1 is blocked; covered by OBS
+     - Mn.a, Mn.b; no library cell needs one yet
 
-A shared-gate column can carry one contact only. Pads on tracks 4 and 5 would be 0.12 um apart, under Gat.b, and the split contacts at 1.62 and 2.42 um serve columns whose NMOS and PMOS gates carry different signals. The engine draws them (its unit test ``different_gate_nets_split_the_column``), but no cell of the library uses them yet. That item stays open as ``plan:engine:split_gate_cell``.
+A shared-gate column can carry one contact only. Pads on tracks 4 and 5 would be 0.12 um apart, under Gat.b, and the split contacts at 1.62 and 2.42 um serve columns whose NMOS and PMOS gates carry different signals. The NMOS pad (1.31 to 1.93 um) covers track 4 and the PMOS pad (2.11 to 2.73 um) covers track 6, and both block track 5 in their column.
+
+Routing
+-------
+
+The engine routes each cell after placing its devices. You name the nets of a cell family in order, and the router joins the pieces of each net (contact straps, gate pads and, for the supplies, the rails) by a shortest-path search on the 0.42 um grid. It works between grid columns 1 and the last but one, so no Metal1 wire comes nearer a cell side than 0.34 um and no Via1 pad or Metal2 jumper nearer than 0.275 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 38 36
+
+   * - Item
+     - Value
+     - Reason
+   * - Metal1 wires
+     - 0.16 um wide on the grid, horizontal runs on tracks 2 to 10 only
+     - M1.a; tracks 1 and 11 lie 0.12 um from the rails (M1.b)
+   * - Pin tracks 4 and 5
+     - horizontal runs only for nets that end on a gate contact
+     - keeps outputs and supplies off the input pins' tracks
+   * - Space to other nets
+     - 0.18 um, 0.22 um to a line wider than 0.30 um over more than 1.0 um
+     - M1.b, M1.e
+   * - Wires that stop short of their own net
+     - stretched along their length to meet it
+     - a gap under 0.18 um within one net is a notch under M1.b
+   * - Metal2 jumpers
+     - straight, two grid steps at least, 0.20 um wide, 0.145 um past each Via1 centre
+     - Mn.a, M2.c1; two steps keep the Metal1 pads 0.55 um apart and the jumper over 0.144 um2 (Mn.d)
+   * - Via1 and its Metal1 pad
+     - 0.19 um cut, 0.29 um square pad
+     - V1.a, V1.c1 on every side
+   * - Via1 space
+     - 0.22 um
+     - V1.b
+
+The router fails with the names of the nets that it could not join, after trying again with those nets first. A routed cell is then extracted from its shapes alone: Metal1, Via1 and Metal2 are joined where they touch, and the nets found are compared with the pieces drawn before routing, so an open, a short or floating metal stops the engine with an error instead of a cell. The router's cases in ``tests/cases/router`` cover a net that must climb to Metal2 over a wall, two nets that cross, a pin on a blocked track, a pin that only a blocked track reaches (which fails and names its net), a net walled in on both layers (which fails and names its net) and a split-gate column.
+
+Probes
+------
+
+Two cells that are not in the library prove what no library cell uses yet. ``make probe`` draws them with ``elstak cell`` and runs ``signoff run signoff/probe.toml`` on the drawn checks (drc, abutment, lvs, pex, lef and original). Logic, Liberty and the specification rows are not run on them, because they have no Verilog model and are never placed in a block. Their schematics are in ``tests/cases/probe``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Probe
+     - Circuit
+     - What it proves
+   * - CINV_S1
+     - stacked clocked inverter, A on shared gates, CK on the NMOS and CKN on the PMOS of two split columns, 10 sites
+     - split gate contacts at 1.62 and 2.42 um, and CK and CKN joined on tracks 4 and 6
+   * - TGMUX_S1
+     - two stacked transmission gates onto Y, every gate column split, 10 sites
+     - three Metal2 jumpers, where S and SN cross each other and Y
+
+In CI run dbd4725 both probes passed the kit's DRC (with TAPs beside them), abutment, LVS, pex, LEF and original.
 
 TAP and FILL
 ------------
 
-TAP is four sites (1.68 um) wide. Its P+ substrate tie (y = 0.27 to 0.71 um, three contacts) sits just above the VSS rail in the PWell, 1.31 um from the NWell (NW.f1 0.62), with pSD 0.03 um around it (pSD.c1). Its N+ well tie (x = 0.62 to 1.06 um, y = 3.99 to 4.73 um, two contacts) lies 0.62 um inside the NWell on every side, including the cell's own sides, so that NW.e1 holds where the TAP ends a row. pSD strips of 0.31 um (pSD.a) run along both sides of the TAP's upper half, so that a neighbour's PFET gate, 0.34 um from its own side, keeps pSD.i1. In the plan's design review, a probe TAP of two sites failed NW.e1 at a row end and pSD.b between two TAPs, so four sites is the least.
+TAP is four sites (1.68 um) wide. Its P+ substrate tie (y = 0.27 to 0.71 um, three contacts) sits just above the VSS rail in the PWell, 1.31 um from the NWell (NW.f1 0.62), with pSD 0.03 um around it (pSD.c1). Its N+ well tie (x = 0.62 to 1.06 um, y = 3.96 to 4.70 um, two contacts) lies at least 0.62 um inside the NWell on every side, including the cell's own sides, so that NW.e1 holds where the TAP ends a row. pSD strips of 0.31 um (pSD.a) run along both sides of the TAP's upper half, so that a neighbour's PFET gate, 0.34 um from its own side, keeps pSD.i1, and a band of 0.31 um runs along its top edge, 0.03 um above the N+ tie (pSD.d1). In the plan's design review, a probe TAP of two sites failed NW.e1 at a row end and pSD.b between two TAPs, so four sites is the least.
+
+The top band was added when NAND2_S1 joined the library. With the new cell, ``signoff`` abutment placed two TAPs three sites apart in mirrored rows, and the open pSD of each TAP met the other's at the shared VDD edge in a neck 0.20 um wide, which failed pSD.a. With the band, every cell meets the row above with pSD over its whole width.
 
 FILL is one site of rails, NWell, pSD and thick gate oxide. It fills gaps in a row, because an empty gap breaks TGO.e and NW.b.
 
@@ -134,21 +193,26 @@ Measured size
      - 6
      - 2.52 x 5.04 um
      - 12.70 um2
-     - CI run 0bc6068, ``signoff`` lvs
+     - CI run dbd4725, ``signoff`` lvs
+   * - NAND2_S1
+     - 10
+     - 4.20 x 5.04 um
+     - 21.17 um2
+     - CI run dbd4725, ``signoff`` lvs
    * - TIEHI
      - 4
      - 1.68 x 5.04 um
      - 8.47 um2
-     - CI run 0bc6068, ``signoff`` lvs
+     - CI run dbd4725, ``signoff`` lvs
    * - TAP
      - 4
      - 1.68 x 5.04 um
      - 8.47 um2
-     - CI run 0bc6068, ``signoff`` lvs
+     - CI run dbd4725, ``signoff`` lvs
    * - FILL
      - 1
      - 0.42 x 5.04 um
      - 2.12 um2
-     - CI run 0bc6068, ``signoff`` lvs
+     - CI run dbd4725, ``signoff`` lvs
 
 The row height, 5.04 um, is the size that ``signoff`` lef read from every abstract in the same run.
