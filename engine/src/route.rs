@@ -230,11 +230,9 @@ impl Search<'_> {
                 if !on_tree && stub.is_none() {
                     continue;
                 }
-                let drawn: Drawn = match (stub, fitted) {
-                    (Some(dot), _) => vec![(METAL1, dot)],
-                    (None, Some(dot)) if reaches(&vec![(METAL1, dot)]) => vec![(METAL1, dot)],
-                    _ => Vec::new(),
-                };
+                // draw the bridged dot, or the plain one where it already meets a target
+                let first = stub.or(fitted.filter(|dot| targets.iter().any(|target| dot.joins(target))));
+                let drawn: Drawn = first.map(|dot| vec![(METAL1, dot)]).unwrap_or_default();
                 let state = (node, Heading::Start);
                 let done = reaches(&drawn);
                 best.insert(state, 0);
