@@ -7,7 +7,7 @@ CONFIG := signoff/elstak.toml
 PROBES := CINV TGMUX
 PROBE_CHECKS := drc,abutment,lvs,pex,lef,original
 
-.PHONY: all engine cells probes lef extract unit probe signoff test clean
+.PHONY: all engine cells probes lef extract char views lib unit probe signoff test clean
 
 all: cells
 
@@ -27,6 +27,22 @@ lef: cells
 extract: cells
 	signoff extract $(CONFIG)
 
+# Characterise every cell at every locked corner from the extracted netlists into build/lib.
+char: engine
+	time $(ELSTAK) char
+
+# Views made from the committed Liberty: Verilog with specify blocks, the datasheet table.
+views: engine
+	$(ELSTAK) specify
+	$(ELSTAK) datasheet
+
+# Copy the rebuilt Liberty over lib/, and the views made from it; rebuilt compares them.
+lib: extract char
+	cp build/lib/*.lib lib/
+	$(MAKE) --no-print-directory views
+	cp build/verilog/*.v cells/
+	cp build/doc/figures.rst doc/figures.rst
+
 unit:
 	time $(CARGO) test --release --locked
 
@@ -37,8 +53,9 @@ probe: cells probes
 signoff: cells
 	time signoff run $(CONFIG)
 
+# The own tests read the extracted netlists and the committed Liberty.
 test: cells
-	$(MAKE) --no-print-directory unit probe signoff
+	$(MAKE) --no-print-directory extract char views unit probe signoff
 
 clean:
 	rm -rf build

@@ -5,12 +5,22 @@ use std::process::ExitCode;
 
 use elstak_layout::layout::Cell;
 use elstak_layout::template::{ROW_HEIGHT, SITE_WIDTH};
+use elstak_char::{figures, liberty, specify};
 use elstak_layout::{cells, gds, lef, Error};
 
 const KIT: &str = "ihp-sg13g2";
 
 const USAGE: &str = "usage: elstak library [--out DIR] [--kit KIT]
-       elstak cell FAMILY [--drive N] [--stack on|off] [--spacing UM] [--out DIR] [--kit KIT]";
+       elstak cell FAMILY [--drive N] [--stack on|off] [--spacing UM] [--out DIR] [--kit KIT]
+       elstak char [--extracted DIR] [--limits FILE] [--out DIR] [--jobs N]
+       elstak specify [--lib FILE] [--verilog DIR] [--out DIR]
+       elstak datasheet [--lib FILE] [--slow FILE] [--kit-lib FILE] [--out FILE]";
+
+const TYPICAL: &str = "lib/elstak_typ_3p30V_25C.lib";
+const SLOW: &str = "lib/elstak_slow_3p30V_125C.lib";
+const KIT_TYPICAL: &str = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
+/// Each characterised cell beside the kit's thin-oxide cell of the same function.
+const KIT_TWINS: [(&str, &str); 3] = [("INV_S1", "sg13g2_inv_1"), ("NAND2_S1", "sg13g2_nand2_1"), ("TIEHI", "sg13g2_tiehi")];
 
 /// Options of both commands, as given.
 #[derive(Debug, Default, PartialEq)]
@@ -67,6 +77,95 @@ fn parse(args: &[String], takes_family: bool) -> Result<Options, Error> {
     Ok(options)
 }
 
+/// Options of the characterising commands: each name once, each with a value, none unknown.
+fn named(args: &[String], known: &[(&str, &str)]) -> Result<Vec<String>, Error> {
+    let mut values: Vec<String> = known.iter().map(|(_, default)| default.to_string()).collect();
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        let at = known
+            .iter()
+            .position(|(name, _)| name == arg)
+            .ok_or_else(|| Error::new(format!("unknown option '{arg}'")))?;
+        values[at] = rest.next().ok_or_else(|| Error::new(format!("{arg} needs a value")))?.clone();
+    }
+    Ok(values)
+}
+
+fn read_text(path: &Path) -> Result<String, Error> {
+    std::fs::read_to_string(path).map_err(|error| Error::new(format!("{}: {error}", path.display())))
+}
+
+fn write_text(path: &Path, text: &str) -> Result<(), Error> {
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder).map_err(|error| Error::new(format!("{}: {error}", folder.display())))?;
+    }
+    std::fs::write(path, text).map_err(|error| Error::new(format!("{}: {error}", path.display())))
+}
+
+fn read_liberty(path: &Path) -> Result<liberty::Group, Error> {
+    liberty::read(&read_text(path)?).map_err(|error| Error::new(format!("{}: {error}", path.display())))
+}
+
+/// $PDK_ROOT in a path, from the environment; unset, it is an error.
+fn expand(path: &str) -> Result<PathBuf, Error> {
+    if !path.contains("$PDK_ROOT") {
+        return Ok(PathBuf::from(path));
+    }
+    let root = std::env::var("PDK_ROOT").map_err(|_| Error::new(format!("{path}: PDK_ROOT is not set")))?;
+    Ok(PathBuf::from(path.replace("$PDK_ROOT", &root)))
+}
+
+fn characterise(args: &[String]) -> Result<(), Error> {
+    let cores = elstak_char::pool::cores().to_string();
+    let values = named(
+        args,
+        &[("--extracted", "build/extracted"), ("--limits", "signoff/elstak.limits.toml"), ("--out", "build"), ("--jobs", &cores)],
+    )?;
+    let workers: usize = values[3].parse().ok().filter(|count| *count > 0).ok_or_else(|| Error::new(format!("jobs '{}': not a count above 0", values[3])))?;
+    let options = elstak_char::Options {
+        extracted: PathBuf::from(&values[0]),
+        limits: PathBuf::from(&values[1]),
+        out: PathBuf::from(&values[2]),
+        workers,
+        ngspice: "ngspice".to_string(),
+        pdk_root: std::env::var("PDK_ROOT").ok(),
+    };
+    for (path, largest) in elstak_char::characterise(&options)? {
+        println!("wrote {}: {largest}", path.display());
+    }
+    Ok(())
+}
+
+fn write_specify(args: &[String]) -> Result<(), Error> {
+    let values = named(args, &[("--lib", TYPICAL), ("--verilog", "cells"), ("--out", "build/verilog")])?;
+    let library = read_liberty(Path::new(&values[0]))?;
+    for cell in cells::library()? {
+        let source_path = Path::new(&values[1]).join(format!("{}.v", cell.name));
+        let source = read_text(&source_path)?;
+        let block = match library.named("cell", &cell.name) {
+            Some(_) => specify::block(&library, &cell.name, &values[0])?,
+            None => return Err(Error::new(format!("{}: no cell {}", values[0], cell.name))),
+        };
+        let text = specify::replace(&source, block.as_deref(), &source_path.display().to_string())?;
+        let path = Path::new(&values[2]).join(format!("{}.v", cell.name));
+        write_text(&path, &text)?;
+        println!("wrote {}", path.display());
+    }
+    Ok(())
+}
+
+fn write_datasheet(args: &[String]) -> Result<(), Error> {
+    let values = named(args, &[("--lib", TYPICAL), ("--slow", SLOW), ("--kit-lib", KIT_TYPICAL), ("--out", "build/doc/figures.rst")])?;
+    let typical = read_liberty(Path::new(&values[0]))?;
+    let slow = read_liberty(Path::new(&values[1]))?;
+    let kit = read_liberty(&expand(&values[2])?)?;
+    let source = format!("{}, {} and {}", values[0], values[1], values[2]);
+    let text = figures::datasheet(&typical, &slow, &kit, &KIT_TWINS, &source)?;
+    write_text(Path::new(&values[3]), &text)?;
+    println!("wrote {}", values[3]);
+    Ok(())
+}
+
 fn write_cell(cell: &Cell, out: &Path) -> Result<(), Error> {
     let gds_path = out.join("gds").join(format!("{}.gds", cell.name));
     let lef_path = out.join("lef").join(format!("{}.lef", cell.name));
@@ -107,6 +206,9 @@ fn run(args: &[String]) -> Result<(), Error> {
             make_folders(&options.out)?;
             write_cell(&cell, &options.out)
         }
+        "char" => characterise(rest),
+        "specify" => write_specify(rest),
+        "datasheet" => write_datasheet(rest),
         "help" | "--help" | "-h" => {
             println!("{USAGE}");
             Ok(())

@@ -1,0 +1,106 @@
+// The library's cells as the characteriser sees them
+
+use std::path::{Path, PathBuf};
+
+use elstak_layout::layout::CellClass;
+use elstak_layout::template::ROW_HEIGHT;
+use elstak_layout::{cells, Error};
+
+use crate::liberty::Kind;
+use crate::logic::{parse, Expr};
+
+/// The function of every logic cell, in Liberty's words: cell, output, function.
+pub const FUNCTIONS: [(&str, &str, &str); 3] = [("INV_S1", "Y", "!A"), ("NAND2_S1", "Y", "!(A&B)"), ("TIEHI", "Y", "1")];
+
+pub const SUPPLIES: [&str; 2] = ["VDD", "VSS"];
+
+#[derive(Clone, Debug)]
+pub struct CellDef {
+    pub name: String,
+    pub kind: Kind,
+    pub area_um2: f64,
+    pub netlist: PathBuf,
+    pub ports: Vec<String>,
+    pub inputs: Vec<String>,
+    /// output pin, its function as written and as parsed
+    pub output: Option<(String, String, Expr)>,
+}
+
+/// The ports of a subcircuit, in order, from the netlist that `signoff extract` wrote.
+pub fn ports(netlist: &Path, name: &str) -> Result<Vec<String>, Error> {
+    let text = std::fs::read_to_string(netlist)
+        .map_err(|error| Error::new(format!("{}: {error}; run signoff extract first", netlist.display())))?;
+    for line in text.lines() {
+        let mut words = line.split_whitespace();
+        if words.next().is_some_and(|word| word.eq_ignore_ascii_case(".subckt")) && words.next() == Some(name) {
+            return Ok(words.map(str::to_string).collect());
+        }
+    }
+    Err(Error::new(format!("{}: no .subckt {name}", netlist.display())))
+}
+
+/// Every cell of the library, with its netlist under `extracted`.
+pub fn library(extracted: &Path) -> Result<Vec<CellDef>, Error> {
+    let mut found = Vec::new();
+    for cell in cells::library()? {
+        let netlist = extracted.join(format!("{}.spice", cell.name));
+        let ports = ports(&netlist, &cell.name)?;
+        let drawn: Vec<&str> = cell.pins.iter().map(|pin| pin.name.as_str()).collect();
+        if ports.iter().map(String::as_str).ne(drawn.iter().copied()) {
+            return Err(Error::new(format!("{}: the netlist's ports {ports:?} are not the drawn pins {drawn:?}", cell.name)));
+        }
+        let area_um2 = cell.width() as f64 * ROW_HEIGHT as f64 / 1e6;
+        let signals: Vec<String> = ports.iter().filter(|port| !SUPPLIES.contains(&port.as_str())).cloned().collect();
+        let (kind, output, inputs) = match cell.class {
+            CellClass::WellTap | CellClass::Spacer => {
+                if !signals.is_empty() {
+                    return Err(Error::new(format!("{}: a tap or fill cell has signal ports {signals:?}", cell.name)));
+                }
+                let kind = if cell.class == CellClass::WellTap { Kind::Tap } else { Kind::Fill };
+                (kind, None, Vec::new())
+            }
+            CellClass::Core | CellClass::TieHigh => {
+                let &(_, output, function) = FUNCTIONS
+                    .iter()
+                    .find(|(name, _, _)| *name == cell.name)
+                    .ok_or_else(|| Error::new(format!("{}: the characteriser has no function for it", cell.name)))?;
+                if !signals.iter().any(|signal| signal == output) {
+                    return Err(Error::new(format!("{}: no port {output}", cell.name)));
+                }
+                let inputs = signals.iter().filter(|signal| *signal != output).cloned().collect();
+                (Kind::Logic, Some((output.to_string(), function.to_string(), parse(function)?)), inputs)
+            }
+        };
+        found.push(CellDef { name: cell.name.clone(), kind, area_um2, netlist, ports, inputs, output });
+    }
+    Ok(found)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_missing_netlist_is_an_error() {
+        let error = library(Path::new("/nonexistent/extracted")).unwrap_err().to_string();
+        assert!(error.contains("INV_S1.spice") && error.contains("signoff extract"), "{error}");
+    }
+
+    #[test]
+    fn reads_the_ports_of_the_named_subcircuit() {
+        let path = std::env::temp_dir().join(format!("elstak-ports-{}.spice", std::process::id()));
+        std::fs::write(&path, "* x\n.subckt OTHER A Y\n.ends\n.SUBCKT INV_S1 A Y VDD VSS\n.ends\n").unwrap();
+        assert_eq!(ports(&path, "INV_S1").unwrap(), ["A", "Y", "VDD", "VSS"]);
+        assert!(ports(&path, "NAND2_S1").is_err());
+        std::fs::remove_file(&path).unwrap();
+    }
+
+    #[test]
+    fn every_logic_cell_of_the_library_has_a_function() {
+        for cell in cells::library().unwrap() {
+            if matches!(cell.class, CellClass::Core | CellClass::TieHigh) {
+                assert!(FUNCTIONS.iter().any(|(name, _, _)| *name == cell.name), "{}", cell.name);
+            }
+        }
+    }
+}

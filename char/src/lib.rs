@@ -1,0 +1,334 @@
+// Elstak characteriser
+
+pub mod cells;
+pub mod corner;
+pub mod deck;
+pub mod figures;
+pub mod liberty;
+pub mod logic;
+pub mod measure;
+pub mod pool;
+pub mod specify;
+pub mod wave;
+
+use std::path::{Path, PathBuf};
+
+use elstak_layout::Error;
+
+use crate::cells::CellDef;
+use crate::corner::{Corner, Kit};
+use crate::deck::{Dut, Run};
+use crate::liberty::{InputPin, LibCell, Library, OutputPin, Timing};
+use crate::logic::{arcs, Arc};
+use crate::measure::{Edge, Grid, Probes, Table};
+use crate::pool::Job;
+use crate::wave::Wave;
+
+/// Where the characteriser reads and writes, and how it runs ngspice.
+pub struct Options {
+    pub extracted: PathBuf,
+    pub limits: PathBuf,
+    pub out: PathBuf,
+    pub workers: usize,
+    pub ngspice: String,
+    pub pdk_root: Option<String>,
+}
+
+/// What one job is for, so that its runs can be measured once the pool is done.
+enum Purpose {
+    Arc { corner: usize, cell: usize, arc: Arc, runs: Vec<Run> },
+    Pins { corner: usize, cell: usize, runs: Vec<Run>, states: usize },
+}
+
+fn dut(cell: &CellDef) -> Dut<'_> {
+    Dut {
+        name: &cell.name,
+        netlist: &cell.netlist,
+        ports: &cell.ports,
+        inputs: &cell.inputs,
+        output: cell.output.as_ref().map(|(name, _, _)| name.as_str()),
+    }
+}
+
+fn read_wave(folder: &Path, run: &Run) -> Result<Wave, Error> {
+    let place = folder.join(&run.file).display().to_string();
+    let wave = Wave::parse(&pool::read(folder, &run.file)?, &place)?;
+    if wave.time().len() > deck::MAX_STEPS {
+        return Err(Error::new(format!("{place}: {} time points, past the limit of {}", wave.time().len(), deck::MAX_STEPS)));
+    }
+    if wave.end() < run.end() * (1.0 - 1e-9) {
+        return Err(Error::new(format!("{place}: the run stops at {:e} s, short of {:e} s", wave.end(), run.end())));
+    }
+    Ok(wave)
+}
+
+/// The tables of one arc: each case measured at every point, the worse case kept at each.
+fn measure_arc(folder: &Path, arc: &Arc, runs: &[Run], corner: &Corner, grid: &Grid, cell: &str) -> Result<[Table; 3], Error> {
+    let size = grid.slews.len() * grid.loads.len();
+    let mut worst: Option<[Table; 3]> = None;
+    for case in runs.chunks(size) {
+        let mut edges: Vec<Edge> = Vec::new();
+        for run in case {
+            let wave = read_wave(folder, run)?;
+            let (input, rises) = run.input.clone().ok_or_else(|| Error::new("an arc's run has no input"))?;
+            let (input, output) = (format!("v({input})"), format!("v({})", arc.output));
+            let probes = Probes { input: &input, output: &output, supply: "i(v_vdd)" };
+            let place = format!("{cell} {} at {}, {}", arc.input, corner.name, run.file);
+            let found = measure::edge(&wave, &probes, rises, arc.output_rises, corner.vdd, run.load)
+                .map_err(|error| Error::new(format!("{place}: {error}")))?;
+            grid.cover(found.transition, &place)?;
+            edges.push(found);
+        }
+        let shape = |pick: fn(&Edge) -> f64| Table(edges.chunks(grid.loads.len()).map(|row| row.iter().map(pick).collect()).collect());
+        let tables = [shape(|e| e.delay), shape(|e| e.transition), shape(|e| e.energy)];
+        worst = Some(match worst {
+            None => tables,
+            Some([d, t, e]) => [d.worst(&tables[0])?, t.worst(&tables[1])?, e.worst(&tables[2])?],
+        });
+    }
+    worst.ok_or_else(|| Error::new(format!("{cell}: arc from {} has no case", arc.input)))
+}
+
+/// "!A&B" for A low and B high.
+fn when(state: &[(String, bool)]) -> String {
+    state.iter().map(|(pin, high)| if *high { pin.clone() } else { format!("!{pin}") }).collect::<Vec<_>>().join("&")
+}
+
+/// Characterises every cell at every corner and writes one Liberty file a corner under
+/// out/lib, each with its slowest output edge in words. The ngspice runs stay under
+/// out/char/CORNER/CELL.JOB.
+pub fn characterise(options: &Options) -> Result<Vec<(PathBuf, String)>, Error> {
+    let cells = cells::library(&options.extracted)?;
+    let corners = corner::read_corners(&options.limits)?;
+    let kit = Kit::find(options.pdk_root.as_deref())?;
+    let grid = Grid::library();
+    let spiceinit = kit.spiceinit();
+    let absolute = |path: &Path| std::fs::canonicalize(path).map_err(|error| Error::new(format!("{}: {error}", path.display())));
+
+    let mut jobs = Vec::new();
+    let mut purposes = Vec::new();
+    for (corner_at, corner) in corners.iter().enumerate() {
+        for (cell_at, cell) in cells.iter().enumerate() {
+            let netlist = absolute(&cell.netlist)?;
+            let mut dut = dut(cell);
+            dut.netlist = &netlist;
+            let base = options.out.join("char").join(&corner.name);
+            let (deck, runs, states) = deck::pins_deck(corner, &kit, &dut, &grid);
+            jobs.push(Job { folder: base.join(format!("{}.pins", cell.name)), deck, spiceinit: spiceinit.clone() });
+            purposes.push(Purpose::Pins { corner: corner_at, cell: cell_at, runs, states });
+            if let Some((output, _, function)) = &cell.output {
+                for arc in arcs(output, function, &cell.inputs)? {
+                    let (deck, runs) = deck::arc_deck(corner, &kit, &dut, &arc, &grid);
+                    let edge = if arc.output_rises { "rise" } else { "fall" };
+                    let folder = base.join(format!("{}.{}_{edge}", cell.name, arc.input));
+                    jobs.push(Job { folder, deck, spiceinit: spiceinit.clone() });
+                    purposes.push(Purpose::Arc { corner: corner_at, cell: cell_at, arc, runs });
+                }
+            }
+        }
+    }
+    pool::run(&jobs, options.workers, &options.ngspice)?;
+
+    let mut libraries: Vec<Library> = corners
+        .iter()
+        .map(|corner| Library {
+            corner: corner.clone(),
+            grid: grid.clone(),
+            cells: cells
+                .iter()
+                .map(|cell| LibCell {
+                    name: cell.name.clone(),
+                    kind: cell.kind,
+                    area_um2: cell.area_um2,
+                    leakage: Vec::new(),
+                    inputs: Vec::new(),
+                    output: cell.output.as_ref().map(|(name, text, _)| OutputPin {
+                        name: name.clone(),
+                        function: text.clone(),
+                        timings: Vec::new(),
+                    }),
+                })
+                .collect(),
+        })
+        .collect();
+    let mut halves: Vec<(usize, usize, Arc, [Table; 3])> = Vec::new();
+    for (job, purpose) in jobs.iter().zip(purposes) {
+        match purpose {
+            Purpose::Pins { corner, cell, runs, states } => {
+                let def = &cells[cell];
+                let vdd = corners[corner].vdd;
+                let mut pins = Vec::new();
+                for input in &def.inputs {
+                    let (mut rise, mut fall) = (0.0f64, 0.0f64);
+                    for run in runs.iter().filter(|run| run.input.as_ref().is_some_and(|(pin, _)| pin == input)) {
+                        let wave = read_wave(&job.folder, run)?;
+                        let farads = measure::capacitance(&wave, &format!("i(v_{})", input.to_lowercase()), vdd)?;
+                        let rises = run.input.as_ref().is_some_and(|(_, rises)| *rises);
+                        if rises {
+                            rise = rise.max(farads);
+                        } else {
+                            fall = fall.max(farads);
+                        }
+                    }
+                    pins.push(InputPin { name: input.clone(), rise_capacitance: rise, fall_capacitance: fall });
+                }
+                let log = pool::read(&job.folder, pool::LOG)?;
+                let currents = measure::printed(&log, "leak", states)
+                    .map_err(|error| Error::new(format!("{}: {error}", job.folder.display())))?;
+                let leakage = logic::states(&def.inputs)
+                    .iter()
+                    .zip(currents)
+                    .map(|(state, amperes)| (when(state), -amperes * vdd))
+                    .collect();
+                let target = &mut libraries[corner].cells[cell];
+                target.inputs = pins;
+                target.leakage = leakage;
+            }
+            Purpose::Arc { corner, cell, arc, runs } => {
+                let tables = measure_arc(&job.folder, &arc, &runs, &corners[corner], &grid, &cells[cell].name)?;
+                halves.push((corner, cell, arc, tables));
+            }
+        }
+    }
+    // pair each input's rising and falling output into one timing group
+    for (at, (corner, cell, arc, tables)) in halves.iter().enumerate() {
+        if !arc.output_rises {
+            continue;
+        }
+        let (_, _, _, falls) = halves
+            .iter()
+            .skip(at + 1)
+            .find(|(c, k, other, _)| (c, k) == (corner, cell) && other.input == arc.input && !other.output_rises)
+            .ok_or_else(|| Error::new(format!("{}: no falling arc from {}", cells[*cell].name, arc.input)))?;
+        let timing = Timing {
+            related: arc.input.clone(),
+            sense: arc.sense,
+            cell_rise: tables[0].clone(),
+            rise_transition: tables[1].clone(),
+            rise_energy: tables[2].clone(),
+            cell_fall: falls[0].clone(),
+            fall_transition: falls[1].clone(),
+            fall_energy: falls[2].clone(),
+        };
+        if let Some(output) = libraries[*corner].cells[*cell].output.as_mut() {
+            output.timings.push(timing);
+        }
+    }
+
+    let folder = options.out.join("lib");
+    std::fs::create_dir_all(&folder).map_err(|error| Error::new(format!("{}: {error}", folder.display())))?;
+    let mut written = Vec::new();
+    for library in &libraries {
+        let path = folder.join(format!("{}.lib", library.corner.library_name()));
+        std::fs::write(&path, liberty::write(library)).map_err(|error| Error::new(format!("{}: {error}", path.display())))?;
+        written.push((path, largest_transition(library)));
+    }
+    Ok(written)
+}
+
+/// The slowest output edge of a library, in words: against max_transition, it shows how much
+/// of the slew index the cells use.
+pub fn largest_transition(library: &Library) -> String {
+    let mut largest = (0.0, String::from("no arc"));
+    for cell in &library.cells {
+        for timing in cell.output.iter().flat_map(|output| &output.timings) {
+            for (edge, table) in [("rise", &timing.rise_transition), ("fall", &timing.fall_transition)] {
+                for (row, values) in table.0.iter().enumerate() {
+                    for (column, &value) in values.iter().enumerate() {
+                        if value > largest.0 {
+                            let (slew, load) = (library.grid.slews[row], library.grid.loads[column]);
+                            let place = format!("{} {} {edge}, slew {} ns, load {} fF", cell.name, timing.related, slew * 1e9, load * 1e15);
+                            largest = (value, place);
+                        }
+                    }
+                }
+            }
+        }
+    }
+    format!(
+        "largest output transition {:.3} ns ({}); max_transition {} ns, max_capacitance {} fF",
+        largest.0 * 1e9,
+        largest.1,
+        library.grid.max_transition() * 1e9,
+        library.grid.max_capacitance() * 1e15
+    )
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// A run of the lightest load and sharpest slew.
+    fn short_run() -> Run {
+        Run { file: "w.txt".to_string(), input: None, levels: vec![], slew: 20e-12, load: 1e-15 }
+    }
+
+    fn wave_file(name: &str, rows: usize, end: f64) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("elstak-wave-{}-{name}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let mut text = String::from(" time v(y)\n");
+        for row in 0..rows {
+            text += &format!(" {:e} 0\n", end * row as f64 / (rows - 1) as f64);
+        }
+        std::fs::write(folder.join("w.txt"), text).unwrap();
+        folder
+    }
+
+    #[test]
+    fn a_run_of_the_step_limit_is_read_and_one_step_more_is_refused() {
+        let run = short_run();
+        assert!(read_wave(&wave_file("at", deck::MAX_STEPS, run.end()), &run).is_ok());
+        let error = read_wave(&wave_file("past", deck::MAX_STEPS + 1, run.end()), &run).unwrap_err();
+        assert!(error.to_string().contains("past the limit"), "{error}");
+    }
+
+    #[test]
+    fn a_run_that_stops_short_is_refused() {
+        let run = short_run();
+        assert!(read_wave(&wave_file("short", 100, run.end() * 0.99), &run).unwrap_err().to_string().contains("short of"));
+    }
+
+    fn library_of(transitions: [f64; 2]) -> Library {
+        let corner = Corner { name: "tt".into(), process: "tt".into(), vdd: 3.3, temp: 25.0, res: "typ".into(), cap: "typ".into(), hbt: "typ".into() };
+        let grid = Grid { slews: vec![1e-9], loads: vec![1e-15, 2e-15] };
+        let flat = Table(vec![vec![0.0, 0.0]]);
+        let cells = transitions
+            .iter()
+            .enumerate()
+            .map(|(at, &slow)| LibCell {
+                name: format!("C{at}"),
+                kind: liberty::Kind::Logic,
+                area_um2: 1.0,
+                leakage: vec![],
+                inputs: vec![],
+                output: Some(OutputPin {
+                    name: "Y".into(),
+                    function: "!A".into(),
+                    timings: vec![Timing {
+                        related: "A".into(),
+                        sense: logic::Sense::Negative,
+                        cell_rise: flat.clone(),
+                        rise_transition: Table(vec![vec![0.1e-9, slow]]),
+                        cell_fall: flat.clone(),
+                        fall_transition: flat.clone(),
+                        rise_energy: flat.clone(),
+                        fall_energy: flat.clone(),
+                    }],
+                }),
+            })
+            .collect();
+        Library { corner, grid, cells }
+    }
+
+    #[test]
+    fn names_the_slowest_edge_in_either_order() {
+        assert!(largest_transition(&library_of([2e-9, 3e-9])).starts_with("largest output transition 3.000 ns (C1 A rise, slew 1 ns, load 2 fF)"));
+        assert!(largest_transition(&library_of([3e-9, 2e-9])).starts_with("largest output transition 3.000 ns (C0 A rise, slew 1 ns, load 2 fF)"));
+    }
+
+    #[test]
+    fn names_states_as_liberty_conditions() {
+        assert_eq!(when(&[("A".to_string(), false), ("B".to_string(), true)]), "!A&B");
+        assert_eq!(when(&[]), "");
+    }
+}

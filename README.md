@@ -2,7 +2,7 @@
 
 Elstak is a thick-oxide standard-cell library for IHP SG13G2 at 3.3 V. Every cell is built from sg13_hv_nmos and sg13_hv_pmos with L = 0.45 um on a 0.42 um grid in 5.04 um rows, and every logic cell comes stacked (each transistor two in series) and non-stacked. The library serves a radiation-hardened control block beside the sg13g2_io pad ring, and it measures what stacking buys in bulk silicon.
 
-A Rust engine (engine/, cli/) draws each cell from symbolic transistor columns, wires it with a maze router on the 0.42 um grid (Metal1, and Metal2 where Metal1 is blocked), and writes GDS and LEF. Schematics and Verilog models in cells/ are written apart from the layout, so that LVS compares two independent views.
+A Rust engine (engine/, cli/) draws each cell from symbolic transistor columns, wires it with a maze router on the 0.42 um grid (Metal1, and Metal2 where Metal1 is blocked), and writes GDS and LEF. Schematics and Verilog models in cells/ are written apart from the layout, so that LVS compares two independent views. A characteriser (char/) runs ngspice on the netlists that `signoff extract` writes and produces one Liberty file for each corner of the specification, from which the Verilog models' specify blocks are generated.
 
 ## Building and testing
 
@@ -14,7 +14,7 @@ which writes build/gds/CELL.gds, build/lef/CELL.lef and build/lef/site.lef. Run 
 
     make test
 
-which runs the engine's own tests, the template probes (`signoff run signoff/probe.toml` on the drawn checks only) and then `signoff run signoff/elstak.toml`, and fails when any of them fails. The probes are two cells that are not in the library, CINV_S1 and TGMUX_S1, drawn to put the split gate contacts and the router's Metal2 jumpers through the kit's DRC and LVS before a library cell needs them.
+which extracts the cells (`signoff extract`), characterises them at tt and ss (`elstak char`, under a minute on 2 cores), regenerates the views made from the committed Liberty (`elstak specify`, `elstak datasheet`), and runs the own tests, the template probes (`signoff run signoff/probe.toml` on the drawn checks only) and then `signoff run signoff/elstak.toml`, and fails when any of them fails. The probes are two cells that are not in the library, CINV_S1 and TGMUX_S1, drawn to put the split gate contacts and the router's Metal2 jumpers through the kit's DRC and LVS before a library cell needs them.
 
 ## Sign-off
 
@@ -26,7 +26,8 @@ The project needs the `signoff` command, which judges the cells in the kit's DRC
 |---|---|
 | signoff | sign-off of every view |
 | cargo (Rust 1.95) | the engine and its tests |
-| KLayout, Magic, Netgen, ngspice | called by signoff |
+| ngspice 45 | the characteriser, and signoff |
+| KLayout, Magic, Netgen | called by signoff |
 | IHP SG13G2 PDK in $PDK_ROOT/ihp-sg13g2 | rules, models and kit cells |
 | make, patch, git | the build, and planting faults in copies |
 
@@ -34,13 +35,14 @@ The project needs the `signoff` command, which judges the cells in the kit's DRC
 
 | folder | contents |
 |---|---|
-| engine/, cli/ | layout engine and the `elstak` command |
+| engine/, char/, cli/ | layout engine, characteriser and the `elstak` command |
 | cells/ | schematics (.spice) and Verilog models (.v) |
 | benches/ | ngspice testbenches behind the specification rows |
 | lef/ | committed abstracts, equal to the rebuilt ones |
+| lib/ | committed Liberty, elstak_typ_3p30V_25C.lib and elstak_slow_3p30V_125C.lib, within 1% of the rebuilt ones |
 | signoff/ | elstak.toml, probe.toml, the locked elstak.limits.toml and pending |
-| doc/ | template, cells, design review and budget |
-| tests/cases/ | router cases and the probes' schematics |
+| doc/ | template, cells (with the generated datasheet table figures.rst), design review and budget |
+| tests/cases/ | router cases, the probes' schematics and a stand-in for a broken ngspice |
 | tests/faults/ | deliberate test bugs that signoff plants in copies |
 
 The `elstak` command draws one cell or the whole library:
@@ -49,3 +51,11 @@ The `elstak` command draws one cell or the whole library:
     elstak cell INV --drive 1 --stack on --spacing 0 --out build
 
 Bad input (an unknown family, a drive or stack setting the family lacks, a negative or unparsable spacing, a kit other than ihp-sg13g2) ends with one line that names the bad value and a non-zero exit, and writes no file.
+
+The characterising commands read and write these files by default:
+
+    elstak char --extracted build/extracted --limits signoff/elstak.limits.toml --out build --jobs N
+    elstak specify --lib lib/elstak_typ_3p30V_25C.lib --verilog cells --out build/verilog
+    elstak datasheet --lib lib/elstak_typ_3p30V_25C.lib --slow lib/elstak_slow_3p30V_125C.lib --out build/doc/figures.rst
+
+`elstak char` runs as many ngspice processes as there are cores (or N), each with one thread, in run folders under build/char, and writes build/lib/*.lib only when every run has been measured. After a layout or characteriser change, `make lef` and `make lib` copy the rebuilt abstracts, Liberty, Verilog models and datasheet table over the committed ones, which `signoff`'s rebuilt check compares.
