@@ -25,7 +25,7 @@ lef: cells
 	cp build/lef/*.lef lef/
 
 extract: cells
-	signoff extract $(CONFIG)
+	time signoff extract $(CONFIG)
 
 # Characterise every cell at every locked corner from the extracted netlists into build/lib.
 char: engine

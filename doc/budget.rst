@@ -1,7 +1,7 @@
 Budget
 ======
 
-CI must end within 60 minutes on a machine with 2 cores, and within 25 minutes while the library holds only its combinational cells. Drawing every cell must take less than 10 seconds on one core. Each stage below was timed by ``.ci/run`` itself, which prints the table at the end of every run, and ``make test`` prints the time of each of its three parts.
+CI must end within 60 minutes on a machine with 2 cores, and within 30 minutes while the library holds only its combinational cells. Characterising INV_S1, NAND2_S1 and TIEHI (with TAP and FILL, which have only leakage) at both corners must take at most 4 minutes on 2 cores. Drawing every cell must take less than 10 seconds on one core. Each stage below was timed by ``.ci/run`` itself, which prints the table at the end of every run, and ``make test`` prints the time of each of its parts.
 
 Runs
 ----
@@ -16,22 +16,28 @@ CI run 0bc6068     ``.ci/run`` on a clean clone of commit 0bc6068, 2026-12-20, h
                    registry, so the engine build includes fetching its crates
 CI run dbd4725     the same on commit dbd4725, 2026-12-20, with NAND2_S1, the router and
                    the template probes
+CI run 1dbaadb     the same on commit 1dbaadb, 2026-12-20, with the characteriser, both
+                   Liberty files and the generated specify blocks
 =================  ==========================================================================
 
 Stage times
 -----------
 
-==============================  ===========  ================  ================
-Stage                           Budget       CI run 0bc6068    CI run dbd4725
-==============================  ===========  ================  ================
-install and engine build        5 min        68 s              82 s
-draw all cells                  10 s         below 1 s         below 1 s
-own tests                       5 min        part of the next  7 s
-template probes                 none set     not built         24 s
-``signoff run``                 31 min       36 s              38 s
-total                           25 min       104 s             151 s
-==============================  ===========  ================  ================
+==============================  ===========  ================  ================  ================
+Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb
+==============================  ===========  ================  ================  ================
+install and engine build        5 min        68 s              82 s              89 s
+draw all cells                  10 s         below 1 s         below 1 s         below 1 s
+``signoff extract``             1 min        not built         not built         not timed
+characterisation, 2 corners     4 min        not built         not built         49 s
+own tests                       5 min        part of the next  7 s               25 s
+template probes                 none set     not built         24 s              34 s
+``signoff run``                 31 min       36 s              38 s              57 s
+total                           30 min       104 s             151 s             258 s
+==============================  ===========  ================  ================  ================
+
+In CI run 1dbaadb the "char, tests and signoff" stage of ``.ci/run`` took 169 s, and ``make test`` timed its parts within it. Characterisation ran 30 ngspice processes, 15 a corner (two arcs of INV_S1, four of NAND2_S1 and one pins-and-leakage job for each of the five cells), two at a time; it used 93 CPU-s. The own tests include compiling them, and the two that run ngspice (``char/tests/second.rs``) took 8 s of them. The slowest ``signoff`` checks were arcs (36 s), abutment (34 s), logic (31 s) and spec (29 s), which run side by side, and the stack_node_cut fault took 19 s.
 
 In CI run dbd4725 the own tests include compiling them. The slowest ``signoff`` checks of the library were logic (29 s), abutment (27 s), spec (26 s) and drc (23 s), which run side by side, and the stack_node_cut fault took 9 s. The probes' run (``signoff/probe.toml``) covers drc, abutment, lvs, pex, lef and original on CINV_S1 and TGMUX_S1.
 
-On one core (``taskset -c 0``) and timed with GNU time, the engine drew all five library cells in under 0.01 s, and TGMUX_S1, the heaviest probe with its three Metal2 jumpers, in under 0.01 s too, on the build of CI run dbd4725. Stages of the plan that are not built yet (extraction for the characteriser, characterisation, the block) are not in the table.
+On one core (``taskset -c 0``) and timed with GNU time, the engine drew all five library cells in under 0.01 s, and TGMUX_S1, the heaviest probe with its three Metal2 jumpers, in under 0.01 s too, on the build of CI run dbd4725. The block is not built yet, so it is not in the table.

@@ -295,6 +295,15 @@ mod tests {
     }
 
     #[test]
+    fn slews_that_never_settle_are_refused() {
+        // the rise transition is 1 ns less the input slew, so the chain swings for ever
+        let falling = LibTable { grid: Grid { slews: vec![1e-12, 1e-9], loads: vec![1e-15, 1e-12] }, values: Table(vec![vec![1e-9 - 1e-12; 2], vec![0.0; 2]]) };
+        let passing = LibTable { grid: Grid { slews: vec![1e-12, 1e-9], loads: vec![1e-15, 1e-12] }, values: Table(vec![vec![1e-12; 2], vec![1e-9; 2]]) };
+        let tables = [flat(1e-10), falling, flat(1e-10), passing, flat(0.0), flat(0.0)];
+        assert!(fo4(&tables, true, 40e-15, "A").unwrap_err().to_string().contains("do not settle"));
+    }
+
+    #[test]
     fn a_load_off_the_table_is_refused() {
         let tables = [flat(1e-10), flat(1e-10), flat(1e-10), flat(1e-10), flat(0.0), flat(0.0)];
         assert!(fo4(&tables, true, 2e-12, "A").is_err());

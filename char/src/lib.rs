@@ -159,18 +159,22 @@ pub fn characterise(options: &Options) -> Result<Vec<(PathBuf, String)>, Error> 
                 let vdd = corners[corner].vdd;
                 let mut pins = Vec::new();
                 for input in &def.inputs {
-                    let (mut rise, mut fall) = (0.0f64, 0.0f64);
+                    let (mut rises, mut falls) = (Vec::new(), Vec::new());
                     for run in runs.iter().filter(|run| run.input.as_ref().is_some_and(|(pin, _)| pin == input)) {
                         let wave = read_wave(&job.folder, run)?;
                         let farads = measure::capacitance(&wave, &format!("i(v_{})", input.to_lowercase()), vdd)?;
-                        let rises = run.input.as_ref().is_some_and(|(_, rises)| *rises);
-                        if rises {
-                            rise = rise.max(farads);
+                        if run.input.as_ref().is_some_and(|(_, rises)| *rises) {
+                            rises.push(farads);
                         } else {
-                            fall = fall.max(farads);
+                            falls.push(farads);
                         }
                     }
-                    pins.push(InputPin { name: input.clone(), rise_capacitance: rise, fall_capacitance: fall });
+                    let place = format!("{} {input} at {}", def.name, corners[corner].name);
+                    pins.push(InputPin {
+                        name: input.clone(),
+                        rise_capacitance: measure::greatest(&rises, &place)?,
+                        fall_capacitance: measure::greatest(&falls, &place)?,
+                    });
                 }
                 let log = pool::read(&job.folder, pool::LOG)?;
                 let currents = measure::printed(&log, "leak", states)
@@ -288,14 +292,15 @@ mod tests {
         assert!(read_wave(&wave_file("short", 100, run.end() * 0.99), &run).unwrap_err().to_string().contains("short of"));
     }
 
-    fn library_of(transitions: [f64; 2]) -> Library {
+    /// Two cells, each with its rising and falling transition at the heavier load.
+    fn library_of(transitions: [(f64, f64); 2]) -> Library {
         let corner = Corner { name: "tt".into(), process: "tt".into(), vdd: 3.3, temp: 25.0, res: "typ".into(), cap: "typ".into(), hbt: "typ".into() };
         let grid = Grid { slews: vec![1e-9], loads: vec![1e-15, 2e-15] };
         let flat = Table(vec![vec![0.0, 0.0]]);
         let cells = transitions
             .iter()
             .enumerate()
-            .map(|(at, &slow)| LibCell {
+            .map(|(at, &(rise, fall))| LibCell {
                 name: format!("C{at}"),
                 kind: liberty::Kind::Logic,
                 area_um2: 1.0,
@@ -308,9 +313,9 @@ mod tests {
                         related: "A".into(),
                         sense: logic::Sense::Negative,
                         cell_rise: flat.clone(),
-                        rise_transition: Table(vec![vec![0.1e-9, slow]]),
+                        rise_transition: Table(vec![vec![0.1e-9, rise]]),
                         cell_fall: flat.clone(),
-                        fall_transition: flat.clone(),
+                        fall_transition: Table(vec![vec![0.1e-9, fall]]),
                         rise_energy: flat.clone(),
                         fall_energy: flat.clone(),
                     }],
@@ -322,8 +327,11 @@ mod tests {
 
     #[test]
     fn names_the_slowest_edge_in_either_order() {
-        assert!(largest_transition(&library_of([2e-9, 3e-9])).starts_with("largest output transition 3.000 ns (C1 A rise, slew 1 ns, load 2 fF)"));
-        assert!(largest_transition(&library_of([3e-9, 2e-9])).starts_with("largest output transition 3.000 ns (C0 A rise, slew 1 ns, load 2 fF)"));
+        let named = |transitions| largest_transition(&library_of(transitions));
+        assert!(named([(2e-9, 1e-9), (3e-9, 1e-9)]).starts_with("largest output transition 3.000 ns (C1 A rise, slew 1 ns, load 2 fF)"));
+        assert!(named([(3e-9, 1e-9), (2e-9, 1e-9)]).starts_with("largest output transition 3.000 ns (C0 A rise, slew 1 ns, load 2 fF)"));
+        assert!(named([(2e-9, 2.5e-9), (1e-9, 1e-9)]).starts_with("largest output transition 2.500 ns (C0 A fall,"));
+        assert!(named([(2.5e-9, 2e-9), (1e-9, 1e-9)]).starts_with("largest output transition 2.500 ns (C0 A rise,"));
     }
 
     #[test]

@@ -445,6 +445,22 @@ mod tests {
         assert_eq!(number(25.0), "25");
     }
 
+    fn one_pin(rise: f64, fall: f64) -> String {
+        let corner = Corner { name: "tt".into(), process: "tt".into(), vdd: 3.3, temp: 25.0, res: "typ".into(), cap: "typ".into(), hbt: "typ".into() };
+        let pin = InputPin { name: "A".into(), rise_capacitance: rise, fall_capacitance: fall };
+        let cell = LibCell { name: "X".into(), kind: Kind::Logic, area_um2: 1.0, leakage: vec![], inputs: vec![pin], output: None };
+        write(&Library { corner, grid: Grid::library(), cells: vec![cell] })
+    }
+
+    #[test]
+    fn capacitance_is_the_greater_sense_in_either_order() {
+        for text in [one_pin(2e-15, 3e-15), one_pin(3e-15, 2e-15)] {
+            let library = read(&text).unwrap();
+            let pin = library.named("cell", "X").unwrap().named("pin", "A").unwrap();
+            assert_eq!(pin.number("capacitance").unwrap(), 0.003);
+        }
+    }
+
     #[test]
     fn reads_groups_attributes_and_tables() {
         let text = "/* c */ library (x) {\n  time_unit : \"1ns\";\n  capacitive_load_unit (1, pf);\n  cell (INV) {\n    area : 12.7;\n    pin (Y) {\n      function : \"!A\";\n      timing () {\n        cell_rise (t) {\n          index_1 (\"0.1, 0.2\");\n          values ( \\\n            \"1, 2\", \\\n            \"3, 4\" \\\n          );\n        }\n      }\n    }\n  }\n}\n";

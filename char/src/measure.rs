@@ -102,6 +102,12 @@ pub fn capacitance(wave: &Wave, source: &str, vdd: f64) -> Result<f64, Error> {
     Ok(charge.abs() / vdd)
 }
 
+/// The greatest of some measurements, such as a pin's capacitance over side states; none is an
+/// error, never a zero.
+pub fn greatest(values: &[f64], place: &str) -> Result<f64, Error> {
+    values.iter().copied().reduce(f64::max).ok_or_else(|| Error::new(format!("{place}: nothing was measured")))
+}
+
 /// A table over input slew (rows) and load (columns).
 #[derive(Clone, Debug, PartialEq)]
 pub struct Table(pub Vec<Vec<f64>>);
@@ -213,6 +219,13 @@ mod tests {
         assert_eq!(a.worst(&b).unwrap(), expected);
         assert_eq!(b.worst(&a).unwrap(), expected);
         assert!(a.worst(&Table(vec![vec![1.0]])).is_err());
+    }
+
+    #[test]
+    fn the_greatest_wins_in_either_order_and_none_is_refused() {
+        assert_eq!(greatest(&[10.8e-15, 7.6e-15], "A").unwrap(), 10.8e-15);
+        assert_eq!(greatest(&[7.6e-15, 10.8e-15], "A").unwrap(), 10.8e-15);
+        assert!(greatest(&[], "A").unwrap_err().to_string().contains("nothing was measured"));
     }
 
     #[test]

@@ -121,3 +121,11 @@ fn missing_value_is_refused() {
     let (ok, stderr, files) = elstak("missing", &["cell", "INV", "--drive"]);
     assert!(!ok && files.is_empty(), "{stderr}");
 }
+
+#[test]
+fn characterising_options_are_checked() {
+    assert_refused("char_jobs", &["char", "--jobs", "0"], "jobs '0'");
+    assert_refused("char_option", &["char", "--corner", "tt"], "'--corner'");
+    assert_refused("specify_lib", &["specify", "--lib", "/nonexistent/nokit.lib"], "/nonexistent/nokit.lib");
+    assert_refused("datasheet_lib", &["datasheet", "--lib", "/nonexistent/nokit.lib"], "/nonexistent/nokit.lib");
+}

@@ -14,7 +14,7 @@ which writes build/gds/CELL.gds, build/lef/CELL.lef and build/lef/site.lef. Run 
 
     make test
 
-which extracts the cells (`signoff extract`), characterises them at tt and ss (`elstak char`, under a minute on 2 cores), regenerates the views made from the committed Liberty (`elstak specify`, `elstak datasheet`), and runs the own tests, the template probes (`signoff run signoff/probe.toml` on the drawn checks only) and then `signoff run signoff/elstak.toml`, and fails when any of them fails. The probes are two cells that are not in the library, CINV_S1 and TGMUX_S1, drawn to put the split gate contacts and the router's Metal2 jumpers through the kit's DRC and LVS before a library cell needs them.
+which extracts the cells (`signoff extract`), characterises them at tt and ss (`elstak char`, 49 s on 2 cores in CI run 1dbaadb), regenerates the views made from the committed Liberty (`elstak specify`, `elstak datasheet`), and runs the own tests, the template probes (`signoff run signoff/probe.toml` on the drawn checks only) and then `signoff run signoff/elstak.toml`, and fails when any of them fails. The probes are two cells that are not in the library, CINV_S1 and TGMUX_S1, drawn to put the split gate contacts and the router's Metal2 jumpers through the kit's DRC and LVS before a library cell needs them.
 
 ## Sign-off
 
