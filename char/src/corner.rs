@@ -146,6 +146,12 @@ impl Kit {
     }
 }
 
+/// The typical corner of the specification, for tests that need one.
+#[cfg(test)]
+pub(crate) fn typical() -> Corner {
+    Corner { name: "tt".into(), process: "tt".into(), vdd: 3.3, temp: 25.0, res: "typ".into(), cap: "typ".into(), hbt: "typ".into() }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -159,25 +159,37 @@ pub fn pins_deck(corner: &Corner, kit: &Kit, dut: &Dut, grid: &Grid) -> (String,
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::corner::typical;
     use crate::logic::{arcs, parse};
     use std::path::PathBuf;
-
-    fn corner() -> Corner {
-        Corner { name: "tt".into(), process: "tt".into(), vdd: 3.3, temp: 25.0, res: "typ".into(), cap: "typ".into(), hbt: "typ".into() }
-    }
 
     fn kit() -> Kit {
         Kit { models: PathBuf::from("/kit/models"), osdi: vec![PathBuf::from("/kit/osdi/psp103.osdi")] }
     }
 
+    /// NAND2_S1's ports, inputs and netlist, which a Dut borrows.
+    struct Nand2 {
+        ports: Vec<String>,
+        inputs: Vec<String>,
+        netlist: PathBuf,
+    }
+
+    impl Nand2 {
+        fn new() -> Nand2 {
+            let names = |list: &[&str]| list.iter().map(|name| name.to_string()).collect();
+            Nand2 { ports: names(&["A", "B", "Y", "VDD", "VSS"]), inputs: names(&["A", "B"]), netlist: PathBuf::from("NAND2_S1.spice") }
+        }
+
+        fn dut(&self) -> Dut<'_> {
+            Dut { name: "NAND2_S1", netlist: &self.netlist, ports: &self.ports, inputs: &self.inputs, output: Some("Y") }
+        }
+    }
+
     #[test]
     fn an_arc_deck_sweeps_every_point_with_its_side_state() {
-        let inputs = vec!["A".to_string(), "B".to_string()];
-        let ports: Vec<String> = ["A", "B", "Y", "VDD", "VSS"].iter().map(|p| p.to_string()).collect();
-        let netlist = PathBuf::from("NAND2_S1.spice");
-        let dut = Dut { name: "NAND2_S1", netlist: &netlist, ports: &ports, inputs: &inputs, output: Some("Y") };
-        let found = arcs("Y", &parse("!(A&B)").unwrap(), &inputs).unwrap();
-        let (deck, runs) = arc_deck(&corner(), &kit(), &dut, &found[1], &Grid::library());
+        let nand2 = Nand2::new();
+        let found = arcs("Y", &parse("!(A&B)").unwrap(), &nand2.inputs).unwrap();
+        let (deck, runs) = arc_deck(&typical(), &kit(), &nand2.dut(), &found[1], &Grid::library());
         assert_eq!(runs.len(), 49);
         assert!(deck.contains(".lib /kit/models/cornerMOShv.lib mos_tt"));
         assert!(deck.contains("xdut A B Y VDD VSS NAND2_S1"));
@@ -190,11 +202,8 @@ mod tests {
 
     #[test]
     fn a_pins_deck_covers_every_state() {
-        let inputs = vec!["A".to_string(), "B".to_string()];
-        let ports: Vec<String> = ["A", "B", "Y", "VDD", "VSS"].iter().map(|p| p.to_string()).collect();
-        let netlist = PathBuf::from("NAND2_S1.spice");
-        let dut = Dut { name: "NAND2_S1", netlist: &netlist, ports: &ports, inputs: &inputs, output: Some("Y") };
-        let (deck, runs, states) = pins_deck(&corner(), &kit(), &dut, &Grid::library());
+        let nand2 = Nand2::new();
+        let (deck, runs, states) = pins_deck(&typical(), &kit(), &nand2.dut(), &Grid::library());
         assert_eq!((runs.len(), states), (8, 4));
         assert!(deck.contains("print elstak_leak_3"));
     }

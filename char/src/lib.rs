@@ -103,6 +103,14 @@ pub fn characterise(options: &Options) -> Result<Vec<(PathBuf, String)>, Error> 
     let kit = Kit::find(options.pdk_root.as_deref())?;
     let grid = Grid::library();
     let spiceinit = kit.spiceinit();
+    // a failed run leaves no Liberty of an earlier one behind
+    let folder = options.out.join("lib");
+    for corner in &corners {
+        let path = folder.join(format!("{}.lib", corner.library_name()));
+        if path.exists() {
+            std::fs::remove_file(&path).map_err(|error| Error::new(format!("{}: {error}", path.display())))?;
+        }
+    }
     let absolute = |path: &Path| std::fs::canonicalize(path).map_err(|error| Error::new(format!("{}: {error}", path.display())));
 
     let mut jobs = Vec::new();
@@ -219,7 +227,6 @@ pub fn characterise(options: &Options) -> Result<Vec<(PathBuf, String)>, Error> 
         }
     }
 
-    let folder = options.out.join("lib");
     std::fs::create_dir_all(&folder).map_err(|error| Error::new(format!("{}: {error}", folder.display())))?;
     let mut written = Vec::new();
     for library in &libraries {
@@ -294,7 +301,7 @@ mod tests {
 
     /// Two cells, each with its rising and falling transition at the heavier load.
     fn library_of(transitions: [(f64, f64); 2]) -> Library {
-        let corner = Corner { name: "tt".into(), process: "tt".into(), vdd: 3.3, temp: 25.0, res: "typ".into(), cap: "typ".into(), hbt: "typ".into() };
+        let corner = corner::typical();
         let grid = Grid { slews: vec![1e-9], loads: vec![1e-15, 2e-15] };
         let flat = Table(vec![vec![0.0, 0.0]]);
         let cells = transitions

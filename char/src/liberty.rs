@@ -446,10 +446,9 @@ mod tests {
     }
 
     fn one_pin(rise: f64, fall: f64) -> String {
-        let corner = Corner { name: "tt".into(), process: "tt".into(), vdd: 3.3, temp: 25.0, res: "typ".into(), cap: "typ".into(), hbt: "typ".into() };
         let pin = InputPin { name: "A".into(), rise_capacitance: rise, fall_capacitance: fall };
         let cell = LibCell { name: "X".into(), kind: Kind::Logic, area_um2: 1.0, leakage: vec![], inputs: vec![pin], output: None };
-        write(&Library { corner, grid: Grid::library(), cells: vec![cell] })
+        write(&Library { corner: crate::corner::typical(), grid: Grid::library(), cells: vec![cell] })
     }
 
     #[test]

@@ -21,8 +21,16 @@ fn options(name: &str, extracted: &str, ngspice: &str) -> Options {
     }
 }
 
+/// A Liberty file of an earlier run, which a failed run must remove.
+fn stale(options: &Options) {
+    let folder = options.out.join("lib");
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("elstak_typ_3p30V_25C.lib"), "library (stale) {\n}\n").unwrap();
+}
+
 fn no_liberty_in(options: &Options) {
-    assert!(!options.out.join("lib").exists(), "{} holds Liberty from a failed run", options.out.display());
+    let found = std::fs::read_dir(options.out.join("lib")).map(|entries| entries.count()).unwrap_or(0);
+    assert_eq!(found, 0, "{} holds Liberty after a failed run", options.out.display());
 }
 
 #[test]
@@ -36,6 +44,7 @@ fn a_missing_netlist_fails() {
 #[test]
 fn ngspice_missing_from_path_fails() {
     let options = options("no_ngspice", "build/extracted", "nonexistent-ngspice");
+    stale(&options);
     let error = characterise(&options).unwrap_err().to_string();
     assert!(error.contains("cannot run nonexistent-ngspice"), "{error}");
     no_liberty_in(&options);
@@ -44,6 +53,7 @@ fn ngspice_missing_from_path_fails() {
 #[test]
 fn a_run_that_writes_nothing_fails() {
     let options = options("silent_ngspice", "build/extracted", "true");
+    stale(&options);
     let error = characterise(&options).unwrap_err().to_string();
     assert!(error.contains(".txt"), "{error}");
     no_liberty_in(&options);
