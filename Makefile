@@ -7,7 +7,7 @@ CONFIG := signoff/elstak.toml
 PROBES := CINV TGMUX
 PROBE_CHECKS := drc,abutment,lvs,pex,lef,original
 
-.PHONY: all engine cells probes lef extract char views lib unit probe signoff test clean
+.PHONY: all engine cells probes lef extract char views lib qcrit unit probe signoff test clean
 
 all: cells
 
@@ -52,6 +52,10 @@ probe: cells probes
 
 signoff: cells
 	time signoff run $(CONFIG)
+
+# The critical-charge bench on the flip-flops' schematics at both corners, as signoff runs it.
+qcrit: engine
+	for corner in tt ss; do time $(ELSTAK) qcrit --corner $$corner || exit 1; done
 
 # The own tests read the extracted netlists and the committed Liberty.
 test: cells

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan went through a design review that looked for failures in ordinary operation, at limits and mode changes, and against the budgets. A second reading of the plan and the specification added the case at the end. The tables hold each finding, its fix and what covers it today. A finding whose part is not built yet points at its row in ``signoff/pending``.
+Before any design work, the plan went through a design review that looked for failures in ordinary operation, at limits and mode changes, and against the budgets. A second review of the plan's hardening study added findings 13 to 20. The tables hold each finding, its fix and what covers it today. A finding whose part is not built yet points at its row in ``signoff/pending``.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - serious
      - The critical-charge study takes about 43 minutes on 2 cores and would run twice.
      - The ``signoff`` bench is the only run. Runs start from .ic and last 5.5 ns, and one whole run is timed before the budget is fixed.
-     - not built yet: ``plan:study:hardening``, ``plan:study:qcrit_budget``
+     - the bench behind qcrit_gain, timed on 2 cores on the Budget page; the full table is not built yet: ``plan:study:hardening``
    * - 3
      - serious
      - A logical-effort check at the fit's own h = 4 point cannot fail, because tau cancels.
@@ -76,20 +76,57 @@ First review
      - GPL_TIMING_DRIVEN = 0 and dont_touch on the block's instances.
      - not built yet: ``plan:block:orfs``
 
-Second reading
---------------
+Second review
+-------------
+
+The second review read the hardening study once more, with short schematic simulations of a clocked-inverter flip-flop at ss. Findings 13 to 15 are built: the critical-charge bench (``elstak qcrit``) and the choice of DFFR_S1's circuit, described on the Hardening page.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 36 32 28
+   :widths: 4 8 30 30 28
 
    * - #
-     - Case
-     - Rule
-     - State
-   * - 1
-     - The critical-charge study leaves D free. If D equals the stored value, a strike on a clock node reopens a latch that reloads the same value, so the node reads "> 10 pC" and qcrit_gain never counts it.
-     - In all four states D is held at the opposite of the stored value, with the master settled to the clock phase. This adds no runs.
-     - holds for the plan as written; not built yet: ``plan:study:qcrit_d_opposite``
-
-The case was found by reading and has not been simulated, because DFFR_S1 and DFFR_N1 are not drawn yet.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - serious
+     - D was left free. With D equal to the stored value, a strike that opens a latch reloads the same value, so a clock node reads "> 10 pC" and qcrit_gain never counts it.
+     - In all four states D is held at the opposite of the stored value, with the master settled to the clock phase.
+     - the bench's settle deck and strike decks; the unit test ``a_strike_deck_holds_d_opposite_the_stored_value``. In the runs on the Hardening page, the clock nodes C and CN are struck in every state.
+   * - 14
+     - serious
+     - DFFR_S1 was to be drawn before the study that may change it. The equal-width stack can lose to the plain flip-flop in bulk, because a strike on a storage node's own junction is not blocked and the stack halves the restoring current.
+     - DFFR_S1's circuit is chosen on schematics first. The equal-width twin is always reported, wider restoring stacks or split storage nodes are the further candidates, and the margin is 1.10 at both corners.
+     - the Hardening page: the twin reaches 1.07 at tt and misses, and the chosen circuit widens the master keeper's pull-up. ``char/tests/dffr.rs`` holds the twin to DFFR_N1 and the chosen circuit to its candidate.
+   * - 15
+     - serious
+     - The study did not fit CI: 2,480 runs a corner would take 26 to 36 minutes on 2 cores for both corners.
+     - The sign-off bench finds each flip-flop's weakest node exactly. It strikes each pair once at the least charge so far and bisects only the pairs that upset. The full table runs outside CI.
+     - the bench's time on 2 cores on the Budget page; the full table is not built yet: ``plan:study:hardening``
+   * - 16
+     - serious
+     - The stack_short fault could not show a drop: with the clock high the slave is transparent, and a split storage node does not upset from one strike at all.
+     - The shorted device is chosen once the circuit is fixed, next to a node that upsets on its own in a state where its latch holds. The clean and patched netlists are bisected in that state.
+     - not built yet: ``plan:fault:stack_short``, which comes with DFFR_S1's layout
+   * - 17
+     - serious
+     - Added corners would break the 60-minute CI: four corners would take 72 to 82 minutes.
+     - A corner is locked only after a CI run on 2 cores with every corner ends within 60 minutes.
+     - not built yet: ``plan:corner:ff``, ``plan:corner:ss_3v0``
+   * - 18
+     - minor
+     - No release can be tagged while later releases' rows are pending.
+     - None: the rule stands, and the releases are milestones of work until the list is empty.
+     - ``signoff/pending`` itself
+   * - 19
+     - minor
+     - The faults were scheduled a release after DFFR_S1.
+     - All four [[fault]] entries come with DFFR_S1's layout.
+     - not built yet: ``plan:fault:stack_short``, ``plan:fault:d_rn_swap``, ``plan:fault:d_rn_swap_both`` (stack_node_cut is built)
+   * - 20
+     - minor
+     - The guard on DFFR_N1's widths compared DFFR_N1 with itself, so halving its keeper would lower the bar.
+     - DFFR_N1's widths are fixed in a table before any candidate runs, at the full row width unless function needs less, and an own test compares the schematic with the table.
+     - ``tests/cases/dffr/DFFR_N1.widths`` and the test ``dffr_n1_has_the_widths_of_its_table``

@@ -4,10 +4,12 @@ pub mod cells;
 pub mod corner;
 pub mod deck;
 pub mod figures;
+pub mod flipflop;
 pub mod liberty;
 pub mod logic;
 pub mod measure;
 pub mod pool;
+pub mod qcrit;
 pub mod specify;
 pub mod wave;
 

@@ -5,7 +5,8 @@ use std::process::ExitCode;
 
 use elstak_layout::layout::Cell;
 use elstak_layout::template::{ROW_HEIGHT, SITE_WIDTH};
-use elstak_char::{figures, liberty, specify};
+use elstak_char::corner::{read_corners, Kit};
+use elstak_char::{figures, flipflop, liberty, qcrit, specify};
 use elstak_layout::{cells, gds, lef, Error};
 
 const KIT: &str = "ihp-sg13g2";
@@ -14,7 +15,9 @@ const USAGE: &str = "usage: elstak library [--out DIR] [--kit KIT]
        elstak cell FAMILY [--drive N] [--stack on|off] [--spacing UM] [--out DIR] [--kit KIT]
        elstak char [--extracted DIR] [--limits FILE] [--out DIR] [--jobs N]
        elstak specify [--lib FILE] [--verilog DIR] [--out DIR]
-       elstak datasheet [--lib FILE] [--slow FILE] [--kit-lib FILE] [--out FILE]";
+       elstak datasheet [--lib FILE] [--slow FILE] [--kit-lib FILE] [--out FILE]
+       elstak qcrit [--plain FILE] [--stacked FILE] [--corner NAME] [--limits FILE] [--out DIR] [--jobs N]
+       elstak qcrit --signoff";
 
 const TYPICAL: &str = "lib/elstak_typ_3p30V_25C.lib";
 const SLOW: &str = "lib/elstak_slow_3p30V_125C.lib";
@@ -139,15 +142,31 @@ fn characterise(args: &[String]) -> Result<(), Error> {
 fn write_specify(args: &[String]) -> Result<(), Error> {
     let values = named(args, &[("--lib", TYPICAL), ("--verilog", "cells"), ("--out", "build/verilog")])?;
     let library = read_liberty(Path::new(&values[0]))?;
+    let folder = Path::new(&values[1]);
+    let mut models: Vec<PathBuf> = std::fs::read_dir(folder)
+        .map_err(|error| Error::new(format!("{}: {error}", folder.display())))?
+        .filter_map(|entry| entry.ok().map(|entry| entry.path()))
+        .filter(|path| path.extension().is_some_and(|ext| ext == "v"))
+        .collect();
+    models.sort();
+    // every library cell needs its model; a model of a cell that the Liberty lacks keeps no block
     for cell in cells::library()? {
-        let source_path = Path::new(&values[1]).join(format!("{}.v", cell.name));
-        let source = read_text(&source_path)?;
-        let block = match library.named("cell", &cell.name) {
-            Some(_) => specify::block(&library, &cell.name, &values[0])?,
-            None => return Err(Error::new(format!("{}: no cell {}", values[0], cell.name))),
+        if !models.iter().any(|path| path.file_stem().is_some_and(|stem| *stem == *cell.name)) {
+            return Err(Error::new(format!("{}: no Verilog model {}.v", folder.display(), cell.name)));
+        }
+    }
+    for source_path in &models {
+        let name = source_path.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
+        let source = read_text(source_path)?;
+        let block = match library.named("cell", &name) {
+            Some(_) => specify::block(&library, &name, &values[0])?,
+            None => {
+                println!("{name}: not in {}, so its model has no specify block", values[0]);
+                None
+            }
         };
         let text = specify::replace(&source, block.as_deref(), &source_path.display().to_string())?;
-        let path = Path::new(&values[2]).join(format!("{}.v", cell.name));
+        let path = Path::new(&values[2]).join(format!("{name}.v"));
         write_text(&path, &text)?;
         println!("wrote {}", path.display());
     }
@@ -163,6 +182,58 @@ fn write_datasheet(args: &[String]) -> Result<(), Error> {
     let text = figures::datasheet(&typical, &slow, &kit, &KIT_TWINS, &source)?;
     write_text(Path::new(&values[3]), &text)?;
     println!("wrote {}", values[3]);
+    Ok(())
+}
+
+/// The critical-charge bench on DFFR_N1 and DFFR_S1: from signoff's environment, or from two
+/// netlists at a corner of the specification.
+fn critical_charge(args: &[String]) -> Result<(), Error> {
+    let cores = elstak_char::pool::cores().to_string();
+    let kit = || Kit::find(std::env::var("PDK_ROOT").ok().as_deref());
+    let (setup, plain, stacked, workers) = if args == ["--signoff"] {
+        let variable = |name: &str| std::env::var(name).map_err(|_| Error::new(format!("{name} is not set: --signoff runs under signoff")));
+        let netlist = PathBuf::from(variable("SIGNOFF_NETLIST")?);
+        let vdd: f64 = variable("SIGNOFF_VDD")?.parse().map_err(|_| Error::new("SIGNOFF_VDD is not a number"))?;
+        let setup = qcrit::Setup {
+            header: read_text(Path::new(&variable("SIGNOFF_HEADER")?))?,
+            spiceinit: kit()?.spiceinit(),
+            vdd,
+            folder: PathBuf::from(variable("SIGNOFF_DIR")?),
+            ngspice: "ngspice".to_string(),
+        };
+        (setup, flipflop::read(&netlist, "DFFR_N1")?, flipflop::read(&netlist, "DFFR_S1")?, elstak_char::pool::cores())
+    } else {
+        let values = named(
+            args,
+            &[
+                ("--plain", "cells/DFFR_N1.spice"),
+                ("--stacked", "cells/DFFR_S1.spice"),
+                ("--corner", "tt"),
+                ("--limits", "signoff/elstak.limits.toml"),
+                ("--out", "build/qcrit"),
+                ("--jobs", &cores),
+            ],
+        )?;
+        let corner = read_corners(Path::new(&values[3]))?
+            .into_iter()
+            .find(|corner| corner.name == values[2])
+            .ok_or_else(|| Error::new(format!("corner '{}': the specification has no such corner", values[2])))?;
+        let kit = kit()?;
+        let header = corner.model_lines(&kit).join("\n") + &format!("\n.temp {}", corner.temp);
+        let workers: usize = values[5].parse().ok().filter(|count| *count > 0).ok_or_else(|| Error::new(format!("jobs '{}': not a count above 0", values[5])))?;
+        let setup = qcrit::Setup {
+            header,
+            spiceinit: kit.spiceinit(),
+            vdd: corner.vdd,
+            folder: Path::new(&values[4]).join(&corner.name),
+            ngspice: "ngspice".to_string(),
+        };
+        (setup, flipflop::read(Path::new(&values[0]), "DFFR_N1")?, flipflop::read(Path::new(&values[1]), "DFFR_S1")?, workers)
+    };
+    let (plain, stacked) = qcrit::bench(&setup, &plain, &stacked, workers)?;
+    let summary = qcrit::summary(&plain, &stacked)?;
+    write_text(&setup.folder.join("qcrit.txt"), &(summary.clone() + &qcrit::table(&plain) + &qcrit::table(&stacked)))?;
+    print!("{summary}");
     Ok(())
 }
 
@@ -209,6 +280,7 @@ fn run(args: &[String]) -> Result<(), Error> {
         "char" => characterise(rest),
         "specify" => write_specify(rest),
         "datasheet" => write_datasheet(rest),
+        "qcrit" => critical_charge(rest),
         "help" | "--help" | "-h" => {
             println!("{USAGE}");
             Ok(())

@@ -1,0 +1,710 @@
+// The critical-charge bench: each flip-flop's weakest node, struck through its own junctions
+
+use std::fmt::Write as _;
+use std::io::{BufRead, BufReader, Write};
+use std::path::{Path, PathBuf};
+use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
+use std::sync::{Arc, Condvar, Mutex};
+
+use elstak_layout::Error;
+
+use crate::flipflop::{self, Node, Subckt, DRIVEN};
+use crate::measure;
+use crate::pool::{self, Job};
+
+/// Bisection range and resolution.
+pub const LEAST: f64 = 1e-15;
+pub const MOST: f64 = 10e-12;
+pub const RESOLUTION: f64 = 1.01;
+/// The strike: a double exponential that rises in 50 ps and falls in 200 ps, at 0.5 ns, in a
+/// run that ends at 5.5 ns.
+pub const RISE: f64 = 50e-12;
+pub const FALL: f64 = 200e-12;
+pub const STRIKE_AT: f64 = 0.5e-9;
+pub const END: f64 = 5.5e-9;
+/// How far the charge that the source gave may lie from the charge asked for.
+pub const CHARGE_TOLERANCE: f64 = 0.02;
+/// Pairs struck side by side at the same least charge; fixed, so that the report does not
+/// depend on the number of cores.
+pub const ROUND: usize = 2;
+
+/// A clock phase and a stored value. D is held at the other value and RN high.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct State {
+    pub clock_high: bool,
+    pub stored: bool,
+}
+
+pub const STATES: [State; 4] = [
+    State { clock_high: false, stored: false },
+    State { clock_high: false, stored: true },
+    State { clock_high: true, stored: false },
+    State { clock_high: true, stored: true },
+];
+
+impl State {
+    pub fn words(&self) -> String {
+        format!("clock {}, {} stored", if self.clock_high { "high" } else { "low" }, u8::from(self.stored))
+    }
+}
+
+/// A node in a state, with the sense of its strike: true pulls it down through an n+ junction.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pair {
+    pub node: Node,
+    pub state: usize,
+    pub down: bool,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Outcome {
+    /// no upset at this charge, the least found when the pair was struck
+    Above(f64),
+    /// the least charge that upsets, to the resolution
+    Critical(f64),
+}
+
+impl Outcome {
+    pub fn words(&self) -> String {
+        match self {
+            Outcome::Above(charge) => format!("> {}", charge_words(*charge)),
+            Outcome::Critical(charge) => charge_words(*charge),
+        }
+    }
+}
+
+pub fn charge_words(charge: f64) -> String {
+    if charge >= 1e-12 {
+        format!("{:.4} pC", charge * 1e12)
+    } else {
+        format!("{:.4} fC", charge * 1e15)
+    }
+}
+
+/// Asks whether a strike of a charge upsets the stored value.
+pub trait Oracle {
+    fn upsets(&mut self, charge: f64) -> Result<bool, Error>;
+}
+
+/// Whether a bracket is narrow enough: its ends within 1%.
+pub fn resolved(low: f64, high: f64) -> bool {
+    high / low <= RESOLUTION
+}
+
+/// The least charge that upsets, on the log bisection from 1 fC to 10 pC. A probe at or above
+/// `upsets_at`, where an upset is known, is taken as an upset without a run, so the result does
+/// not depend on it. Returns the upper end of the last bracket, which upset.
+pub fn bisect(oracle: &mut dyn Oracle, upsets_at: f64) -> Result<f64, Error> {
+    let (mut low, mut high) = (LEAST, MOST);
+    while !resolved(low, high) {
+        let probe = (low * high).sqrt();
+        if probe >= upsets_at || oracle.upsets(probe)? {
+            high = probe;
+        } else {
+            low = probe;
+        }
+    }
+    Ok(high)
+}
+
+/// One pair at the least charge so far: struck once, and bisected where it upsets.
+pub fn examine(oracle: &mut dyn Oracle, least: f64) -> Result<Outcome, Error> {
+    if !oracle.upsets(least)? {
+        return Ok(Outcome::Above(least));
+    }
+    Ok(Outcome::Critical(bisect(oracle, least)?))
+}
+
+/// The least critical charge among outcomes, with its place, or None where none upset.
+pub fn least(outcomes: &[(Pair, Outcome)]) -> Option<(f64, &Pair)> {
+    let mut found: Option<(f64, &Pair)> = None;
+    for (pair, outcome) in outcomes {
+        if let Outcome::Critical(charge) = outcome {
+            if found.map_or(true, |(best, _)| *charge < best) {
+                found = Some((*charge, pair));
+            }
+        }
+    }
+    found
+}
+
+/// The pairs of a flip-flop: every node in every state where it has the junction that its
+/// level exposes, in order of rising capacitance, then name, then state.
+pub fn pairs(nodes: &[Node], settled: &[Vec<f64>], vdd: f64) -> Vec<Pair> {
+    let mut found = Vec::new();
+    for (at, node) in nodes.iter().enumerate() {
+        for (state, levels) in settled.iter().enumerate() {
+            let down = levels[at] > vdd / 2.0;
+            if (down && node.n_diffusion) || (!down && node.p_diffusion) {
+                found.push(Pair { node: node.clone(), state, down });
+            }
+        }
+    }
+    found.sort_by(|a, b| {
+        a.node.capacitance.total_cmp(&b.node.capacitance).then_with(|| a.node.name.cmp(&b.node.name)).then(a.state.cmp(&b.state))
+    });
+    found
+}
+
+/// Lines of a deck with the flip-flop's body at the top level and its supplies.
+fn top(header: &str, subckt: &Subckt, vdd: f64, title: &str) -> String {
+    let mut deck = format!("* {title}\n{header}\n");
+    for line in &subckt.body {
+        deck += line;
+        deck.push('\n');
+    }
+    let _ = writeln!(deck, "v_vdd VDD 0 {vdd}\nv_vss VSS 0 0\n.option method=gear reltol=1e-4");
+    deck
+}
+
+/// The nets whose levels a run starts from: every device terminal that no source drives.
+pub fn nets(subckt: &Subckt) -> Vec<String> {
+    let mut found: Vec<String> = subckt
+        .devices
+        .iter()
+        .flat_map(|device| [&device.drain, &device.gate, &device.source])
+        .filter(|net| !DRIVEN.contains(&net.as_str()))
+        .cloned()
+        .collect();
+    found.sort();
+    found.dedup();
+    found
+}
+
+/// The deck that settles all four states: D stored and clocked in at 1 ns, CLK low again at
+/// 3 ns for the low states, D turned over at 2.5 ns, each net printed at 6 ns.
+pub fn settle_deck(header: &str, subckt: &Subckt, vdd: f64) -> String {
+    let mut deck = top(header, subckt, vdd, &format!("elstak qcrit: {} settled in four states", subckt.name));
+    deck += "v_clk CLK 0 0\nv_d D 0 0\n";
+    let _ = writeln!(deck, "v_rn RN 0 {vdd}\n.control");
+    let nets = nets(subckt);
+    for (at, state) in STATES.iter().enumerate() {
+        let stored = if state.stored { vdd } else { 0.0 };
+        let other = vdd - stored;
+        let clock = if state.clock_high { format!("pwl(0 0 1n 0 1.05n {vdd})") } else { format!("pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)") };
+        let _ = writeln!(deck, "alter @v_clk[pwl] = [ {} ]", &clock[4..clock.len() - 1]);
+        let _ = writeln!(deck, "alter @v_d[pwl] = [ 0 {stored} 2.5n {stored} 2.55n {other} ]");
+        deck += "tran 5p 6n 0 10p\n";
+        for (k, net) in nets.iter().enumerate() {
+            let _ = writeln!(deck, "let elstak_s{at}_{k} = v({net})[length(time)-1]\nprint elstak_s{at}_{k}");
+        }
+        deck += "destroy all\n";
+    }
+    deck += ".endc\n.end\n";
+    deck
+}
+
+/// Levels of every net in every state, from the settle run's log. Q must hold the stored value.
+pub fn settled(log: &str, subckt: &Subckt, vdd: f64) -> Result<Vec<Vec<f64>>, Error> {
+    let nets = nets(subckt);
+    let q = nets.iter().position(|net| net == "Q").ok_or_else(|| Error::new(format!("{}: no net Q", subckt.name)))?;
+    let mut levels = Vec::new();
+    for (at, state) in STATES.iter().enumerate() {
+        let found = measure::printed(log, &format!("s{at}"), nets.len())?;
+        let good = if state.stored { found[q] >= 0.9 * vdd } else { found[q] <= 0.1 * vdd };
+        if !good {
+            return Err(Error::new(format!("{}: Q is {:.3} V after settling {}", subckt.name, found[q], state.words())));
+        }
+        levels.push(found);
+    }
+    Ok(levels)
+}
+
+/// The deck of one pair's strikes, which a session drives: inputs held, every net started from
+/// its settled level, and a strike source through a 0 V sense source at the node.
+pub fn strike_deck(header: &str, subckt: &Subckt, vdd: f64, pair: &Pair, levels: &[f64]) -> Result<String, Error> {
+    let names = nets(subckt);
+    if !names.contains(&pair.node.name) {
+        return Err(Error::new(format!("{} has no node {}", subckt.name, pair.node.name)));
+    }
+    if levels.len() != names.len() {
+        return Err(Error::new(format!("{}: {} levels for {} nets", subckt.name, levels.len(), names.len())));
+    }
+    let state = STATES[pair.state];
+    let title = format!("elstak qcrit: {} {} struck {}, {}", subckt.name, pair.node.name, if pair.down { "down" } else { "up" }, state.words());
+    let mut deck = top(header, subckt, vdd, &title);
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let _ = writeln!(deck, "v_clk CLK 0 {}\nv_d D 0 {}\nv_rn RN 0 {vdd}", level(state.clock_high), level(!state.stored));
+    let node = &pair.node.name;
+    if pair.down {
+        let _ = writeln!(deck, "v_sense {node} strike 0\ni_strike strike VSS exp(0 0 {STRIKE_AT:e} {RISE:e} {STRIKE_AT:e} {FALL:e})");
+    } else {
+        let _ = writeln!(deck, "v_sense strike {node} 0\ni_strike VDD strike exp(0 0 {STRIKE_AT:e} {RISE:e} {STRIKE_AT:e} {FALL:e})");
+    }
+    let ics: Vec<String> = names.iter().zip(levels).map(|(net, volts)| format!("v({net})={volts:.6}")).collect();
+    let _ = writeln!(deck, ".ic {}", ics.join(" "));
+    deck += ".end\n";
+    Ok(deck)
+}
+
+/// The peak of the strike source's current for a charge: the double exponential carries
+/// I (fall - rise).
+pub fn amplitude(charge: f64) -> f64 {
+    charge / (FALL - RISE)
+}
+
+/// The value of `name = number` among the lines, the first number after the equals sign.
+pub fn value(lines: &[String], name: &str) -> Result<f64, Error> {
+    for line in lines {
+        let Some(rest) = line.trim().strip_prefix(name) else { continue };
+        let Some(rest) = rest.trim_start().strip_prefix('=') else { continue };
+        let field = rest.split_whitespace().next().unwrap_or("");
+        return field.parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| Error::new(format!("'{}' has no number", line.trim())));
+    }
+    Err(Error::new(format!("ngspice printed no {name}")))
+}
+
+/// What one strike gave: the charge that passed the sense source, the node's farthest level
+/// and Q at the end.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Strike {
+    pub injected: f64,
+    pub extreme: f64,
+    pub q_end: f64,
+}
+
+/// Judges a strike: the charge within 2% of that asked for, and Q at the end on a rail, the
+/// stored one or the other.
+pub fn judge(strike: &Strike, charge: f64, stored: bool, vdd: f64) -> Result<bool, Error> {
+    if (strike.injected - charge).abs() > CHARGE_TOLERANCE * charge {
+        return Err(Error::new(format!("the source gave {} for {} asked", charge_words(strike.injected), charge_words(charge))));
+    }
+    let high = strike.q_end >= 0.9 * vdd;
+    let low = strike.q_end <= 0.1 * vdd;
+    if !high && !low {
+        return Err(Error::new(format!("Q ends at {:.3} V, on neither rail: the result is undecided", strike.q_end)));
+    }
+    Ok(high != stored)
+}
+
+/// An interactive ngspice that keeps its models and circuit loaded between strikes.
+pub struct Session {
+    child: Child,
+    input: ChildStdin,
+    output: BufReader<ChildStdout>,
+    log: std::fs::File,
+    count: usize,
+    node: String,
+    down: bool,
+    stored: bool,
+    vdd: f64,
+    pub runs: usize,
+}
+
+impl Session {
+    pub fn start(folder: &Path, deck: &str, spiceinit: &str, ngspice: &str, pair: &Pair, stored: bool, vdd: f64) -> Result<Session, Error> {
+        let place = folder.display().to_string();
+        let io = |error: std::io::Error| Error::new(format!("{place}: {error}"));
+        if folder.exists() {
+            std::fs::remove_dir_all(folder).map_err(io)?;
+        }
+        std::fs::create_dir_all(folder).map_err(io)?;
+        std::fs::write(folder.join(pool::DECK), deck).map_err(io)?;
+        std::fs::write(folder.join(".spiceinit"), spiceinit).map_err(io)?;
+        let log = std::fs::File::create(folder.join(pool::LOG)).map_err(io)?;
+        let mut child = Command::new(ngspice)
+            .arg("-i")
+            .arg(pool::DECK)
+            .current_dir(folder)
+            .env("OMP_NUM_THREADS", "1")
+            .stdin(Stdio::piped())
+            .stdout(Stdio::piped())
+            .stderr(log.try_clone().map_err(io)?)
+            .spawn()
+            .map_err(|error| Error::new(format!("{place}: cannot run {ngspice}: {error}")))?;
+        let input = child.stdin.take().ok_or_else(|| Error::new("ngspice has no input"))?;
+        let output = BufReader::new(child.stdout.take().ok_or_else(|| Error::new("ngspice has no output"))?);
+        let mut session = Session { child, input, output, log, count: 0, node: pair.node.name.clone(), down: pair.down, stored, vdd, runs: 0 };
+        session.command(&["set noaskquit".to_string()])?;
+        Ok(session)
+    }
+
+    /// Sends commands and reads what ngspice prints up to a marker of its own. An error line,
+    /// or ngspice ending before the marker, is an error.
+    pub fn command(&mut self, lines: &[String]) -> Result<Vec<String>, Error> {
+        self.count += 1;
+        let marker = format!("ELSTAK-END {}", self.count);
+        let text = lines.join("\n") + &format!("\necho {marker}\n");
+        self.input.write_all(text.as_bytes()).map_err(|error| Error::new(format!("ngspice stopped taking commands: {error}")))?;
+        self.input.flush().map_err(|error| Error::new(format!("ngspice stopped taking commands: {error}")))?;
+        let mut found = Vec::new();
+        loop {
+            let mut line = String::new();
+            let read = self.output.read_line(&mut line).map_err(|error| Error::new(format!("ngspice output: {error}")))?;
+            if read == 0 {
+                return Err(Error::new(format!("ngspice ended before {marker}; the last lines were: {}", found.iter().rev().take(3).cloned().collect::<Vec<_>>().join(" | "))));
+            }
+            let _ = self.log.write_all(line.as_bytes());
+            let line = line.trim_end().to_string();
+            if line.trim() == marker {
+                break;
+            }
+            let trimmed = line.trim();
+            if trimmed.starts_with("Error") || trimmed.contains("Timestep too small") || trimmed.contains("simulation(s) aborted") {
+                return Err(Error::new(format!("ngspice: {trimmed}")));
+            }
+            found.push(line);
+        }
+        Ok(found)
+    }
+
+    /// One strike of `charge`, as measured.
+    pub fn strike(&mut self, charge: f64) -> Result<Strike, Error> {
+        self.runs += 1;
+        let extreme = if self.down { "minimum" } else { "maximum" };
+        let node = &self.node;
+        let lines = [
+            format!("alter @i_strike[exp] = [ 0 {:e} {STRIKE_AT:e} {RISE:e} {STRIKE_AT:e} {FALL:e} ]", amplitude(charge)),
+            format!("tran 2p {END:e} 0 5p"),
+            "if length(time) < 2\n  echo ELSTAK-FAIL no time points\nend".to_string(),
+            "let elstak_q_end = v(Q)[length(time)-1]".to_string(),
+            format!("let elstak_extreme = {extreme}(v({node}))"),
+            "print elstak_q_end elstak_extreme".to_string(),
+            format!("meas tran elstak_injected integ i(v_sense) from=0 to={END:e}"),
+        ];
+        let found = self.command(&lines)?;
+        if let Some(line) = found.iter().find(|line| line.contains("ELSTAK-FAIL") && !line.contains("echo")) {
+            return Err(Error::new(format!("ngspice: {}", line.trim())));
+        }
+        Ok(Strike {
+            injected: value(&found, "elstak_injected")?,
+            extreme: value(&found, "elstak_extreme")?,
+            q_end: value(&found, "elstak_q_end")?,
+        })
+    }
+}
+
+impl Oracle for Session {
+    fn upsets(&mut self, charge: f64) -> Result<bool, Error> {
+        let strike = self.strike(charge)?;
+        judge(&strike, charge, self.stored, self.vdd).map_err(|error| Error::new(format!("{} at {}: {error}", self.node, charge_words(charge))))
+    }
+}
+
+impl Drop for Session {
+    fn drop(&mut self) {
+        let _ = self.input.write_all(b"quit\n");
+        let _ = self.input.flush();
+        let _ = self.child.wait();
+    }
+}
+
+/// What the bench needs of one flip-flop.
+pub struct FlipFlop {
+    pub subckt: Subckt,
+    pub settled: Vec<Vec<f64>>,
+}
+
+/// The result for one flip-flop: every pair with its outcome, and the runs it took.
+pub struct Study {
+    pub name: String,
+    pub outcomes: Vec<(Pair, Outcome)>,
+    pub runs: usize,
+}
+
+impl Study {
+    pub fn least(&self) -> Option<(f64, &Pair)> {
+        least(&self.outcomes)
+    }
+}
+
+/// Cores that the sessions share.
+struct Cores {
+    free: Mutex<usize>,
+    freed: Condvar,
+}
+
+impl Cores {
+    fn take(&self) {
+        let mut free = self.free.lock().unwrap_or_else(|poison| poison.into_inner());
+        while *free == 0 {
+            free = self.freed.wait(free).unwrap_or_else(|poison| poison.into_inner());
+        }
+        *free -= 1;
+    }
+
+    fn give(&self) {
+        *self.free.lock().unwrap_or_else(|poison| poison.into_inner()) += 1;
+        self.freed.notify_one();
+    }
+}
+
+/// Where the bench runs and how.
+pub struct Setup {
+    pub header: String,
+    pub spiceinit: String,
+    pub vdd: f64,
+    pub folder: PathBuf,
+    pub ngspice: String,
+}
+
+/// Strikes every pair of one flip-flop, ROUND pairs at a time at the least charge so far.
+fn study(setup: &Setup, flipflop: &FlipFlop, cores: &Cores) -> Result<Study, Error> {
+    let nodes = flipflop::nodes(&flipflop.subckt);
+    let names = nets(&flipflop.subckt);
+    let order = pairs(&nodes, &reorder(&names, &nodes, &flipflop.settled)?, setup.vdd);
+    let mut outcomes: Vec<(Pair, Outcome)> = Vec::new();
+    let mut runs = 0;
+    for round in order.chunks(ROUND) {
+        let least_so_far = least(&outcomes).map_or(MOST, |(charge, _)| charge);
+        let results: Vec<Result<(Outcome, usize), Error>> = std::thread::scope(|scope| {
+            let handles: Vec<_> = round
+                .iter()
+                .map(|pair| {
+                    scope.spawn(move || {
+                        cores.take();
+                        let result = strike_pair(setup, flipflop, pair, least_so_far);
+                        cores.give();
+                        result
+                    })
+                })
+                .collect();
+            handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err(Error::new("a strike thread panicked")))).collect()
+        });
+        for (pair, result) in round.iter().zip(results) {
+            let (outcome, count) = result?;
+            runs += count;
+            outcomes.push((pair.clone(), outcome));
+        }
+    }
+    Ok(Study { name: flipflop.subckt.name.clone(), outcomes, runs })
+}
+
+/// Levels of the strike nodes, in the order of `nodes`, from levels in the order of `names`.
+fn reorder(names: &[String], nodes: &[Node], settled: &[Vec<f64>]) -> Result<Vec<Vec<f64>>, Error> {
+    let at: Vec<usize> = nodes
+        .iter()
+        .map(|node| names.iter().position(|name| *name == node.name).ok_or_else(|| Error::new(format!("node {} has no settled level", node.name))))
+        .collect::<Result<_, _>>()?;
+    Ok(settled.iter().map(|levels| at.iter().map(|&k| levels[k]).collect()).collect())
+}
+
+fn strike_pair(setup: &Setup, flipflop: &FlipFlop, pair: &Pair, least_so_far: f64) -> Result<(Outcome, usize), Error> {
+    let state = STATES[pair.state];
+    let deck = strike_deck(&setup.header, &flipflop.subckt, setup.vdd, pair, &flipflop.settled[pair.state])?;
+    let folder = setup.folder.join(&flipflop.subckt.name).join(format!("{}.{}", pair.node.name, pair.state));
+    let mut session = Session::start(&folder, &deck, &setup.spiceinit, &setup.ngspice, pair, state.stored, setup.vdd)?;
+    let outcome = examine(&mut session, least_so_far).map_err(|error| Error::new(format!("{}: {error}", flipflop.subckt.name)))?;
+    Ok((outcome, session.runs))
+}
+
+/// Settles both flip-flops, checks their function, and strikes both side by side.
+pub fn bench(setup: &Setup, plain: &Subckt, stacked: &Subckt, workers: usize) -> Result<(Study, Study), Error> {
+    let mut jobs = Vec::new();
+    for subckt in [plain, stacked] {
+        let folder = setup.folder.join(&subckt.name);
+        jobs.push(Job { folder: folder.join("settle"), deck: settle_deck(&setup.header, subckt, setup.vdd), spiceinit: setup.spiceinit.clone() });
+        jobs.push(Job {
+            folder: folder.join("function"),
+            deck: flipflop::function_deck(&setup.header, subckt, setup.vdd),
+            spiceinit: setup.spiceinit.clone(),
+        });
+    }
+    pool::run(&jobs, workers, &setup.ngspice)?;
+    let mut flipflops = Vec::new();
+    for (at, subckt) in [plain, stacked].into_iter().enumerate() {
+        let function = &jobs[2 * at + 1].folder;
+        let place = function.join("function.txt").display().to_string();
+        let wave = crate::wave::Wave::parse(&pool::read(function, "function.txt")?, &place)?;
+        flipflop::judge(&wave, setup.vdd, &subckt.name)?;
+        let log = pool::read(&jobs[2 * at].folder, pool::LOG)?;
+        flipflops.push(FlipFlop { subckt: subckt.clone(), settled: settled(&log, subckt, setup.vdd)? });
+    }
+    let cores = Arc::new(Cores { free: Mutex::new(workers.max(1)), freed: Condvar::new() });
+    let (first, second) = std::thread::scope(|scope| {
+        let plain = scope.spawn(|| study(setup, &flipflops[0], &cores));
+        let stacked = scope.spawn(|| study(setup, &flipflops[1], &cores));
+        let join = |handle: std::thread::ScopedJoinHandle<'_, Result<Study, Error>>| handle.join().unwrap_or_else(|_| Err(Error::new("a study thread panicked")));
+        (join(plain), join(stacked))
+    });
+    Ok((first?, second?))
+}
+
+/// The gain and whether it is a lower bound: the stacked flip-flop's least over the plain one's.
+pub fn gain(plain: &Study, stacked: &Study) -> Result<(f64, bool), Error> {
+    let (plain_least, _) = plain.least().ok_or_else(|| Error::new(format!("no pair of {} upsets at {}, so there is no gain", plain.name, charge_words(MOST))))?;
+    match stacked.least() {
+        Some((charge, _)) => Ok((charge / plain_least, false)),
+        None => Ok((MOST / plain_least, true)),
+    }
+}
+
+/// The figures that signoff reads, each "name = number", and the lines that say where they
+/// came from.
+pub fn summary(plain: &Study, stacked: &Study) -> Result<String, Error> {
+    let (gain, bound) = gain(plain, stacked)?;
+    let mut text = format!("gain = {gain:.4}\n");
+    for (key, study) in [("plain", plain), ("stacked", stacked)] {
+        match study.least() {
+            Some((charge, pair)) => {
+                let _ = writeln!(text, "{key}_least_fc = {:.2}", charge * 1e15);
+                let _ = writeln!(
+                    text,
+                    "* {} least critical charge {} at node {}, {}, struck {}",
+                    study.name,
+                    charge_words(charge),
+                    pair.node.name,
+                    STATES[pair.state].words(),
+                    if pair.down { "down through an n+ junction" } else { "up through a p+ junction" }
+                );
+            }
+            None => {
+                let _ = writeln!(text, "* {}: no pair upsets at {}", study.name, charge_words(MOST));
+            }
+        }
+        let _ = writeln!(text, "{key}_runs = {}", study.runs);
+    }
+    if bound {
+        let _ = writeln!(text, "gain_is_bound = 1\n* the gain is a lower bound: {} over {}'s least", charge_words(MOST), plain.name);
+    }
+    Ok(text)
+}
+
+/// Every pair and its outcome, one line each, for the report.
+pub fn table(study: &Study) -> String {
+    let mut text = String::new();
+    for (pair, outcome) in &study.outcomes {
+        let sense = if pair.down { "down" } else { "up" };
+        let _ = writeln!(text, "{} {:<10} {:<22} {:<5} {}", study.name, pair.node.name, STATES[pair.state].words(), sense, outcome.words());
+    }
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// Upsets at and above a threshold, and counts its runs.
+    struct Threshold {
+        at: f64,
+        runs: usize,
+    }
+
+    impl Oracle for Threshold {
+        fn upsets(&mut self, charge: f64) -> Result<bool, Error> {
+            self.runs += 1;
+            Ok(charge >= self.at)
+        }
+    }
+
+    #[test]
+    fn a_bracket_of_one_percent_stops_and_one_just_past_it_goes_on() {
+        assert!(resolved(100e-15, 101e-15));
+        assert!(!resolved(100e-15, 101.01e-15));
+    }
+
+    #[test]
+    fn bisects_to_one_percent_in_at_most_ten_runs() {
+        for at in [1.3e-15, 96e-15, 100.9e-15, 2.2e-12, 9.9e-12] {
+            let mut oracle = Threshold { at, runs: 0 };
+            let found = bisect(&mut oracle, MOST).unwrap();
+            assert!(found >= at && found <= at * RESOLUTION, "{at:e} gave {found:e}");
+            assert!(oracle.runs <= 10, "{} runs", oracle.runs);
+        }
+    }
+
+    #[test]
+    fn a_known_upset_saves_runs_and_changes_nothing() {
+        let mut full = Threshold { at: 50e-15, runs: 0 };
+        let mut short = Threshold { at: 50e-15, runs: 0 };
+        assert_eq!(bisect(&mut full, MOST).unwrap(), bisect(&mut short, 60e-15).unwrap());
+        assert!(short.runs < full.runs);
+    }
+
+    #[test]
+    fn a_pair_that_never_upsets_reads_above_ten_pc() {
+        let mut oracle = Threshold { at: f64::INFINITY, runs: 0 };
+        let outcome = examine(&mut oracle, MOST).unwrap();
+        assert_eq!(outcome, Outcome::Above(MOST));
+        assert_eq!(outcome.words(), "> 10.0000 pC");
+        assert_eq!(oracle.runs, 1);
+    }
+
+    fn pair(name: &str, capacitance: f64) -> Pair {
+        Pair { node: Node { name: name.into(), n_diffusion: true, p_diffusion: true, capacitance }, state: 0, down: true }
+    }
+
+    #[test]
+    fn the_least_wins_in_either_order() {
+        let a = (pair("SA", 1.0), Outcome::Critical(120e-15));
+        let b = (pair("MA", 2.0), Outcome::Critical(96e-15));
+        let c = (pair("Q", 3.0), Outcome::Above(96e-15));
+        assert_eq!(least(&[a.clone(), b.clone(), c.clone()]).unwrap().1.node.name, "MA");
+        assert_eq!(least(&[b.clone(), a.clone(), c.clone()]).unwrap().1.node.name, "MA");
+        assert!(least(&[c]).is_none());
+    }
+
+    #[test]
+    fn pairs_follow_junctions_and_capacitance() {
+        let nodes = vec![
+            Node { name: "MN1".into(), n_diffusion: true, p_diffusion: false, capacitance: 2e-15 },
+            Node { name: "SA".into(), n_diffusion: true, p_diffusion: true, capacitance: 1e-15 },
+        ];
+        let settled = vec![vec![0.0, 3.3], vec![3.3, 0.0], vec![0.1, 3.3], vec![3.2, 0.0]];
+        let found = pairs(&nodes, &settled, 3.3);
+        let words: Vec<(String, usize, bool)> = found.iter().map(|pair| (pair.node.name.clone(), pair.state, pair.down)).collect();
+        let expected = [("SA", 0, true), ("SA", 1, false), ("SA", 2, true), ("SA", 3, false), ("MN1", 1, true), ("MN1", 3, true)];
+        assert_eq!(words, expected.map(|(name, state, down)| (name.to_string(), state, down)));
+    }
+
+    #[test]
+    fn a_strike_is_judged_by_its_charge_and_where_q_ends() {
+        let strike = |injected: f64, q_end: f64| Strike { injected, extreme: 0.0, q_end };
+        assert!(judge(&strike(100e-15, 0.0), 100e-15, true, 3.3).unwrap());
+        assert!(!judge(&strike(100e-15, 3.3), 100e-15, true, 3.3).unwrap());
+        assert!(judge(&strike(102e-15, 3.3), 100e-15, false, 3.3).unwrap());
+        assert!(judge(&strike(102.1e-15, 3.3), 100e-15, false, 3.3).is_err());
+        assert!(judge(&strike(97.9e-15, 3.3), 100e-15, false, 3.3).is_err());
+        assert!(judge(&strike(100e-15, 1.65), 100e-15, false, 3.3).unwrap_err().to_string().contains("undecided"));
+    }
+
+    #[test]
+    fn reads_printed_values_and_refuses_garble() {
+        let lines: Vec<String> = ["ngspice 5 -> print elstak_q_end", "elstak_q_end = 3.299e+00", "elstak_injected     =  1.00002e-11 from=  0.0e+00 to=  5.5e-09"]
+            .iter()
+            .map(|line| line.to_string())
+            .collect();
+        assert_eq!(value(&lines, "elstak_q_end").unwrap(), 3.299);
+        assert_eq!(value(&lines, "elstak_injected").unwrap(), 1.00002e-11);
+        assert!(value(&lines, "elstak_extreme").unwrap_err().to_string().contains("printed no"));
+        assert!(value(&["elstak_q_end = nan".to_string()], "elstak_q_end").is_err());
+        assert!(value(&["elstak_q_end = 3.2x".to_string()], "elstak_q_end").is_err());
+    }
+
+    #[test]
+    fn a_strike_deck_holds_d_opposite_the_stored_value() {
+        let subckt = crate::flipflop::parse(
+            ".subckt DFFR_X CLK D RN Q VDD VSS\nXN1 Q D VSS VSS sg13_hv_nmos w=1u l=0.45u\nXP1 Q CLK VDD VDD sg13_hv_pmos w=2u l=0.45u\n.ends\n",
+            "DFFR_X",
+            "latch",
+        )
+        .unwrap();
+        let node = crate::flipflop::nodes(&subckt).remove(0);
+        for (state, d, clock) in [(0, "3.3", "0"), (1, "0", "0"), (2, "3.3", "3.3"), (3, "0", "3.3")] {
+            let pair = Pair { node: node.clone(), state, down: true };
+            let deck = strike_deck("* models", &subckt, 3.3, &pair, &vec![1.0; nets(&subckt).len()]).unwrap();
+            assert!(deck.contains(&format!("v_clk CLK 0 {clock}\nv_d D 0 {d}\nv_rn RN 0 3.3")), "{deck}");
+        }
+        let settle = settle_deck("* models", &subckt, 3.3);
+        // stored 1: D high until 2.5 ns, then low
+        assert!(settle.contains("alter @v_d[pwl] = [ 0 3.3 2.5n 3.3 2.55n 0 ]"));
+    }
+
+    #[test]
+    fn the_amplitude_carries_the_charge() {
+        assert!((amplitude(150e-15) - 1e-3).abs() < 1e-12);
+    }
+
+    #[test]
+    fn the_gain_of_a_stacked_flip_flop_that_never_upsets_is_a_bound() {
+        let plain = Study { name: "DFFR_N1".into(), outcomes: vec![(pair("SA", 1.0), Outcome::Critical(100e-15))], runs: 11 };
+        let stacked = Study { name: "DFFR_S1".into(), outcomes: vec![(pair("SA", 1.0), Outcome::Above(MOST))], runs: 1 };
+        let (value, bound) = gain(&plain, &stacked).unwrap();
+        assert!((value - 100.0).abs() < 1e-9 && bound);
+        assert!(summary(&plain, &stacked).unwrap().contains("gain_is_bound = 1"));
+        let upsets = Study { name: "DFFR_S1".into(), outcomes: vec![(pair("SA", 1.0), Outcome::Critical(121e-15))], runs: 11 };
+        let (value, bound) = gain(&plain, &upsets).unwrap();
+        assert!((value - 1.21).abs() < 1e-12 && !bound);
+        assert!(gain(&stacked, &upsets).is_err());
+    }
+}

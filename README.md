@@ -42,7 +42,7 @@ The project needs the `signoff` command, which judges the cells in the kit's DRC
 | lib/ | committed Liberty, elstak_typ_3p30V_25C.lib and elstak_slow_3p30V_125C.lib, within 1% of the rebuilt ones |
 | signoff/ | elstak.toml, probe.toml, the locked elstak.limits.toml and pending |
 | doc/ | template, cells (with the generated datasheet table figures.rst), design review and budget |
-| tests/cases/ | router cases, the probes' schematics and a stand-in for a broken ngspice |
+| tests/cases/ | router cases, the probes' schematics, DFFR_N1's width table and the DFFR_S1 candidates, and stand-ins for a broken ngspice |
 | tests/faults/ | deliberate test bugs that signoff plants in copies |
 
 The `elstak` command draws one cell or the whole library:
@@ -57,5 +57,9 @@ The characterising commands read and write these files by default:
     elstak char --extracted build/extracted --limits signoff/elstak.limits.toml --out build --jobs N
     elstak specify --lib lib/elstak_typ_3p30V_25C.lib --verilog cells --out build/verilog
     elstak datasheet --lib lib/elstak_typ_3p30V_25C.lib --slow lib/elstak_slow_3p30V_125C.lib --out build/doc/figures.rst
+
+The critical-charge bench strikes every node of DFFR_N1 and DFFR_S1 in four states and finds each flip-flop's weakest node; `signoff` runs it behind the row qcrit_gain, and `make qcrit` runs it alone at both corners:
+
+    elstak qcrit --plain cells/DFFR_N1.spice --stacked cells/DFFR_S1.spice --corner tt --out build/qcrit --jobs N
 
 `elstak char` runs as many ngspice processes as there are cores (or N), each with one thread, in run folders under build/char, and writes build/lib/*.lib only when every run has been measured. After a layout or characteriser change, `make lef` and `make lib` copy the rebuilt abstracts, Liberty, Verilog models and datasheet table over the committed ones, which `signoff`'s rebuilt check compares.
