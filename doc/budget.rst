@@ -1,7 +1,7 @@
 Budget
 ======
 
-CI must end within 60 minutes on a machine with 2 cores, and within 30 minutes while the library holds only its combinational cells. Characterising INV_S1, NAND2_S1 and TIEHI (with TAP and FILL, which have only leakage) at both corners must take at most 4 minutes on 2 cores. Drawing every cell must take less than 10 seconds on one core. Each stage below was timed by ``.ci/run`` itself, which prints the table at the end of every run, and ``make test`` prints the time of each of its parts.
+CI must end within 60 minutes on a machine with 2 cores, and within 30 minutes while the library holds only its combinational cells and the flip-flops' schematics. Characterising INV_S1, NAND2_S1 and TIEHI (with TAP and FILL, which have only leakage) at both corners must take at most 4 minutes on 2 cores. The critical-charge bench must take at most 10 minutes on 2 cores for both corners. Drawing every cell must take less than 10 seconds on one core. Each stage below was timed by ``.ci/run`` itself, which prints the table at the end of every run, and ``make test`` prints the time of each of its parts.
 
 Runs
 ----
@@ -39,5 +39,19 @@ total                           30 min       104 s             151 s            
 In CI run 1dbaadb the "char, tests and signoff" stage of ``.ci/run`` took 169 s, and ``make test`` timed its parts within it. Characterisation ran 30 ngspice processes, 15 a corner (two arcs of INV_S1, four of NAND2_S1 and one pins-and-leakage job for each of the five cells), two at a time; it used 93 CPU-s. The own tests include compiling them, and the two that run ngspice (``char/tests/second.rs``) took 8 s of them. The slowest ``signoff`` checks were arcs (36 s), abutment (34 s), logic (31 s) and spec (29 s), which run side by side, and the stack_node_cut fault took 19 s.
 
 In CI run dbd4725 the own tests include compiling them. The slowest ``signoff`` checks of the library were logic (29 s), abutment (27 s), spec (26 s) and drc (23 s), which run side by side, and the stack_node_cut fault took 9 s. The probes' run (``signoff/probe.toml``) covers drc, abutment, lvs, pex, lef and original on CINV_S1 and TGMUX_S1.
+
+Critical-charge bench
+---------------------
+
+``elstak qcrit`` was timed alone on a clean clone of commit b1a90d4, held to two cores (``taskset -c 2,3``, ``--jobs 2``), once for each corner, on the flip-flops' schematics:
+
+========================  ==========  ==========  ==================
+Flip-flops                tt          ss          strike runs (tt, ss)
+========================  ==========  ==========  ==================
+DFFR_N1 and the twin      122 s       143 s       102, 106
+DFFR_N1 and DFFR_S1       220 s       184 s       139, 131
+========================  ==========  ==========  ==================
+
+The chosen pair takes 404 s (6.7 minutes) for both corners, within the bench's budget of 10 minutes. Each strike run of DFFR_S1 lasts about twice as long as one of DFFR_N1, and DFFR_S1's weakest node is bisected later in the order than the twin's, so more pairs upset at the least charge of their round and are bisected. Inside ``signoff run`` the bench runs once for each corner, side by side with the other checks.
 
 On one core (``taskset -c 0``) and timed with GNU time, the engine drew all five library cells in under 0.01 s, and TGMUX_S1, the heaviest probe with its three Metal2 jumpers, in under 0.01 s too, on the build of CI run dbd4725. The block is not built yet, so it is not in the table.

@@ -1,0 +1,100 @@
+Hardening
+=========
+
+DFFR_S1 is the library's stacked flip-flop and DFFR_N1 its plain twin. In bulk silicon, stacking does not by itself make a flip-flop harder. A strike on a storage node's own drain junction is not blocked by the stack, and the stack halves the current that restores the node. DFFR_S1's circuit is therefore chosen by critical charge, on schematics, before it is drawn. This page describes the bench that measures it, the candidates it judged and the circuit it chose.
+
+The critical-charge bench
+-------------------------
+
+``elstak qcrit`` strikes every node of both flip-flops and finds each one's weakest node. ``signoff`` runs it at tt and ss behind the specification row qcrit_gain, which requires DFFR_S1's least critical charge to be at least 1.02 times DFFR_N1's. You can run it alone with ``make qcrit``, or on other netlists:
+
+.. code-block:: text
+
+   elstak qcrit --plain cells/DFFR_N1.spice --stacked tests/cases/dffr/DFFR_S1_twin.spice --corner ss --jobs 2
+
+It prints the gain and each flip-flop's least critical charge, with the node and state that gave it. It writes every pair and its outcome to OUT/CORNER/qcrit.txt.
+
+The states. Each flip-flop is settled in four states: the clock low and the clock high, each with 0 and with 1 stored. In every state D is held at the opposite of the stored value and RN is high. The master is settled to the clock phase, so with the clock low it is transparent and shows D. A strike that opens a latch then loads the wrong value, and the upset is seen. The settling run clocks the value in at 1 ns, turns D over at 2.5 ns, brings the clock low again at 3 ns for the low states, and reads every net at 6 ns. Q must hold the stored value by then, or the bench fails.
+
+The nodes. Every net with a diffusion on it is struck, the middle nodes of the stacks included, except the inputs and supplies, which sources drive. A node at 1 is struck through an n+ junction, which pulls it towards VSS. A node at 0 is struck through a p+ junction, which pulls it towards VDD. A node that lacks the junction for its level in a state is not struck in that state: a middle node of an NMOS stack that sits at 0 V has no p+ diffusion, and an n+ strike cannot move it further. That leaves 37 node and state pairs in DFFR_N1 and 45 in DFFR_S1.
+
+The strike. Each run starts from the settled levels (.ic) with the inputs held. A double-exponential current (ngspice EXP) that rises in 50 ps and falls in 200 ps starts at 0.5 ns, and the run ends at 5.5 ns, so no run clocks its state in. The current passes a 0 V source, whose integral must be within 2% of the charge asked for. An upset means that Q ends on the other rail. Q ending between 10% and 90% of VDD is an undecided result, and it fails the bench.
+
+The search. Pairs are taken in order of rising node capacitance, estimated from the widths of the gates and diffusions on the node (5 fF/um2 of gate, 1 fF/um of diffusion width); the estimate sets only the order. Each pair is struck once at the least critical charge found so far for its flip-flop (10 pC at first):
+
+- A pair that does not upset is reported as "> Q", never as a number.
+- A pair that upsets is bisected on a log scale between 1 fC and 10 pC to 1%, in at most 10 runs.
+- A probe at or above a charge known to upset counts as an upset without a run, so the result does not depend on the order.
+
+Two pairs of each flip-flop are struck side by side at the same least charge, so the report is the same on any number of cores. Each pair runs in one interactive ngspice process with one thread, which keeps the models loaded between its runs. The two flip-flops share the cores.
+
+A run that does not converge, an ngspice error line, ngspice ending early, a node that the netlist lacks, a missing or garbled figure or a charge off by more than 2% fails the bench. So does a flip-flop that fails its function bench.
+
+The function bench
+------------------
+
+Before any strike, each flip-flop runs a function bench at its corner, with Q loaded by 10 fF:
+
+- D = 1 and D = 0 are each captured on a rising edge of CLK.
+- Q holds over the falling edges, while D has already changed.
+- RN low at 30 ns clears Q with the clock running, both with the clock high and over a rising edge with D = 1.
+- Q stays clear after RN rises until the next rising edge, which captures D again.
+
+Every sample must lie within 10% of its rail. ``char/tests/dffr.rs`` runs the bench on DFFR_N1 and on every DFFR_S1 candidate at tt and ss. All pass, so no candidate was dropped.
+
+The flip-flops
+--------------
+
+DFFR_N1 (``cells/DFFR_N1.spice``, 32 devices) is a master-slave flip-flop of clocked-inverter latches. Two inverters make CN and C from CLK.
+
+- The master's input is a clocked NAND of D and RN, on while CLK is low.
+- MB = !MA, and the master's keeper is a clocked NAND of MB and RN, on while CLK is high.
+- The slave's input is a clocked inverter of MB, on while CLK is high.
+- SB = !SA, and the slave's keeper is a clocked NAND of SB and RN, on while CLK is low.
+- Q = !SA.
+
+RN low holds MA and SA high in both clock phases, so Q is low and no clock edge can glitch it. In each clocked gate, the clock devices sit next to the output node. Every device has the template's full row width (Wn 1.00 um, Wp 2.00 um), because no function needs a narrower one: each keeper is clocked and never fights its latch's input. The widths were fixed in ``tests/cases/dffr/DFFR_N1.widths`` before any candidate was simulated, and the test ``dffr_n1_has_the_widths_of_its_table`` holds the schematic to that table.
+
+DFFR_S1 candidates are in ``tests/cases/dffr``:
+
+- DFFR_S1_twin.spice, the equal-width twin: every device of DFFR_N1 is two in series at its width, on the same gate. The test ``the_twin_stacks_every_device_of_dffr_n1_at_its_width`` checks that.
+- DFFR_S1_keeper.spice: the twin, with the master keeper's pull-up stacks (MK_PB and MK_PC, four devices) at two fingers each.
+
+The choice
+----------
+
+DFFR_S1 is the smallest candidate whose weakest node clears 1.10 times DFFR_N1's at both corners on schematics. This leaves margin for the extracted netlists. The figures come from bench runs on a clean clone of commit b1a90d4, on 2 cores (``taskset -c 2,3``, ``--jobs 2``). ``signoff run`` gave the same figures for DFFR_N1 and the chosen circuit in CI run RUNHASH.
+
+================  =========  ======  ==============================  ===========  =====  ==============================  ===========  =====
+circuit           devices    sites   weakest at tt                   Qcrit tt     gain   weakest at ss                   Qcrit ss     gain
+================  =========  ======  ==============================  ===========  =====  ==============================  ===========  =====
+DFFR_N1           32         34      MN3, clock high, 0 stored, down  105.5 fC     -      MN3, clock high, 0 stored, down  85.8 fC      -
+twin              64         66      MN3, clock high, 0 stored, down  113.4 fC     1.075  MN3, clock high, 0 stored, down  101.8 fC     1.186
+keeper (chosen)   64 (68)    74      MA, clock high, 1 stored, up     127.5 fC     1.208  MA, clock high, 1 stored, up     114.4 fC     1.334
+================  =========  ======  ==============================  ===========  =====  ==============================  ===========  =====
+
+Devices counts the devices of the schematic, with the fingers in brackets where there are more. Sites is an estimate from the template: two sites for each gate column, one column for each NMOS or PMOS finger (whichever kind has more), and two sites more. It gives INV_S1's 6 sites and NAND2_S1's 10. It leaves out the diffusion breaks that the flip-flops' parallel PMOS devices need, so it is a lower bound.
+
+The equal-width twin clears 1.10 at ss (1.186) but not at tt (1.075). Its weakest node at both corners is MN3, the middle node of the master keeper's NMOS chain, with the clock high and 0 stored. MA is high, held by the keeper's pull-up through MK_PB and MK_PC. A strike on MN3 pulls MA down through the clock device, which is on. The twin halves that pull-up's current, and the stack between MN3 and MA adds too little resistance to make up for it.
+
+The chosen circuit gives the two pull-up stacks two fingers each. That raised the twin's weakest pair from 113.4 to 216.7 fC at tt. The weakest node is now MA itself, with the clock high and 1 stored, held low by the keeper's chain of six NMOS devices: 127.5 fC at tt and 114.4 fC at ss, a gain of 1.208 and 1.334.
+
+What it costs. Four more PMOS fingers make four more gate columns, about 8 sites (3.4 um) over the twin's 66, or 12%. That is the least widening that the bench showed to clear 1.10 at tt, where the twin misses it.
+
+Against the TAP pitch. TAPs stand 36 um apart, and the widest row cell must fit between two of them with two sites to spare. That allows 79 sites (33.2 um). DFFR_S1's estimate of 74 sites (31.1 um) fits on paper with 5 sites over, but the estimate is a lower bound. The TAP pitch waits for the drawn width (``plan:block:taps``).
+
+No node of DFFR_S1 has a critical charge, or a bound, that is not above DFFR_N1's weakest. At tt every pair of DFFR_S1 reads 127.5 fC or more, or "> Q" with Q at least 127.5 fC, against DFFR_N1's 105.5 fC. At ss the figures are 114.4 fC against 85.8 fC. So ``signoff/pending`` gains no row for such a node.
+
+Checks at one point
+-------------------
+
+Two figures that ``signoff`` does not simulate again are compared with a second calculation (``char/tests/qcrit.rs``):
+
+- The charge of a 20 fC strike on DFFR_N1's SA, integrated from the sense source's current in the same run, lies within 2% of the charge asked for. In the same test, a strike pulls SA down from 1 and up from 0.
+- DFFR_N1's slave storage node SA, with the clock low, is bisected in both stored states, and the weaker gives 121.9 fC at tt (0 stored, SA high). The hand figure adds two terms. C V / 2 comes from SA's small-signal capacitance at 1 GHz (17.06 fF), which gives 28.1 fC. The restoring current comes from the slave keeper at SA = VDD/2 with SB held (195.3 uA), over the pulse's 250 ps (rise plus fall), which gives 48.8 fC. The sum is 77.0 fC. The ratio is 1.58, outside the factor of 1.5 that the plan allows. This miss is listed in ``signoff/pending`` as ``plan:study:qcrit_hand``. The test passes while the row stands, and fails once the figures agree and the row is still there. The bisected figure suggests that the keeper restores for about twice the 250 ps: the node stays displaced after the strike's current has fallen. The hand model was fixed before the run, and it is kept as it is.
+
+What the bench does not cover yet
+---------------------------------
+
+- The flip-flops are not drawn, so the bench runs on schematics. Once both are drawn, ``signoff`` runs it on the extracted netlists (``plan:cell:DFFR_S1``, ``plan:cell:DFFR_N1``).
+- The full table bisects every pair from 1 fC to 10 pC, and it is not built yet (``plan:study:hardening``). So are the distances between node pairs that must both be struck (``plan:study:spacing``) and the stack_short fault (``plan:fault:stack_short``).
