@@ -325,8 +325,10 @@ impl Session {
         self.count += 1;
         let marker = format!("ELSTAK-END {}", self.count);
         let text = lines.join("\n") + &format!("\necho {marker}\n");
-        self.input.write_all(text.as_bytes()).map_err(|error| Error::new(format!("ngspice stopped taking commands: {error}")))?;
-        self.input.flush().map_err(|error| Error::new(format!("ngspice stopped taking commands: {error}")))?;
+        // ngspice may end before it reads, or after: both are the same failure
+        let ended = |error: std::io::Error| Error::new(format!("ngspice ended before {marker}: it stopped taking commands ({error})"));
+        self.input.write_all(text.as_bytes()).map_err(ended)?;
+        self.input.flush().map_err(ended)?;
         let mut found = Vec::new();
         loop {
             let mut line = String::new();
