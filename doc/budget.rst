@@ -18,23 +18,27 @@ CI run dbd4725     the same on commit dbd4725, 2026-12-20, with NAND2_S1, the ro
                    the template probes
 CI run 1dbaadb     the same on commit 1dbaadb, 2026-12-20, with the characteriser, both
                    Liberty files and the generated specify blocks
+CI run 4ae4a37     the same on commit 4ae4a37, 2026-12-20, with the flip-flops' schematics
+                   and the critical-charge bench behind qcrit_gain
 =================  ==========================================================================
 
 Stage times
 -----------
 
-==============================  ===========  ================  ================  ================
-Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb
-==============================  ===========  ================  ================  ================
-install and engine build        5 min        68 s              82 s              89 s
-draw all cells                  10 s         below 1 s         below 1 s         below 1 s
-``signoff extract``             1 min        not built         not built         not timed
-characterisation, 2 corners     4 min        not built         not built         49 s
-own tests                       5 min        part of the next  7 s               25 s
-template probes                 none set     not built         24 s              34 s
-``signoff run``                 31 min       36 s              38 s              57 s
-total                           30 min       104 s             151 s             258 s
-==============================  ===========  ================  ================  ================
+==============================  ===========  ================  ================  ================  ================
+Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb    CI run 4ae4a37
+==============================  ===========  ================  ================  ================  ================
+install and engine build        5 min        68 s              82 s              89 s              109 s
+draw all cells                  10 s         below 1 s         below 1 s         below 1 s         below 1 s
+``signoff extract``             1 min        not built         not built         not timed         4 s
+characterisation, 2 corners     4 min        not built         not built         49 s              58 s
+own tests                       5 min        part of the next  7 s               25 s              102 s
+template probes                 none set     not built         24 s              34 s              40 s
+``signoff run``                 31 min       36 s              38 s              57 s              359 s
+total                           30 min       104 s             151 s             258 s             674 s
+==============================  ===========  ================  ================  ================  ================
+
+In CI run 4ae4a37 the own tests include the flip-flops' function bench on four schematics at both corners and the critical-charge tests, whose hand calculation bisects two pairs. ``signoff run`` ran the critical-charge bench at tt and ss side by side with drc, logic and arcs on the two cores; its spec check took 337 s. The figures it printed equal those of the bench run alone (see below).
 
 In CI run 1dbaadb the "char, tests and signoff" stage of ``.ci/run`` took 169 s, and ``make test`` timed its parts within it. Characterisation ran 30 ngspice processes, 15 a corner (two arcs of INV_S1, four of NAND2_S1 and one pins-and-leakage job for each of the five cells), two at a time; it used 93 CPU-s. The own tests include compiling them, and the two that run ngspice (``char/tests/second.rs``) took 8 s of them. The slowest ``signoff`` checks were arcs (36 s), abutment (34 s), logic (31 s) and spec (29 s), which run side by side, and the stack_node_cut fault took 19 s.
 

@@ -53,7 +53,7 @@ DFFR_N1 (``cells/DFFR_N1.spice``, 32 devices) is a master-slave flip-flop of clo
 - SB = !SA, and the slave's keeper is a clocked NAND of SB and RN, on while CLK is low.
 - Q = !SA.
 
-RN low holds MA and SA high in both clock phases, so Q is low and no clock edge can glitch it. In each clocked gate, the clock devices sit next to the output node. Every device has the template's full row width (Wn 1.00 um, Wp 2.00 um), because no function needs a narrower one: each keeper is clocked and never fights its latch's input. The widths were fixed in ``tests/cases/dffr/DFFR_N1.widths`` before any candidate was simulated, and the test ``dffr_n1_has_the_widths_of_its_table`` holds the schematic to that table.
+RN low holds MA and SA high in both clock phases, so Q stays low whichever latch is open. In each clocked gate, the clock devices sit next to the output node. Every device has the template's full row width (Wn 1.00 um, Wp 2.00 um), because no function needs a narrower one: each keeper is clocked and never fights its latch's input. The widths were fixed in ``tests/cases/dffr/DFFR_N1.widths`` before any candidate was simulated, and the test ``dffr_n1_has_the_widths_of_its_table`` holds the schematic to that table.
 
 DFFR_S1 candidates are in ``tests/cases/dffr``:
 
@@ -63,7 +63,7 @@ DFFR_S1 candidates are in ``tests/cases/dffr``:
 The choice
 ----------
 
-DFFR_S1 is the smallest candidate whose weakest node clears 1.10 times DFFR_N1's at both corners on schematics. This leaves margin for the extracted netlists. The figures come from bench runs on a clean clone of commit b1a90d4, on 2 cores (``taskset -c 2,3``, ``--jobs 2``). ``signoff run`` gave the same figures for DFFR_N1 and the chosen circuit in CI run RUNHASH.
+DFFR_S1 is the smallest candidate whose weakest node clears 1.10 times DFFR_N1's at both corners on schematics. This leaves margin for the extracted netlists. The figures come from bench runs on a clean clone of commit b1a90d4, on 2 cores (``taskset -c 2,3``, ``--jobs 2``). ``signoff run`` gave the same figures for DFFR_N1 and the chosen circuit in CI run 4ae4a37.
 
 ================  =========  ======  ==============================  ===========  =====  ==============================  ===========  =====
 circuit           devices    sites   weakest at tt                   Qcrit tt     gain   weakest at ss                   Qcrit ss     gain
