@@ -6,7 +6,7 @@ use std::path::Path;
 
 use elstak_layout::Error;
 
-use crate::pool::{self, Job};
+use crate::pool;
 use crate::wave::Wave;
 
 /// The ports of every flip-flop, in .subckt order.
@@ -226,23 +226,33 @@ fn pwl(changes: &[(f64, bool)], vdd: f64) -> String {
     format!("pwl({})", points.join(" "))
 }
 
-/// The deck of the function bench: the flip-flop's body at the top level, its inputs from
-/// sources, Q loaded with 10 fF.
-pub fn function_deck(header: &str, subckt: &Subckt, vdd: f64) -> String {
-    let mut deck = format!("* elstak function bench: {}\n{header}\n", subckt.name);
+/// The start of a deck: a title, the models, the flip-flop's body at the top level with its
+/// ports as nets, the supplies and the solver's options.
+pub fn top_level(title: &str, header: &str, subckt: &Subckt, vdd: f64) -> String {
+    let mut deck = format!("* {title}\n{header}\n");
     for line in &subckt.body {
         deck += line;
         deck.push('\n');
     }
-    let _ = writeln!(deck, "v_vdd VDD 0 {vdd}\nv_vss VSS 0 0\nc_q Q 0 10f");
+    let _ = writeln!(deck, "v_vdd VDD 0 {vdd}\nv_vss VSS 0 0\n.option method=gear reltol=1e-4");
+    deck
+}
+
+/// The deck of the function bench: the inputs from sources, Q loaded with 10 fF.
+pub fn function_deck(header: &str, subckt: &Subckt, vdd: f64) -> String {
+    let mut deck = top_level(&format!("elstak function bench: {}", subckt.name), header, subckt, vdd);
+    deck += "c_q Q 0 10f\n";
     for (pin, changes) in stimulus() {
         let _ = writeln!(deck, "v_{} {pin} 0 {}", pin.to_lowercase(), pwl(&changes, vdd));
     }
     let end = samples().last().map_or(0.0, |sample| sample.at) + NS;
-    let _ = writeln!(deck, ".option method=gear reltol=1e-4\n.control\nset wr_singlescale\nset wr_vecnames\ntran 10p {end:e} 0 20p");
-    deck += "wrdata function.txt v(Q) v(CLK) v(D) v(RN)\n.endc\n.end\n";
+    let _ = writeln!(deck, ".control\nset wr_singlescale\nset wr_vecnames\ntran 10p {end:e} 0 20p");
+    deck += &format!("wrdata {FUNCTION} v(Q) v(CLK) v(D) v(RN)\n.endc\n.end\n");
     deck
 }
+
+/// The waveform file of the function bench.
+pub const FUNCTION: &str = "function.txt";
 
 /// Judges a function run: every sample within 10% of its rail. The error names each miss.
 pub fn judge(wave: &Wave, vdd: f64, name: &str) -> Result<(), Error> {
@@ -267,13 +277,11 @@ pub fn judge(wave: &Wave, vdd: f64, name: &str) -> Result<(), Error> {
     }
 }
 
-/// Runs the function bench of one flip-flop in `folder`.
-pub fn function(header: &str, spiceinit: &str, subckt: &Subckt, vdd: f64, folder: &Path, ngspice: &str) -> Result<(), Error> {
-    let job = Job { folder: folder.to_path_buf(), deck: function_deck(header, subckt, vdd), spiceinit: spiceinit.to_string() };
-    pool::run_one(&job, ngspice)?;
-    let place = folder.join("function.txt").display().to_string();
-    let wave = Wave::parse(&pool::read(folder, "function.txt")?, &place)?;
-    judge(&wave, vdd, &subckt.name)
+/// Judges the function bench that ran in `folder`.
+pub fn judge_run(folder: &Path, vdd: f64, name: &str) -> Result<(), Error> {
+    let place = folder.join(FUNCTION).display().to_string();
+    let wave = Wave::parse(&pool::read(folder, FUNCTION)?, &place)?;
+    judge(&wave, vdd, name)
 }
 
 #[cfg(test)]

@@ -4,7 +4,7 @@ use std::fmt::Write as _;
 use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
-use std::sync::{Arc, Condvar, Mutex};
+use std::sync::{Condvar, Mutex};
 
 use elstak_layout::Error;
 
@@ -146,17 +146,6 @@ pub fn pairs(nodes: &[Node], settled: &[Vec<f64>], vdd: f64) -> Vec<Pair> {
     found
 }
 
-/// Lines of a deck with the flip-flop's body at the top level and its supplies.
-fn top(header: &str, subckt: &Subckt, vdd: f64, title: &str) -> String {
-    let mut deck = format!("* {title}\n{header}\n");
-    for line in &subckt.body {
-        deck += line;
-        deck.push('\n');
-    }
-    let _ = writeln!(deck, "v_vdd VDD 0 {vdd}\nv_vss VSS 0 0\n.option method=gear reltol=1e-4");
-    deck
-}
-
 /// The nets whose levels a run starts from: every device terminal that no source drives.
 pub fn nets(subckt: &Subckt) -> Vec<String> {
     let mut found: Vec<String> = subckt
@@ -174,7 +163,7 @@ pub fn nets(subckt: &Subckt) -> Vec<String> {
 /// The deck that settles all four states: D stored and clocked in at 1 ns, CLK low again at
 /// 3 ns for the low states, D turned over at 2.5 ns, each net printed at 6 ns.
 pub fn settle_deck(header: &str, subckt: &Subckt, vdd: f64) -> String {
-    let mut deck = top(header, subckt, vdd, &format!("elstak qcrit: {} settled in four states", subckt.name));
+    let mut deck = flipflop::top_level(&format!("elstak qcrit: {} settled in four states", subckt.name), header, subckt, vdd);
     deck += "v_clk CLK 0 0\nv_d D 0 0\n";
     let _ = writeln!(deck, "v_rn RN 0 {vdd}\n.control");
     let nets = nets(subckt);
@@ -222,7 +211,7 @@ pub fn strike_deck(header: &str, subckt: &Subckt, vdd: f64, pair: &Pair, levels:
     }
     let state = STATES[pair.state];
     let title = format!("elstak qcrit: {} {} struck {}, {}", subckt.name, pair.node.name, if pair.down { "down" } else { "up" }, state.words());
-    let mut deck = top(header, subckt, vdd, &title);
+    let mut deck = flipflop::top_level(&title, header, subckt, vdd);
     let level = |high: bool| if high { vdd } else { 0.0 };
     let _ = writeln!(deck, "v_clk CLK 0 {}\nv_d D 0 {}\nv_rn RN 0 {vdd}", level(state.clock_high), level(!state.stored));
     let node = &pair.node.name;
@@ -505,14 +494,11 @@ pub fn bench(setup: &Setup, plain: &Subckt, stacked: &Subckt, workers: usize) ->
     pool::run(&jobs, workers, &setup.ngspice)?;
     let mut flipflops = Vec::new();
     for (at, subckt) in [plain, stacked].into_iter().enumerate() {
-        let function = &jobs[2 * at + 1].folder;
-        let place = function.join("function.txt").display().to_string();
-        let wave = crate::wave::Wave::parse(&pool::read(function, "function.txt")?, &place)?;
-        flipflop::judge(&wave, setup.vdd, &subckt.name)?;
+        flipflop::judge_run(&jobs[2 * at + 1].folder, setup.vdd, &subckt.name)?;
         let log = pool::read(&jobs[2 * at].folder, pool::LOG)?;
         flipflops.push(FlipFlop { subckt: subckt.clone(), settled: settled(&log, subckt, setup.vdd)? });
     }
-    let cores = Arc::new(Cores { free: Mutex::new(workers.max(1)), freed: Condvar::new() });
+    let cores = Cores { free: Mutex::new(workers.max(1)), freed: Condvar::new() };
     let (first, second) = std::thread::scope(|scope| {
         let plain = scope.spawn(|| study(setup, &flipflops[0], &cores));
         let stacked = scope.spawn(|| study(setup, &flipflops[1], &cores));

@@ -6,7 +6,6 @@ use std::path::{Path, PathBuf};
 use elstak_char::corner::{read_corners, Kit};
 use elstak_char::flipflop::{self, Device, Subckt};
 use elstak_char::pool::{self, Job};
-use elstak_char::wave::Wave;
 
 fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).parent().unwrap().to_path_buf()
@@ -139,9 +138,7 @@ fn every_schematic_works_at_tt_and_ss() {
     pool::run(&jobs, pool::cores(), "ngspice").unwrap();
     let mut failed = Vec::new();
     for (job, subckt, vdd) in &runs {
-        let place = job.folder.join("function.txt").display().to_string();
-        let wave = Wave::parse(&pool::read(&job.folder, "function.txt").unwrap(), &place).unwrap();
-        if let Err(error) = flipflop::judge(&wave, *vdd, &subckt.name) {
+        if let Err(error) = flipflop::judge_run(&job.folder, *vdd, &subckt.name) {
             failed.push(format!("{}: {error}", job.folder.display()));
         }
     }

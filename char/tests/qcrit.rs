@@ -98,14 +98,10 @@ fn dffr_n1_slave_node_against_a_hand_calculation() {
     let levels = &settled[state];
     let level = |high: bool| if high { vdd } else { 0.0 };
     let held = STATES[state];
-    let mut body = String::new();
-    for line in &subckt.body {
-        body += line;
-        body.push('\n');
-    }
     let nodeset: Vec<String> = names.iter().zip(levels).map(|(net, volts)| format!("v({net})={volts:.6}")).collect();
-    let deck = format!(
-        "* hand calculation of SA\n{header}\n{body}v_vdd VDD 0 {vdd}\nv_vss VSS 0 0\nv_clk CLK 0 {}\nv_d D 0 {}\nv_rn RN 0 {vdd}\n\
+    let top = |title: &str| flipflop::top_level(title, &header, &subckt, vdd);
+    let deck = top("hand calculation of SA") + &format!(
+        "v_clk CLK 0 {}\nv_d D 0 {}\nv_rn RN 0 {vdd}\n\
          i_ac 0 SA dc 0 ac 1\n.nodeset {}\n.control\nac lin 1 1e9 1e9\nlet elstak_c_0 = imag(1/v(SA))/(2*pi*1e9)\nprint elstak_c_0\n.endc\n.end\n",
         level(held.clock_high),
         level(!held.stored),
@@ -114,8 +110,8 @@ fn dffr_n1_slave_node_against_a_hand_calculation() {
     let capacitance = folder("hand_c");
     pool::run_one(&Job { folder: capacitance.clone(), deck, spiceinit: kit.spiceinit() }, "ngspice").unwrap();
     let c = printed(&pool::read(&capacitance, pool::LOG).unwrap(), "c", 1).unwrap()[0];
-    let deck = format!(
-        "* restoring current of SA\n{header}\n{body}v_vdd VDD 0 {vdd}\nv_vss VSS 0 0\nv_clk CLK 0 {}\nv_d D 0 {}\nv_rn RN 0 {vdd}\n\
+    let deck = top("restoring current of SA") + &format!(
+        "v_clk CLK 0 {}\nv_d D 0 {}\nv_rn RN 0 {vdd}\n\
          v_sa SA 0 {}\nv_sb SB 0 {}\n.control\nop\nlet elstak_i_0 = i(v_sa)\nprint elstak_i_0\n.endc\n.end\n",
         level(held.clock_high),
         level(!held.stored),
