@@ -107,6 +107,11 @@ impl Corner {
             format!(".lib {models}/cornerDIO.lib dio_{}", self.process),
         ]
     }
+
+    /// The model sections and the temperature, as a deck's header, with no newline at the end.
+    pub fn header(&self, kit: &Kit) -> String {
+        self.model_lines(kit).join("\n") + &format!("\n.temp {}", self.temp)
+    }
 }
 
 /// Where the kit's ngspice models and compiled device models are.
@@ -174,6 +179,16 @@ mod tests {
         assert_eq!(corners[1].library_name(), "elstak_slow_3p30V_125C");
         let cold = Corner { process: "ff".into(), vdd: 3.6, temp: -40.0, ..corners[0].clone() };
         assert_eq!(cold.library_name(), "elstak_fast_3p60V_m40C");
+    }
+
+    #[test]
+    fn a_header_loads_the_corner_at_its_temperature() {
+        let corners = parse_corners(LIMITS, "limits").unwrap();
+        let kit = Kit { models: "/kit/models".into(), osdi: vec![] };
+        let header = corners[1].header(&kit);
+        assert!(header.starts_with(".lib /kit/models/cornerMOSlv.lib mos_ss\n.lib /kit/models/cornerMOShv.lib mos_ss\n"));
+        assert!(header.contains(".lib /kit/models/cornerRES.lib res_wcs\n"));
+        assert!(header.ends_with("dio_ss\n.temp 125"));
     }
 
     #[test]

@@ -43,12 +43,7 @@ fn source(pin: &str) -> String {
 }
 
 fn header(title: &str, corner: &Corner, kit: &Kit, dut: &Dut) -> String {
-    let mut deck = format!("* {title}\n");
-    for line in corner.model_lines(kit) {
-        deck += &line;
-        deck.push('\n');
-    }
-    let _ = writeln!(deck, ".temp {}", corner.temp);
+    let mut deck = format!("* {title}\n{}\n", corner.header(kit));
     deck += ".option method=gear reltol=1e-4 chgtol=1e-16\n";
     let _ = writeln!(deck, ".include {}", dut.netlist.display());
     let _ = writeln!(deck, "xdut {} {}", dut.ports.join(" "), dut.name);

@@ -114,18 +114,17 @@ pub fn fo4(tables: &[LibTable; 6], negative: bool, load: f64, related: &str) -> 
     let [cell_rise, rise_transition, cell_fall, fall_transition, rise_power, fall_power] = tables;
     let first = cell_rise.grid.slews[0];
     let (mut rise_slew, mut fall_slew) = (first, first);
-    for round in 0..=ROUNDS {
-        // the slew into an edge that makes a rising output
-        let into_rise = if negative { fall_slew } else { rise_slew };
-        let into_fall = if negative { rise_slew } else { fall_slew };
+    // the slews into the edges that make a rising and a falling output
+    let inputs = |rise: f64, fall: f64| if negative { (fall, rise) } else { (rise, fall) };
+    for _ in 0..ROUNDS {
+        let (into_rise, into_fall) = inputs(rise_slew, fall_slew);
         let next_rise = rise_transition.at(into_rise, load)?;
         let next_fall = fall_transition.at(into_fall, load)?;
         let settled = (next_rise - rise_slew).abs() <= 1e-6 * rise_slew && (next_fall - fall_slew).abs() <= 1e-6 * fall_slew;
         rise_slew = next_rise;
         fall_slew = next_fall;
         if settled {
-            let into_rise = if negative { fall_slew } else { rise_slew };
-            let into_fall = if negative { rise_slew } else { fall_slew };
+            let (into_rise, into_fall) = inputs(rise_slew, fall_slew);
             let energy = (rise_power.at(into_rise, load)? + fall_power.at(into_fall, load)?) / 2.0;
             return Ok(Fo4 {
                 related: related.to_string(),
@@ -134,9 +133,6 @@ pub fn fo4(tables: &[LibTable; 6], negative: bool, load: f64, related: &str) -> 
                 fall: cell_fall.at(into_fall, load)?,
                 energy,
             });
-        }
-        if round == ROUNDS {
-            break;
         }
     }
     Err(Error::new(format!("FO4 slews from {related} do not settle in {ROUNDS} rounds")))

@@ -125,7 +125,7 @@ fn every_schematic_works_at_tt_and_ss() {
     schematics.extend(candidates().into_iter().map(|path| (path, "DFFR_S1")));
     let mut runs = Vec::new();
     for corner in read_corners(&root().join("signoff/elstak.limits.toml")).unwrap() {
-        let header = corner.model_lines(&kit).join("\n") + &format!("\n.temp {}", corner.temp);
+        let header = corner.header(&kit);
         for (path, name) in &schematics {
             let subckt = flipflop::read(path, name).unwrap();
             let stem = path.file_stem().unwrap().to_string_lossy();

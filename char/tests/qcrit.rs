@@ -17,7 +17,7 @@ fn root() -> PathBuf {
 fn corner(name: &str) -> (Corner, Kit, String) {
     let corner = read_corners(&root().join("signoff/elstak.limits.toml")).unwrap().into_iter().find(|corner| corner.name == name).unwrap();
     let kit = Kit::find(std::env::var("PDK_ROOT").ok().as_deref()).unwrap();
-    let header = corner.model_lines(&kit).join("\n") + &format!("\n.temp {}", corner.temp);
+    let header = corner.header(&kit);
     (corner, kit, header)
 }
 

@@ -33,12 +33,7 @@ fn netlist(cell: &str) -> PathBuf {
 
 /// Runs one deck in a run folder of its own under build/char/tests and returns its folder.
 fn simulate(name: &str, corner: &Corner, kit: &Kit, body: &str) -> PathBuf {
-    let mut deck = format!("* elstak char test: {name}\n");
-    for line in corner.model_lines(kit) {
-        deck += &line;
-        deck.push('\n');
-    }
-    deck += &format!(".temp {}\n.option method=gear reltol=1e-4 chgtol=1e-16\n{body}.end\n", corner.temp);
+    let deck = format!("* elstak char test: {name}\n{}\n.option method=gear reltol=1e-4 chgtol=1e-16\n{body}.end\n", corner.header(kit));
     let folder = root().join("build/char/tests").join(name);
     pool::run_one(&Job { folder: folder.clone(), deck, spiceinit: kit.spiceinit() }, "ngspice").unwrap();
     folder

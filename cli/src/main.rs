@@ -219,7 +219,7 @@ fn critical_charge(args: &[String]) -> Result<(), Error> {
             .find(|corner| corner.name == values[2])
             .ok_or_else(|| Error::new(format!("corner '{}': the specification has no such corner", values[2])))?;
         let kit = kit()?;
-        let header = corner.model_lines(&kit).join("\n") + &format!("\n.temp {}", corner.temp);
+        let header = corner.header(&kit);
         let workers: usize = values[5].parse().ok().filter(|count| *count > 0).ok_or_else(|| Error::new(format!("jobs '{}': not a count above 0", values[5])))?;
         let setup = qcrit::Setup {
             header,
