@@ -162,10 +162,11 @@ impl Search<'_> {
         Some(vec![(METAL1, pad), (VIA1, cut)])
     }
 
-    /// Straight Metal2 jumpers from `from`, with a Via1 and its pads at each end.
-    fn jumps(&self, from: Node) -> Vec<(Node, u32, Drawn)> {
+    /// Straight Metal2 jumpers from `from`, with a Via1 and its pads at each end, that keep
+    /// clear of the shapes `own` that the path has drawn before.
+    fn jumps(&self, from: Node, own: &Drawn) -> Vec<(Node, u32, Drawn)> {
         let mut found = Vec::new();
-        let Some(start) = self.landing(&from) else { return found };
+        let Some(start) = self.landing(&from).filter(|drawn| clear_of_own(own, drawn)) else { return found };
         for direction in DIRECTIONS {
             for length in SHORTEST_JUMP.. {
                 let to = from.shifted(direction, length);
@@ -187,14 +188,16 @@ impl Search<'_> {
                     let mut drawn = start.clone();
                     drawn.extend(end);
                     drawn.push((METAL2, bar));
-                    found.push((to, 2 * VIA + METAL2_STEP * length as u32, drawn));
+                    if clear_of_own(own, &drawn) {
+                        found.push((to, 2 * VIA + METAL2_STEP * length as u32, drawn));
+                    }
                 }
             }
         }
         found
     }
 
-    fn moves(&self, (node, heading): State) -> Vec<(State, u32, Drawn)> {
+    fn moves(&self, (node, heading): State, own: &Drawn) -> Vec<(State, u32, Drawn)> {
         let mut moves = Vec::new();
         for direction in DIRECTIONS {
             let to = node.shifted(direction, 1);
@@ -205,7 +208,7 @@ impl Search<'_> {
             }
         }
         if heading != Heading::Jumped {
-            for (to, cost, drawn) in self.jumps(node) {
+            for (to, cost, drawn) in self.jumps(node, own) {
                 moves.push(((to, Heading::Jumped), cost, drawn));
             }
         }
@@ -216,7 +219,7 @@ impl Search<'_> {
     fn connect(&self, tree: &[Rect], targets: &[Rect]) -> Option<Drawn> {
         let reaches = |drawn: &Drawn| drawn.iter().any(|(layer, rect)| *layer == METAL1 && targets.iter().any(|t| rect.joins(t)));
         let mut best: BTreeMap<State, u32> = BTreeMap::new();
-        let mut came: BTreeMap<State, (Option<State>, Drawn, bool)> = BTreeMap::new();
+        let mut came: Came = BTreeMap::new();
         let mut queue = BinaryHeap::new();
 
         for column in self.first_column..=self.last_column {
@@ -248,7 +251,8 @@ impl Search<'_> {
             if came[&state].2 {
                 return Some(self.trace(&came, state));
             }
-            for (next, price, drawn) in self.moves(state) {
+            let own = shapes_to(&came, state);
+            for (next, price, drawn) in self.moves(state, &own) {
                 let total = cost + price;
                 if best.get(&next).is_some_and(|&known| known <= total) {
                     continue;
@@ -262,16 +266,41 @@ impl Search<'_> {
         None
     }
 
-    fn trace(&self, came: &BTreeMap<State, (Option<State>, Drawn, bool)>, last: State) -> Drawn {
-        let mut drawn = Vec::new();
-        let mut state = Some(last);
-        while let Some(current) = state {
-            let (previous, shapes, _) = &came[&current];
-            drawn.extend(shapes.iter().copied());
-            state = *previous;
-        }
-        merge(drawn)
+    fn trace(&self, came: &Came, last: State) -> Drawn {
+        merge(shapes_to(came, last))
     }
+}
+
+type Came = BTreeMap<State, (Option<State>, Drawn, bool)>;
+
+/// The shapes of the path that ends at `last`, from its end back to its start.
+fn shapes_to(came: &Came, last: State) -> Drawn {
+    let mut drawn = Vec::new();
+    let mut state = Some(last);
+    while let Some(current) = state {
+        let (previous, shapes, _) = &came[&current];
+        drawn.extend(shapes.iter().copied());
+        state = *previous;
+    }
+    drawn
+}
+
+/// True where every new shape of a jumper either joins each earlier shape of its own path on
+/// its layer or stands the layer's space from it. The search checks a step only against the
+/// cell, so two landings of one path one grid step apart would leave a Metal1 notch.
+fn clear_of_own(own: &Drawn, new: &Drawn) -> bool {
+    new.iter().all(|(layer, rect)| {
+        own.iter().filter(|(other, _)| other == layer).all(|(_, earlier)| {
+            let space = if *layer == METAL1 {
+                metal1_space(rect, earlier)
+            } else if *layer == METAL2 {
+                METAL2_SPACE
+            } else {
+                VIA1_SPACE
+            };
+            rect.joins(earlier) || !rect.closer_than(earlier, space)
+        })
+    })
 }
 
 /// Joins Metal1 rectangles of one path that continue each other in a straight line.
@@ -469,6 +498,23 @@ mod tests {
         assert_eq!(search.fit_metal1(Rect::new(340, 2440, 1340, 2600)), None);
         let other = Search { net: "Z", ..search };
         assert_eq!(other.fit_metal1(below), None);
+    }
+
+    #[test]
+    fn a_jumper_keeps_the_space_from_its_own_path_and_one_nm_less_is_refused() {
+        let pad = |x: Nm| Rect::centred(x, 2520, VIA_PAD, VIA_PAD);
+        let earlier: Drawn = vec![(METAL1, pad(2100))];
+        for (gap, clear) in [(METAL1_SPACE, true), (METAL1_SPACE - 1, false)] {
+            let new = vec![(METAL1, pad(2100 + VIA_PAD + gap))];
+            assert_eq!(clear_of_own(&earlier, &new), clear, "Metal1 gap {gap}");
+        }
+        let touching = vec![(METAL1, pad(2100 + VIA_PAD))];
+        assert!(clear_of_own(&earlier, &touching));
+        let bar = |x: Nm| Rect::new(x, 2420, x + 840, 2620);
+        for (gap, clear) in [(METAL2_SPACE, true), (METAL2_SPACE - 1, false)] {
+            let own = vec![(METAL2, bar(0))];
+            assert_eq!(clear_of_own(&own, &vec![(METAL2, bar(840 + gap))]), clear, "Metal2 gap {gap}");
+        }
     }
 
     #[test]

@@ -16,6 +16,7 @@ struct Case {
     unrouted: Option<Vec<String>>,
     metal2: Vec<String>,
     below: Vec<(String, Nm)>,
+    vias: Vec<(String, i64, i64)>,
 }
 
 fn nm(word: &str, path: &Path) -> Nm {
@@ -57,6 +58,7 @@ fn read(path: &Path) -> Case {
             }
             ["expect", "metal2", net] => case.metal2.push(net.to_string()),
             ["expect", "below", net, y] => case.below.push((net.to_string(), nm(y, path))),
+            ["expect", "via", net, column, track] => case.vias.push((net.to_string(), whole(column, path), whole(track, path))),
             _ => panic!("{}: cannot read '{line}'", path.display()),
         }
     }
@@ -165,6 +167,12 @@ fn every_case_routes_as_expected() {
         for net in &case.metal2 {
             let climbs = cell.shapes[given..].iter().any(|shape| shape.layer == METAL2 && shape.net.as_deref() == Some(net));
             assert!(climbs, "{name}: {net} has no Metal2");
+        }
+        for (net, column, track) in &case.vias {
+            let centre = (column_x(*column), track_y(*track));
+            let found = cell.shapes[given..].iter().any(|shape| shape.layer == VIA1 && shape.net.as_deref() == Some(net) && shape.rect.centre() == centre);
+            let placed: Vec<(Nm, Nm)> = cell.shapes[given..].iter().filter(|shape| shape.layer == VIA1 && shape.net.as_deref() == Some(net)).map(|shape| shape.rect.centre()).collect();
+            assert!(found, "{name}: no Via1 of {net} at column {column}, track {track}; its Via1 stand at {placed:?} nm");
         }
         for (net, y) in &case.below {
             for shape in cell.shapes[given..].iter().filter(|shape| shape.net.as_deref() == Some(net)) {
