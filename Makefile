@@ -7,7 +7,7 @@ CONFIG := signoff/elstak.toml
 PROBES := CINV TGMUX
 PROBE_CHECKS := drc,abutment,lvs,pex,lef,original
 
-.PHONY: all engine cells probes lef extract char views lib qcrit unit probe signoff test clean
+.PHONY: all engine cells probes lef extract char views lib qcrit stack-short unit probe signoff test clean
 
 all: cells
 
@@ -43,6 +43,18 @@ lib: extract char
 	cp build/verilog/*.v cells/
 	cp build/doc/figures.rst doc/figures.rst
 
+# DFFR_S1 with the stack_short fault, extracted for the own stack-short test. The copy's
+# schematic carries the same short, so that signoff extract matches it and keeps its net names.
+SHORT := build/faults/stack_short
+stack-short:
+	rm -rf $(SHORT)/copy && mkdir -p $(SHORT)/copy
+	git ls-files -z | xargs -0 cp --parents -t $(SHORT)/copy
+	cd $(SHORT)/copy && patch -s -p1 < tests/faults/stack_short.patch
+	sed -i -e 's/^XSI_NC1 SA C M_SI_NC /XSI_NC1 SA C SA /' -e 's/^XSI_NC2 M_SI_NC C SN1 /XSI_NC2 SA C SN1 /' $(SHORT)/copy/cells/DFFR_S1.spice
+	test "$$(grep -c '^XSI_NC[12] SA C S' $(SHORT)/copy/cells/DFFR_S1.spice)" = 2
+	cd $(SHORT)/copy && CARGO_TARGET_DIR=../target $(CARGO) build --release --locked -p elstak
+	cd $(SHORT)/copy && ../target/release/elstak cell DFFR --stack on --out build && signoff extract signoff/elstak.toml DFFR_S1
+
 unit:
 	time $(CARGO) test --release --locked
 
@@ -59,7 +71,7 @@ qcrit: engine
 
 # The own tests read the extracted netlists and the committed Liberty.
 test: cells
-	$(MAKE) --no-print-directory extract char views unit probe signoff
+	$(MAKE) --no-print-directory extract char views stack-short unit probe signoff
 
 clean:
 	rm -rf build

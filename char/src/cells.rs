@@ -14,6 +14,12 @@ pub const FUNCTIONS: [(&str, &str, &str); 3] = [("INV_S1", "Y", "!A"), ("NAND2_S
 
 pub const SUPPLIES: [&str; 2] = ["VDD", "VSS"];
 
+/// Library cells that the characteriser leaves out, with the reason it prints.
+pub const LEFT_OUT: [(&str, &str); 2] = [
+    ("DFFR_S1", "sequential arcs and constraints are not characterised yet"),
+    ("DFFR_N1", "sequential arcs and constraints are not characterised yet"),
+];
+
 #[derive(Clone, Debug)]
 pub struct CellDef {
     pub name: String,
@@ -39,10 +45,13 @@ pub fn ports(netlist: &Path, name: &str) -> Result<Vec<String>, Error> {
     Err(Error::new(format!("{}: no .subckt {name}", netlist.display())))
 }
 
-/// Every cell of the library, with its netlist under `extracted`.
+/// Every cell of the library that the characteriser takes, with its netlist under `extracted`.
 pub fn library(extracted: &Path) -> Result<Vec<CellDef>, Error> {
     let mut found = Vec::new();
     for cell in cells::library()? {
+        if LEFT_OUT.iter().any(|(name, _)| *name == cell.name) {
+            continue;
+        }
         let netlist = extracted.join(format!("{}.spice", cell.name));
         let ports = ports(&netlist, &cell.name)?;
         let drawn: Vec<&str> = cell.pins.iter().map(|pin| pin.name.as_str()).collect();
@@ -96,11 +105,20 @@ mod tests {
     }
 
     #[test]
-    fn every_logic_cell_of_the_library_has_a_function() {
+    fn every_logic_cell_of_the_library_has_a_function_or_is_left_out() {
         for cell in cells::library().unwrap() {
             if matches!(cell.class, CellClass::Core | CellClass::TieHigh) {
-                assert!(FUNCTIONS.iter().any(|(name, _, _)| *name == cell.name), "{}", cell.name);
+                let known = FUNCTIONS.iter().any(|(name, _, _)| *name == cell.name);
+                let left_out = LEFT_OUT.iter().any(|(name, _)| *name == cell.name);
+                assert!(known != left_out, "{}: function {known}, left out {left_out}", cell.name);
             }
         }
+    }
+
+    #[test]
+    fn the_flip_flops_are_left_out_and_every_other_cell_is_taken() {
+        let extracted = Path::new(env!("CARGO_MANIFEST_DIR")).join("../build/extracted");
+        let taken: Vec<String> = library(&extracted).unwrap().into_iter().map(|cell| cell.name).collect();
+        assert_eq!(taken, ["INV_S1", "NAND2_S1", "TIEHI", "TAP", "FILL"]);
     }
 }

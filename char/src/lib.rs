@@ -101,6 +101,9 @@ fn when(state: &[(String, bool)]) -> String {
 /// out/char/CORNER/CELL.JOB.
 pub fn characterise(options: &Options) -> Result<Vec<(PathBuf, String)>, Error> {
     let cells = cells::library(&options.extracted)?;
+    for (name, reason) in cells::LEFT_OUT {
+        println!("{name}: left out of the Liberty files: {reason}");
+    }
     let corners = corner::read_corners(&options.limits)?;
     let kit = Kit::find(options.pdk_root.as_deref())?;
     let grid = Grid::library();

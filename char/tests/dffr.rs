@@ -1,11 +1,14 @@
-// The flip-flop schematics: DFFR_N1 against its width table, the twin against DFFR_N1, and
-// the function bench on every candidate at tt and ss
+// The flip-flop schematics: DFFR_N1 against its width table, the twin and the keeper reference
+// against DFFR_N1, and the function bench on every schematic at tt and ss
 
 use std::path::{Path, PathBuf};
 
 use elstak_char::corner::{read_corners, Kit};
 use elstak_char::flipflop::{self, Device, Subckt};
 use elstak_char::pool::{self, Job};
+
+/// The devices that the keeper reference gives two fingers.
+const WIDER_KEEPER: [&str; 2] = ["XMK_PB", "XMK_PC"];
 
 fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).parent().unwrap().to_path_buf()
@@ -15,7 +18,12 @@ fn plain() -> Subckt {
     flipflop::read(&root().join("cells/DFFR_N1.spice"), "DFFR_N1").unwrap()
 }
 
-/// Every DFFR_S1 candidate, by file; the chosen one is cells/DFFR_S1.spice.
+fn keeper_reference() -> Subckt {
+    flipflop::read(&root().join("tests/cases/dffr/DFFR_N1_keeper.spice"), "DFFR_N1").unwrap()
+}
+
+/// Every DFFR_S1 candidate, by file; the chosen one is cells/DFFR_S1.spice. The keeper
+/// reference shares their folder but is no candidate.
 fn candidates() -> Vec<PathBuf> {
     let mut found = vec![root().join("cells/DFFR_S1.spice")];
     let folder = root().join("tests/cases/dffr");
@@ -23,6 +31,7 @@ fn candidates() -> Vec<PathBuf> {
         .unwrap()
         .filter_map(|entry| entry.ok().map(|entry| entry.path()))
         .filter(|path| path.extension().is_some_and(|ext| ext == "spice"))
+        .filter(|path| path.file_stem().is_some_and(|stem| stem.to_string_lossy().starts_with("DFFR_S1")))
         .collect();
     cases.sort();
     found.extend(cases);
@@ -118,10 +127,49 @@ fn the_chosen_dffr_s1_is_a_candidate() {
     assert!(cases[1..].iter().any(|path| body(&std::fs::read_to_string(path).unwrap()) == body(&chosen)), "cells/DFFR_S1.spice is no candidate of tests/cases/dffr");
 }
 
+/// The reference against DFFR_N1: the same devices, nets, models and sizes, except that the
+/// master keeper's pull-up has two fingers where DFFR_N1 has one.
+fn has_wider_keeper(plain: &Subckt, reference: &Subckt) -> Result<(), String> {
+    if reference.devices.len() != plain.devices.len() {
+        return Err(format!("{} devices against {}", reference.devices.len(), plain.devices.len()));
+    }
+    for device in &plain.devices {
+        let found = reference.devices.iter().find(|other| other.name == device.name).ok_or(format!("{} is not in the reference", device.name))?;
+        let wider = WIDER_KEEPER.contains(&device.name.as_str());
+        if wider && device.m != 1.0 {
+            return Err(format!("{} has m={} in {}, not 1", device.name, device.m, plain.name));
+        }
+        let expected = Device { m: if wider { 2.0 } else { device.m }, ..device.clone() };
+        if *found != expected {
+            return Err(format!("{} is {found:?} in the reference, not {expected:?}", device.name));
+        }
+    }
+    Ok(())
+}
+
+#[test]
+fn the_keeper_reference_is_dffr_n1_with_the_wider_keeper() {
+    let reference = keeper_reference();
+    eprintln!("DFFR_N1_keeper: {} devices against DFFR_N1", reference.devices.len());
+    has_wider_keeper(&plain(), &reference).unwrap();
+
+    // DFFR_N1 itself, a third wide device and a moved net are each refused
+    assert!(has_wider_keeper(&plain(), &plain()).unwrap_err().contains("XMK_PB"));
+    let mut third = reference.clone();
+    third.devices.iter_mut().find(|device| device.name == "XMK_PR").unwrap().m = 2.0;
+    assert!(has_wider_keeper(&plain(), &third).unwrap_err().contains("XMK_PR"));
+    let mut moved = reference.clone();
+    moved.devices.iter_mut().find(|device| device.name == "XMK_PC").unwrap().source = "VDD".to_string();
+    assert!(has_wider_keeper(&plain(), &moved).unwrap_err().contains("XMK_PC"));
+}
+
 #[test]
 fn every_schematic_works_at_tt_and_ss() {
     let kit = Kit::find(std::env::var("PDK_ROOT").ok().as_deref()).unwrap();
-    let mut schematics = vec![(root().join("cells/DFFR_N1.spice"), "DFFR_N1")];
+    let mut schematics = vec![
+        (root().join("cells/DFFR_N1.spice"), "DFFR_N1"),
+        (root().join("tests/cases/dffr/DFFR_N1_keeper.spice"), "DFFR_N1"),
+    ];
     schematics.extend(candidates().into_iter().map(|path| (path, "DFFR_S1")));
     let mut runs = Vec::new();
     for corner in read_corners(&root().join("signoff/elstak.limits.toml")).unwrap() {

@@ -52,8 +52,8 @@ fn library_writes_every_cell_and_the_site() {
     let mut names: Vec<String> = files.iter().map(|path| path.file_name().unwrap().to_string_lossy().into_owned()).collect();
     names.sort();
     let expected = [
-        "FILL.gds", "FILL.lef", "INV_S1.gds", "INV_S1.lef", "NAND2_S1.gds", "NAND2_S1.lef", "TAP.gds", "TAP.lef",
-        "TIEHI.gds", "TIEHI.lef", "site.lef",
+        "DFFR_N1.gds", "DFFR_N1.lef", "DFFR_S1.gds", "DFFR_S1.lef", "FILL.gds", "FILL.lef", "INV_S1.gds", "INV_S1.lef",
+        "NAND2_S1.gds", "NAND2_S1.lef", "TAP.gds", "TAP.lef", "TIEHI.gds", "TIEHI.lef", "site.lef",
     ];
     assert_eq!(names, expected);
 }
@@ -64,6 +64,17 @@ fn one_cell_at_its_only_drive() {
     assert!(ok, "{stderr}");
     assert_eq!(files.len(), 2);
     assert!(files.iter().any(|path| path.ends_with("gds/INV_S1.gds")));
+}
+
+#[test]
+fn both_flip_flops_are_drawn_by_their_stack_setting() {
+    for (stack, name) in [("off", "DFFR_N1"), ("on", "DFFR_S1")] {
+        let (ok, stderr, files) = elstak(&format!("dffr_{stack}"), &["cell", "DFFR", "--stack", stack]);
+        assert!(ok, "{stderr}");
+        assert!(files.iter().any(|path| path.ends_with(format!("gds/{name}.gds"))), "{files:?}");
+    }
+    assert_refused("dffr_drive", &["cell", "DFFR", "--drive", "2"], "drive 2");
+    assert_refused("dffr_spacing", &["cell", "DFFR", "--spacing", "0.1"], "spacing 0.1");
 }
 
 #[test]

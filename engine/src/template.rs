@@ -50,6 +50,15 @@ pub const GATE_PAD_HEIGHT: Nm = 620;
 /// TAP width in sites: two sites break NW.e1 at a row end and pSD.b between TAPs.
 pub const TAP_SITES: i64 = 4;
 
+/// TAP pitch in sites, from one TAP's start to the next in a row: OpenROAD's tapcell with
+/// `-distance 18.48` makes it, since tapcell places TAPs only in whole TAP widths.
+pub const TAP_PITCH_SITES: i64 = 88;
+
+/// Latch-up limit of LU.a and LU.b, from a diffusion to a tie of its well, and the margin
+/// that the pitch keeps to it within one row.
+pub const LATCHUP_DISTANCE: Nm = 20_000;
+pub const LATCHUP_MARGIN: Nm = 1_000;
+
 pub fn track_y(track: i64) -> Nm {
     track * GRID
 }

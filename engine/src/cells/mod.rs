@@ -1,6 +1,7 @@
 // Cell families
 
 mod cinv;
+mod dffr;
 mod fill;
 mod inv;
 mod nand;
@@ -39,9 +40,10 @@ pub struct Family {
     draw: fn(u32, bool) -> Result<Cell, Error>,
 }
 
-pub const FAMILIES: [Family; 7] = [
+pub const FAMILIES: [Family; 8] = [
     Family { name: "INV", drives: &[1], stacks: &[true], draw: inv::inv },
     Family { name: "NAND2", drives: &[1], stacks: &[true], draw: nand::nand2 },
+    Family { name: "DFFR", drives: &[1], stacks: &[true, false], draw: dffr::dffr },
     Family { name: "CINV", drives: &[1], stacks: &[true], draw: cinv::cinv },
     Family { name: "TGMUX", drives: &[1], stacks: &[true], draw: tgmux::tgmux },
     Family { name: "TIEHI", drives: &[1], stacks: &[false], draw: tie::tiehi },
@@ -51,8 +53,15 @@ pub const FAMILIES: [Family; 7] = [
 
 /// The cells of the library, each with the parameters that name it. CINV and TGMUX are drawn
 /// only as probes of the template, with `elstak cell`.
-pub const LIBRARY: [(&str, u32, bool); 5] =
-    [("INV", 1, true), ("NAND2", 1, true), ("TIEHI", 1, false), ("TAP", 1, false), ("FILL", 1, false)];
+pub const LIBRARY: [(&str, u32, bool); 7] = [
+    ("INV", 1, true),
+    ("NAND2", 1, true),
+    ("DFFR", 1, true),
+    ("DFFR", 1, false),
+    ("TIEHI", 1, false),
+    ("TAP", 1, false),
+    ("FILL", 1, false),
+];
 
 pub fn family(name: &str) -> Result<&'static Family, Error> {
     FAMILIES.iter().find(|family| family.name == name).ok_or_else(|| {
@@ -95,7 +104,7 @@ mod tests {
     #[test]
     fn library_names_its_cells() {
         let names: Vec<String> = library().unwrap().into_iter().map(|cell| cell.name).collect();
-        assert_eq!(names, ["INV_S1", "NAND2_S1", "TIEHI", "TAP", "FILL"]);
+        assert_eq!(names, ["INV_S1", "NAND2_S1", "DFFR_S1", "DFFR_N1", "TIEHI", "TAP", "FILL"]);
     }
 
     #[test]
@@ -131,6 +140,46 @@ mod tests {
     fn stack_setting_the_family_lacks_is_refused() {
         assert!(draw("TAP", 1, Some(true), 0).unwrap_err().to_string().starts_with("stack on"));
         assert!(draw("INV", 1, Some(false), 0).unwrap_err().to_string().starts_with("stack off"));
+    }
+
+    /// Worst distance in one row from a point of diffusion to the nearest tie of its well, with
+    /// TAPs `pitch` sites apart: the middle between two ties, where the widest cell between TAPs
+    /// has diffusion. Returns the distances for the N+ tie (LU.a) and the P+ tie (LU.b).
+    fn worst_tie_distance(pitch: i64) -> (Nm, Nm) {
+        let tap = draw("TAP", 1, None, 0).unwrap();
+        let tie_width = |in_well: bool| {
+            let ties: Vec<Nm> = tap
+                .shapes
+                .iter()
+                .filter(|shape| shape.layer == crate::tech::ACTIV && (shape.rect.y0 >= crate::template::WELL_EDGE) == in_well)
+                .map(|shape| shape.rect.width())
+                .collect();
+            assert_eq!(ties.len(), 1, "TAP has {} ties of one kind", ties.len());
+            ties[0]
+        };
+        let gap = |width: Nm| (pitch * crate::template::SITE_WIDTH - width) / 2;
+        (gap(tie_width(true)), gap(tie_width(false)))
+    }
+
+    #[test]
+    fn the_tap_pitch_keeps_the_latch_up_margin_and_the_next_pitch_does_not() {
+        use crate::template::{LATCHUP_DISTANCE, LATCHUP_MARGIN, TAP_PITCH_SITES};
+        let limit = LATCHUP_DISTANCE - LATCHUP_MARGIN;
+        let (well, substrate) = worst_tie_distance(TAP_PITCH_SITES);
+        println!("TAP pitch {TAP_PITCH_SITES} sites: LU.a {well} nm, LU.b {substrate} nm");
+        assert_eq!((well, substrate), (18_260, 17_910));
+        assert!(well <= limit && substrate <= limit);
+        // tapcell's next pitch is one TAP width more
+        let (well, _) = worst_tie_distance(TAP_PITCH_SITES + crate::template::TAP_SITES);
+        assert!(well > limit, "LU.a {well} nm at the next pitch");
+    }
+
+    #[test]
+    fn the_widest_cell_fits_between_taps_with_two_sites_to_spare() {
+        use crate::template::{TAP_PITCH_SITES, TAP_SITES};
+        let widest = library().unwrap().into_iter().max_by_key(|cell| cell.sites).unwrap();
+        println!("widest cell {} of {} sites, {} between TAPs", widest.name, widest.sites, TAP_PITCH_SITES - TAP_SITES);
+        assert!(widest.sites + 2 <= TAP_PITCH_SITES - TAP_SITES, "{} has {} sites", widest.name, widest.sites);
     }
 
     #[test]

@@ -14,7 +14,7 @@ which writes build/gds/CELL.gds, build/lef/CELL.lef and build/lef/site.lef. Run 
 
     make test
 
-which extracts the cells (`signoff extract`), characterises them at tt and ss (`elstak char`, 49 s on 2 cores in CI run 1dbaadb), regenerates the views made from the committed Liberty (`elstak specify`, `elstak datasheet`), and runs the own tests, the template probes (`signoff run signoff/probe.toml` on the drawn checks only) and then `signoff run signoff/elstak.toml`, and fails when any of them fails. The probes are two cells that are not in the library, CINV_S1 and TGMUX_S1, drawn to put the split gate contacts and the router's Metal2 jumpers through the kit's DRC and LVS before a library cell needs them.
+which extracts the cells (`signoff extract`), characterises them at tt and ss (`elstak char`, 49 s on 2 cores in CI run 1dbaadb), regenerates the views made from the committed Liberty (`elstak specify`, `elstak datasheet`), extracts DFFR_S1 with its stack_short fault for the own test of that fault (`make stack-short`), and runs the own tests, the template probes (`signoff run signoff/probe.toml` on the drawn checks only) and then `signoff run signoff/elstak.toml`, and fails when any of them fails. The probes are two cells that are not in the library, CINV_S1 and TGMUX_S1, drawn to put the split gate contacts and the router's Metal2 jumpers through the kit's DRC and LVS before a library cell needs them.
 
 ## Sign-off
 
@@ -42,13 +42,16 @@ The project needs the `signoff` command, which judges the cells in the kit's DRC
 | lib/ | committed Liberty, elstak_typ_3p30V_25C.lib and elstak_slow_3p30V_125C.lib, within 1% of the rebuilt ones |
 | signoff/ | elstak.toml, probe.toml, the locked elstak.limits.toml and pending |
 | doc/ | template, cells (with the generated datasheet table figures.rst), design review and budget |
-| tests/cases/ | router cases, the probes' schematics, DFFR_N1's width table and the DFFR_S1 candidates, and stand-ins for a broken ngspice |
+| tests/cases/ | router cases, the probes' schematics, DFFR_N1's width table, the DFFR_S1 candidates and the study reference DFFR_N1_keeper, and stand-ins for a broken ngspice |
 | tests/faults/ | deliberate test bugs that signoff plants in copies |
 
 The `elstak` command draws one cell or the whole library:
 
     elstak library --out build
     elstak cell INV --drive 1 --stack on --spacing 0 --out build
+    elstak cell DFFR --stack off --out build
+
+`--stack` takes the family's first setting when it is left out: on for INV, NAND2 and DFFR, so `elstak cell DFFR` draws DFFR_S1 and `--stack off` draws DFFR_N1.
 
 Bad input (an unknown family, a drive or stack setting the family lacks, a negative or unparsable spacing, a kit other than ihp-sg13g2) ends with one line that names the bad value and a non-zero exit, and writes no file.
 
