@@ -52,7 +52,7 @@ stack-short:
 	cd $(SHORT)/copy && patch -s -p1 < tests/faults/stack_short.patch
 	sed -i -e 's/^XSI_NC1 SA C M_SI_NC /XSI_NC1 SA C SA /' -e 's/^XSI_NC2 M_SI_NC C SN1 /XSI_NC2 SA C SN1 /' $(SHORT)/copy/cells/DFFR_S1.spice
 	test "$$(grep -c '^XSI_NC[12] SA C S' $(SHORT)/copy/cells/DFFR_S1.spice)" = 2
-	cd $(SHORT)/copy && CARGO_TARGET_DIR=../target $(CARGO) build --release --locked -p elstak
+	cd $(SHORT)/copy && time CARGO_TARGET_DIR=../target $(CARGO) build --release --locked -p elstak
 	cd $(SHORT)/copy && ../target/release/elstak cell DFFR --stack on --out build && signoff extract signoff/elstak.toml DFFR_S1
 
 unit:

@@ -1,7 +1,7 @@
 Budget
 ======
 
-CI must end within 60 minutes on a machine with 2 cores, and within 30 minutes while the library holds only its combinational cells and the flip-flops' schematics. Characterising INV_S1, NAND2_S1 and TIEHI (with TAP and FILL, which have only leakage) at both corners must take at most 4 minutes on 2 cores. The critical-charge bench must take at most 10 minutes on 2 cores for both corners. Drawing every cell must take less than 10 seconds on one core. Each stage below was timed by ``.ci/run`` itself, which prints the table at the end of every run, and ``make test`` prints the time of each of its parts.
+CI must end within 60 minutes on a machine with 2 cores, and within 30 minutes while the library holds its combinational cells and the two flip-flops without their sequential arcs. Characterising INV_S1, NAND2_S1 and TIEHI (with TAP and FILL, which have only leakage) at both corners must take at most 4 minutes on 2 cores. The critical-charge bench must take at most 10 minutes on 2 cores for both corners. Drawing every cell must take less than 10 seconds on one core. Each stage below was timed by ``.ci/run`` itself, which prints the table at the end of every run, and ``make test`` prints the time of each of its parts.
 
 Runs
 ----
@@ -20,23 +20,28 @@ CI run 1dbaadb     the same on commit 1dbaadb, 2026-12-20, with the characterise
                    Liberty files and the generated specify blocks
 CI run 4ae4a37     the same on commit 4ae4a37, 2026-12-20, with the flip-flops' schematics
                    and the critical-charge bench behind qcrit_gain
+CI run d179223     the same on commit d179223, 2026-12-20, with both flip-flops drawn, the
+                   bench on their extracted netlists, five faults and the stack-short test
 =================  ==========================================================================
 
 Stage times
 -----------
 
-==============================  ===========  ================  ================  ================  ================
-Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb    CI run 4ae4a37
-==============================  ===========  ================  ================  ================  ================
-install and engine build        5 min        68 s              82 s              89 s              109 s
-draw all cells                  10 s         below 1 s         below 1 s         below 1 s         below 1 s
-``signoff extract``             1 min        not built         not built         not timed         4 s
-characterisation, 2 corners     4 min        not built         not built         49 s              58 s
-own tests                       5 min        part of the next  7 s               25 s              102 s
-template probes                 none set     not built         24 s              34 s              40 s
-``signoff run``                 31 min       36 s              38 s              57 s              359 s
-total                           30 min       104 s             151 s             258 s             674 s
-==============================  ===========  ================  ================  ================  ================
+==============================  ===========  ================  ================  ================  ================  ================
+Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb    CI run 4ae4a37    CI run d179223
+==============================  ===========  ================  ================  ================  ================  ================
+install and engine build        5 min        68 s              82 s              89 s              109 s             76 s
+draw all cells                  10 s         below 1 s         below 1 s         below 1 s         below 1 s         6 s
+``signoff extract``             1 min        not built         not built         not timed         4 s               4 s
+characterisation, 2 corners     4 min        not built         not built         49 s              58 s              49 s
+stack-short extraction          none set     not built         not built         not built         not built         112 s
+own tests                       5 min        part of the next  7 s               25 s              102 s             198 s
+template probes                 none set     not built         24 s              34 s              40 s              31 s
+``signoff run``                 31 min       36 s              38 s              57 s              359 s             444 s
+total                           30 min       104 s             151 s             258 s             674 s             921 s
+==============================  ===========  ================  ================  ================  ================  ================
+
+In CI run d179223 the "draw all cells" stage includes compiling nothing; DFFR_S1 alone takes most of its 6 s, because the router searches 81 columns for its 17 nets. The stack-short extraction (``make stack-short``) copies the project, applies the stack_short patch, builds the engine in a target folder of its own from no cached crates, draws DFFR_S1 and extracts it; its figure also holds the regeneration of the views, a few seconds, which ``make test`` does not time apart. The own tests include the stack-short test, which bisects two strikes on extracted netlists (about 50 s), and the function bench on five schematics at both corners. In ``signoff run`` the checks ran side by side on the two cores: logic took 291 s, arcs 282 s, spec 266 s (the critical-charge bench at tt and ss on the extracted flip-flops) and faults 152 s (five patches, each built and checked in a copy).
 
 In CI run 4ae4a37 the own tests include the flip-flops' function bench on four schematics at both corners and the critical-charge tests, whose hand calculation bisects two pairs. ``signoff run`` ran the critical-charge bench at tt and ss side by side with drc, logic and arcs on the two cores; its spec check took 337 s. The figures it printed equal those of the bench run alone (see below).
 
@@ -58,4 +63,4 @@ DFFR_N1 and DFFR_S1       220 s       184 s       139, 131
 
 The chosen pair takes 404 s (6.7 minutes) for both corners, within the bench's budget of 10 minutes. Each strike run of DFFR_S1 lasts about twice as long as one of DFFR_N1, and DFFR_S1's weakest node is bisected later in the order than the twin's, so more pairs upset at the least charge of their round and are bisected. Inside ``signoff run`` the bench runs once for each corner, side by side with the other checks.
 
-On one core (``taskset -c 0``) and timed with GNU time, the engine drew all five library cells in under 0.01 s, and TGMUX_S1, the heaviest probe with its three Metal2 jumpers, in under 0.01 s too, on the build of CI run dbd4725. The block is not built yet, so it is not in the table.
+On one core (``taskset -c 0``) and timed with GNU time, the engine drew all five library cells in under 0.01 s, and TGMUX_S1, the heaviest probe with its three Metal2 jumpers, in under 0.01 s too, on the build of CI run dbd4725. With the flip-flops, all seven library cells took 4.5 s on one core (``taskset -c 3``, GNU time) on the build of commit d179223, within the 10 s budget; DFFR_S1 takes most of it. The block is not built yet, so it is not in the table.

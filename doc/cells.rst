@@ -37,6 +37,22 @@ Cells
      - 8.47 um2
      - 1.17 fF
      - CI run dbd4725
+   * - DFFR_S1
+     - rising-edge D flip-flop, Q cleared while RN is low, stacked
+     - CLK D RN Q VDD VSS
+     - DFFR_N1's 32 devices, each two in series at its width; the master keeper's pull-up stacks MK_PB and MK_PC at two fingers (68 fingers)
+     - 82
+     - 173.58 um2
+     - 49.43 fF
+     - CI run d179223
+   * - DFFR_N1
+     - rising-edge D flip-flop, Q cleared while RN is low, not stacked
+     - CLK D RN Q VDD VSS
+     - 16 NMOS 1.00/0.45, 16 PMOS 2.00/0.45
+     - 40
+     - 84.67 um2
+     - 29.09 fF
+     - CI run d179223
    * - TAP
      - well and substrate ties
      - VDD VSS
@@ -54,7 +70,7 @@ Cells
      - 0.15 fF
      - CI run dbd4725
 
-Every logic cell is built from sg13_hv_nmos and sg13_hv_pmos with L = 0.45 um, and stacked cells replace each transistor with two in series on the same gate. Sizes and areas are those that ``signoff`` lvs matched and measured, and the wiring capacitance is the total that ``signoff`` pex extracted, both in CI run dbd4725 (see the Budget page). Every cell is 5.04 um high.
+Every logic cell is built from sg13_hv_nmos and sg13_hv_pmos with L = 0.45 um, and stacked cells replace each transistor with two in series on the same gate. Sizes and areas are those that ``signoff`` lvs matched and measured, and the wiring capacitance is the total that ``signoff`` pex extracted, in the run that the last column names (see the Budget page). Every cell is 5.04 um high.
 
 INV_S1
 ------
@@ -74,7 +90,42 @@ A diode-connected NMOS holds the internal node TN near VSS, and TN turns on the 
 DFFR_N1 and DFFR_S1
 -------------------
 
-The flip-flops exist as schematics (``cells/DFFR_N1.spice``, 32 devices; ``cells/DFFR_S1.spice``, 64 devices) and Verilog models, and are not drawn yet. DFFR_S1's circuit was chosen by critical charge, as the Hardening page describes. Until both are drawn, ``signoff`` lists them as cells with no layout: the critical-charge bench simulates their schematics, and every drawn check, logic, Liberty and arcs of them stand open in ``signoff/pending``.
+Both flip-flops are master-slave flip-flops of clocked-inverter latches, with an asynchronous clear. Their circuit, from ``cells/DFFR_N1.spice`` and ``cells/DFFR_S1.spice``, is described on the Hardening page, which also gives their critical charges. One cell family draws both: ``elstak cell DFFR --stack off`` gives DFFR_N1 and ``--stack on`` (the default) gives DFFR_S1. The family has drive 1 only, and a drive or a spacing that it lacks is refused with one line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 78
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock; D is captured on the rising edge
+   * - D
+     - input
+     - data
+   * - RN
+     - input
+     - active-low clear: while RN is low, Q is low in either clock phase
+   * - Q
+     - output
+     - the stored value
+
+CLK, D and RN end on gate contacts on track 4, which are their pins. Q is the drain column of the output inverter, upright from the NMOS to the PMOS, so it crosses the pin tracks too.
+
+Each row of devices is written in ``engine/src/cells/dffr.rs`` as a chain of diffusion nodes and gates, and the stacked row repeats each gate with an uncontacted middle. The chains share diffusion wherever a series chain or a common drain allows. In DFFR_N1 the NMOS row runs in four pieces: the clock inverters, the master's input and keeper chains (which share VSS and meet at MA), the master inverter with the slave's input and keeper chains, and the slave inverter with the output inverter. The PMOS row follows it gate for gate. The parallel devices of each clocked NAND (MI_PD and MI_PR, MK_PB and MK_PR, SK_PB and SK_PR) leave their shared node (MP1, MP2, SP2) contacted at both ends of a VDD contact, and the router joins the two. Four gate columns carry different signals on their NMOS and PMOS gates (C on one and CN on the other) and take split gate contacts.
+
+DFFR_S1 keeps that order. Its master keeper's pull-up has two fingers on each stack, and the fingers share one middle net in the schematic (M_MK_PB, M_MK_PC), so those middles are contacted and wired. The single PMOS row then holds 36 fingers and needs four diffusion breaks, and the cell is 82 sites wide. Eight gate columns are split. Horizontal Metal1 between the rows has only tracks 4 to 6, and the contact straps block the tracks over the devices, so the router jumps the long nets over them on Metal2: 22 jumpers in DFFR_N1 and 29 in DFFR_S1, most of them on the clocks C (6 and 5) and CN (5 and 7), the rest on MB, RN, SA and the shorter nets. Every Metal2 shape and Via1 lies under OBS in the LEF.
+
+Against the kit's flip-flop with clear, sg13g2_dfrbp_1 (52.6 um2, thin oxide at 1.2 V, Q and QN), DFFR_N1 takes 1.61 times the area and DFFR_S1 3.30 times. The flip-flops' Liberty arcs and constraints are not characterised yet, so ``elstak char`` leaves them out of both Liberty files and says so, and their Liberty and arcs items stand open in ``signoff/pending``. Their Verilog models (``cells/DFFR_N1.v``, ``cells/DFFR_S1.v``) have no specify block yet for that reason.
+
+In CI run d179223 both flip-flops passed the kit's DRC, abutment with every other row cell in every flip, LVS (32 devices in DFFR_N1, 64 in DFFR_S1 after the fingers of each m=2 device are merged), pex, LEF, original and logic at tt and ss against their Verilog models. Four faults are planted in DFFR_S1 by ``signoff`` (see the Hardening page for stack_short):
+
+- stack_short: XSI_NC1 shorted drain to source; lvs fails;
+- d_rn_swap: D and RN exchanged in the layout; lvs fails;
+- d_rn_swap_both: D and RN exchanged in the layout and the schematic, which still match; logic fails against the Verilog model;
+- stack_node_cut_dffr: every stack's middle diffusion cut (the stack_node_cut patch); lvs fails.
 
 TAP and FILL
 ------------

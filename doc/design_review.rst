@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan went through a design review that looked for failures in ordinary operation, at limits and mode changes, and against the budgets. A second review of the plan's hardening study added findings 13 to 20. The tables hold each finding, its fix and what covers it today. A finding whose part is not built yet points at its row in ``signoff/pending``.
+Before any design work, the plan went through a design review that looked for failures in ordinary operation, at limits and mode changes, and against the budgets. A second review of the plan's hardening study added findings 13 to 20, and a third, after a feasibility draw of both flip-flops, added findings 21 to 26 on the router and the TAP pitch. The tables hold each finding, its fix and what covers it today. A finding whose part is not built yet points at its row in ``signoff/pending``.
 
 First review
 ------------
@@ -38,8 +38,8 @@ First review
    * - 5
      - serious
      - A short in the stack that restores the slave node raises its critical charge, so the fault's effect depends on the device.
-     - The stack_short fault names the off device next to the slave node, the struck middle node, clock high and 1 stored.
-     - not built yet: ``plan:fault:stack_short``
+     - The stack_short fault names the off device next to the slave node, the struck middle node, clock high and 1 stored. Finding 16 moved the state to the clock low.
+     - the [[fault]] stack_short (``signoff`` faults) and the own test ``the_short_lowers_the_critical_charge_of_the_stack_middle`` (see finding 16)
    * - 6
      - serious
      - One stacked stage on VDDL cannot meet pd_delay and pd_peak together, because the input edge couples onto Y.
@@ -49,17 +49,17 @@ First review
      - serious
      - A gate column holds one contact, because pads on tracks 4 and 5 are 0.12 um apart, under Gat.b.
      - Split contacts at y = 1.62 and 2.42 um, with poly pads 0.50 um apart.
-     - ``signoff`` drc, abutment and lvs on the probe CINV_S1 (``signoff/probe.toml``), in CI run dbd4725; DFFR_S1 is not drawn yet: ``plan:cell:DFFR_S1``
+     - ``signoff`` drc, abutment and lvs on the probe CINV_S1 (``signoff/probe.toml``), in CI run dbd4725, and on DFFR_N1 and DFFR_S1, with four and eight split columns, in CI run d179223
    * - 8
      - serious
      - DFFR_S1 may be wider than the 36 um TAP pitch.
      - Its width is measured before the pitch is fixed, and it carries its own ties if it does not fit.
-     - not built yet: ``plan:block:taps``
+     - superseded by finding 23
    * - 9
      - minor
      - ``tapcell -distance 36`` places a checkerboard with 71.82 um between TAPs inside the block.
      - ``-distance 18`` gives 36 um in every row.
-     - not built yet: ``plan:block:bist``
+     - superseded by findings 23 and 24
    * - 10
      - minor
      - Active 0.105 um from a side fails TGO.a at a row end, and a two-site TAP fails NW.e1 and pSD.b.
@@ -109,7 +109,7 @@ The second review read the hardening study once more, with short schematic simul
      - serious
      - The stack_short fault could not show a drop: with the clock high the slave is transparent, and a split storage node does not upset from one strike at all.
      - The shorted device is chosen once the circuit is fixed, next to a node that upsets on its own in a state where its latch holds. The clean and patched netlists are bisected in that state.
-     - not built yet: ``plan:fault:stack_short``, which comes with DFFR_S1's layout
+     - XSI_NC1, next to SA in the slave input's NMOS stack, which is off with the clock low. The own test ``the_short_lowers_the_critical_charge_of_the_stack_middle`` strikes the stack's middle diffusion with the clock low and 0 stored, on both extracted netlists: 469.8 fC clean, 137.0 fC patched, at tt in CI run d179223
    * - 17
      - serious
      - Added corners would break the 60-minute CI: four corners would take 72 to 82 minutes.
@@ -124,9 +124,54 @@ The second review read the hardening study once more, with short schematic simul
      - minor
      - The faults were scheduled a release after DFFR_S1.
      - All four [[fault]] entries come with DFFR_S1's layout.
-     - not built yet: ``plan:fault:stack_short``, ``plan:fault:d_rn_swap``, ``plan:fault:d_rn_swap_both`` (stack_node_cut is built)
+     - ``signoff`` faults in CI run d179223: stack_short, d_rn_swap and stack_node_cut_dffr caught by lvs of DFFR_S1, d_rn_swap_both by logic of DFFR_S1, and stack_node_cut by lvs
    * - 20
      - minor
      - The guard on DFFR_N1's widths compared DFFR_N1 with itself, so halving its keeper would lower the bar.
      - DFFR_N1's widths are fixed in a table before any candidate runs, at the full row width unless function needs less, and an own test compares the schematic with the table.
      - ``tests/cases/dffr/DFFR_N1.widths`` and the test ``dffr_n1_has_the_widths_of_its_table``
+
+Third review
+------------
+
+A feasibility draw of both flip-flops, with a scratch family of the same column kinds at main d5435d4, gave DFFR_N1 40 sites and DFFR_S1 82 sites, and the plan's TAP pitch was set from it. The change was read against the requirements with stand-in cells placed by OpenROAD's tapcell. A second simulation of the critical-charge bench, with decks written apart from the project's, reproduced both weakest pairs at tt within 1%. Findings 21 to 24 are built here; the block's own TAP check of findings 25 and 26 comes with the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 21
+     - serious
+     - Two Metal2 jumpers of one net could land one grid step apart. Their Via1 pads then left a 0.13 um Metal1 notch on each side of the wire between them, under M1.b, because the router checked a step only against shapes already in the cell, not against its own path.
+     - The router checks each jumper's pads, cut and bar against the shapes that its own path has drawn, as it does against the cell's.
+     - the router cases ``jumpers_one_step_apart`` (failed before the repair) and ``jumpers_two_steps_apart`` (landings exactly two steps apart still route), the unit test ``a_jumper_keeps_the_space_from_its_own_path_and_one_nm_less_is_refused``, and ``signoff`` drc on DFFR_N1 and DFFR_S1 in CI run d179223
+   * - 22
+     - serious for the study
+     - DFFR_S1 was compared only with a DFFR_N1 that lacks its wider master keeper, so the gain mixed what stacking buys with what the wider keeper buys.
+     - DFFR_N1 with the same two-finger keeper is kept as a study reference, not a library cell, and its critical charge is reported beside the others. DFFR_N1 keeps the widths of its table.
+     - ``tests/cases/dffr/DFFR_N1_keeper.spice``, held to DFFR_N1 by ``the_keeper_reference_is_dffr_n1_with_the_wider_keeper``, and its bench runs on the Hardening page
+   * - 23
+     - serious
+     - Tapcell makes pitches only in whole TAP widths (1.68 um): 35.28, 36.96 and 38.64 um. A pitch near 38 um cannot be made, and 38.64 um keeps only 0.90 um of the 1 um latch-up margin in one row.
+     - The pitch is 88 sites (36.96 um, ``-distance 18.48``), with 84 sites between TAPs. A DFFR_S1 wider than 82 sites would carry its own ties.
+     - the unit tests ``the_tap_pitch_keeps_the_latch_up_margin_and_the_next_pitch_does_not`` and ``the_widest_cell_fits_between_taps_with_two_sites_to_spare`` (DFFR_S1 is drawn at 82 sites), and the Template page; the routed block is not built yet: ``plan:block:taps``
+   * - 24
+     - serious
+     - Finding 9's ``-distance 18`` gives 35.28 um, which leaves 80 sites between TAPs, and 32 stand-in DFFR_S1 cells failed detailed placement there (DPL-0034).
+     - Findings 8 and 9 are superseded by finding 23.
+     - not built yet: the routed block's placement, ``plan:block:bist``
+   * - 25
+     - minor
+     - The kit's deck grows ties through the NWell that two abutted rows share, so it passes a pitch of 73.92 um inside rows and cannot see the one-row latch-up limit.
+     - The block's flow reads every row's TAP positions after tapcell and stops when a row does not start and end with a TAP or two neighbouring TAPs stand further apart than the pitch.
+     - not built yet: ``plan:block:bist``
+   * - 26
+     - minor
+     - Without an endcap master, a flipped inner row's first TAP stood 36.96 um in, and a PMOS at the row's start was 37.3 um from a tie of its own row.
+     - TAP is also tapcell's ``-endcap_master``.
+     - not built yet: ``plan:block:bist``, with the flow's own TAP check of finding 25

@@ -1,12 +1,12 @@
 Hardening
 =========
 
-DFFR_S1 is the library's stacked flip-flop and DFFR_N1 its plain twin. In bulk silicon, stacking does not by itself make a flip-flop harder. A strike on a storage node's own drain junction is not blocked by the stack, and the stack halves the current that restores the node. DFFR_S1's circuit is therefore chosen by critical charge, on schematics, before it is drawn. This page describes the bench that measures it, the candidates it judged and the circuit it chose.
+DFFR_S1 is the library's stacked flip-flop and DFFR_N1 its plain twin. In bulk silicon, stacking does not by itself make a flip-flop harder. A strike on a storage node's own drain junction is not blocked by the stack, and the stack halves the current that restores the node. DFFR_S1's circuit was therefore chosen by critical charge, on schematics, before it was drawn. This page describes the bench that measures it, the candidates it judged, the circuit it chose, and the figures of both drawn flip-flops.
 
 The critical-charge bench
 -------------------------
 
-``elstak qcrit`` strikes every node of both flip-flops and finds each one's weakest node. ``signoff`` runs it at tt and ss behind the specification row qcrit_gain, which requires DFFR_S1's least critical charge to be at least 1.02 times DFFR_N1's. You can run it alone with ``make qcrit``, or on other netlists:
+``elstak qcrit`` strikes every node of both flip-flops and finds each one's weakest node. ``signoff`` runs it at tt and ss behind the specification row qcrit_gain, which requires DFFR_S1's least critical charge to be at least 1.02 times DFFR_N1's, on the netlists that ``signoff extract`` writes from the drawn cells. You can run it alone with ``make qcrit``, or on other netlists:
 
 .. code-block:: text
 
@@ -16,7 +16,7 @@ It prints the gain and each flip-flop's least critical charge, with the node and
 
 The states. Each flip-flop is settled in four states: the clock low and the clock high, each with 0 and with 1 stored. In every state D is held at the opposite of the stored value and RN is high. The master is settled to the clock phase, so with the clock low it is transparent and shows D. A strike that opens a latch then loads the wrong value, and the upset is seen. The settling run clocks the value in at 1 ns, turns D over at 2.5 ns, brings the clock low again at 3 ns for the low states, and reads every net at 6 ns. Q must hold the stored value by then, or the bench fails.
 
-The nodes. Every net with a diffusion on it is struck, the middle nodes of the stacks included, except the inputs and supplies, which sources drive. A node at 1 is struck through an n+ junction, which pulls it towards VSS. A node at 0 is struck through a p+ junction, which pulls it towards VDD. A node that lacks the junction for its level in a state is not struck in that state: a middle node of an NMOS stack that sits at 0 V has no p+ diffusion, and an n+ strike cannot move it further. That leaves 37 node and state pairs in DFFR_N1 and 45 in DFFR_S1.
+The nodes. Every net with a diffusion on it is struck, the middle nodes of the stacks included, except the inputs and supplies, which sources drive. A node at 1 is struck through an n+ junction, which pulls it towards VSS. A node at 0 is struck through a p+ junction, which pulls it towards VDD. A node that lacks the junction for its level in a state is not struck in that state: a middle node of an NMOS stack that sits at 0 V has no p+ diffusion, and an n+ strike cannot move it further. On the schematics that leaves 37 node and state pairs in DFFR_N1 and 45 in DFFR_S1.
 
 The strike. Each run starts from the settled levels (.ic) with the inputs held. A double-exponential current (ngspice EXP) that rises in 50 ps and falls in 200 ps starts at 0.5 ns, and the run ends at 5.5 ns, so no run clocks its state in. The current passes a 0 V source, whose integral must be within 2% of the charge asked for. An upset means that Q ends on the other rail. Q ending between 10% and 90% of VDD is an undecided result, and it fails the bench.
 
@@ -63,7 +63,7 @@ DFFR_S1 candidates are in ``tests/cases/dffr``:
 The choice
 ----------
 
-DFFR_S1 is the smallest candidate whose weakest node clears 1.10 times DFFR_N1's at both corners on schematics. This leaves margin for the extracted netlists. The figures come from bench runs on a clean clone of commit b1a90d4, on 2 cores (``taskset -c 2,3``, ``--jobs 2``). ``signoff run`` gave the same figures for DFFR_N1 and the chosen circuit in CI run 4ae4a37.
+DFFR_S1 is the smallest candidate whose weakest node clears 1.10 times DFFR_N1's at both corners on schematics. This leaves margin for the extracted netlists, which the drawn cells now give (see `The drawn flip-flops`_). The figures come from bench runs on a clean clone of commit b1a90d4, on 2 cores (``taskset -c 2,3``, ``--jobs 2``). ``signoff run`` gave the same figures for DFFR_N1 and the chosen circuit in CI run 4ae4a37.
 
 ================  =========  ======  ==============================  ===========  =====  ==============================  ===========  =====
 circuit           devices    sites   weakest at tt                   Qcrit tt     gain   weakest at ss                   Qcrit ss     gain
@@ -73,17 +73,53 @@ twin              64         66      MN3, clock high, 0 stored, down  113.4 fC  
 keeper (chosen)   64 (68)    74      MA, clock high, 1 stored, up     127.5 fC     1.208  MA, clock high, 1 stored, up     114.4 fC     1.334
 ================  =========  ======  ==============================  ===========  =====  ==============================  ===========  =====
 
-Devices counts the devices of the schematic, with the fingers in brackets where there are more. Sites is an estimate from the template: two sites for each gate column, one column for each NMOS or PMOS finger (whichever kind has more), and two sites more. It gives INV_S1's 6 sites and NAND2_S1's 10. It leaves out the diffusion breaks that the flip-flops' parallel PMOS devices need, so it is a lower bound.
+Devices counts the devices of the schematic, with the fingers in brackets where there are more. Sites is the estimate made before the layouts: two sites for each gate column, one column for each NMOS or PMOS finger (whichever kind has more), and two sites more. It gives INV_S1's 6 sites and NAND2_S1's 10, but it leaves out the diffusion breaks that the flip-flops' parallel PMOS devices need. The drawn cells have 40 sites (DFFR_N1) and 82 sites (DFFR_S1), three breaks and four more than the estimates.
 
 The equal-width twin clears 1.10 at ss (1.186) but not at tt (1.075). Its weakest node at both corners is MN3, the middle node of the master keeper's NMOS chain, with the clock high and 0 stored. MA is high, held by the keeper's pull-up through MK_PB and MK_PC. A strike on MN3 pulls MA down through the clock device, which is on. The twin halves that pull-up's current, and the stack between MN3 and MA adds too little resistance to make up for it.
 
 The chosen circuit gives the two pull-up stacks two fingers each. That raised the twin's weakest pair from 113.4 to 216.7 fC at tt. The weakest node is now MA itself, with the clock high and 1 stored, held low by the keeper's chain of six NMOS devices: 127.5 fC at tt and 114.4 fC at ss, a gain of 1.208 and 1.334.
 
-What it costs. Four more PMOS fingers make four more gate columns, about 8 sites (3.4 um) over the twin's 66, or 12%. That is the least widening that the bench showed to clear 1.10 at tt, where the twin misses it.
+What it costs. Four more PMOS fingers make four more gate columns, about 8 sites (3.4 um) over the twin's estimated 66, or 12%. That is the least widening that the bench showed to clear 1.10 at tt, where the twin misses it. The twin is not drawn, so the drawn cost is not known.
 
-Against the TAP pitch. TAPs stand 36 um apart, and the widest row cell must fit between two of them with two sites to spare. That allows 79 sites (33.2 um). DFFR_S1's estimate of 74 sites (31.1 um) fits on paper with 5 sites over, but the estimate is a lower bound. The TAP pitch waits for the drawn width (``plan:block:taps``).
+Against the TAP pitch. The pitch was set from the drawn width: TAPs stand 88 sites (36.96 um) apart, which leaves 84 sites between two of them, and DFFR_S1's 82 sites fit with the two sites to spare that the template asks. The Template page gives the pitch and its latch-up margin.
 
-No node of DFFR_S1 has a critical charge, or a bound, that is not above DFFR_N1's weakest. At tt every pair of DFFR_S1 reads 127.5 fC or more, or "> Q" with Q at least 127.5 fC, against DFFR_N1's 105.5 fC. At ss the figures are 114.4 fC against 85.8 fC. So ``signoff/pending`` gains no row for such a node.
+On schematics, no node of DFFR_S1 has a critical charge, or a bound, that is not above DFFR_N1's weakest. At tt every pair of DFFR_S1 reads 127.5 fC or more, or "> Q" with Q at least 127.5 fC, against DFFR_N1's 105.5 fC. At ss the figures are 114.4 fC against 85.8 fC.
+
+Stacking apart from the wider keeper
+------------------------------------
+
+The chosen DFFR_S1 changes more than the stacking: its master keeper's pull-up has two fingers, which DFFR_N1 lacks. ``tests/cases/dffr/DFFR_N1_keeper.spice`` is DFFR_N1 with the same change (MK_PB and MK_PC at m=2), a study reference and not a library cell. The test ``the_keeper_reference_is_dffr_n1_with_the_wider_keeper`` holds it to DFFR_N1 in every other device, and the function bench passes on it at tt and ss. Its figures come from ``elstak qcrit --plain tests/cases/dffr/DFFR_N1_keeper.spice --stacked cells/DFFR_S1.spice`` on the files of commit d179223, once for each corner:
+
+==========================  ==============================  ===========  ==============================  ===========
+flip-flop (schematic)       weakest at tt                   Qcrit tt     weakest at ss                   Qcrit ss
+==========================  ==============================  ===========  ==============================  ===========
+DFFR_N1                     MN3, clock high, 0 stored, down  105.5 fC     MN3, clock high, 0 stored, down  85.8 fC
+DFFR_N1 with the keeper     MA, clock high, 1 stored, up     116.5 fC     MA, clock high, 1 stored, up     95.6 fC
+DFFR_S1                     MA, clock high, 1 stored, up     127.5 fC     MA, clock high, 1 stored, up     114.4 fC
+==========================  ==============================  ===========  ==============================  ===========
+
+The wider keeper alone raises DFFR_N1's least critical charge by 10% at tt and 11% at ss, and moves its weakest node from MN3 to MA, as it does in the stacked circuit. Over the reference, DFFR_S1 gains 1.094 at tt and 1.197 at ss. That is what stacking buys apart from the keeper, against 1.208 and 1.334 over DFFR_N1 itself. Both flip-flops are weakest at MA held low with the clock high, where a p+ strike on the node's own drain is not blocked by any stack.
+
+The drawn flip-flops
+--------------------
+
+Both flip-flops are drawn by one family (``elstak cell DFFR --stack off`` and ``--stack on``), described on the Cells page. ``signoff`` runs the bench on their extracted netlists, with Magic's wiring capacitance, in every CI run. In CI run d179223 it printed:
+
+=====================  ==============================  ===========  =====  ==============================  ===========  =====
+flip-flop (extracted)  weakest at tt                   Qcrit tt     gain   weakest at ss                   Qcrit ss     gain
+=====================  ==============================  ===========  =====  ==============================  ===========  =====
+DFFR_N1                mn3, clock high, 0 stored, down  101.8 fC     -      mn3, clock high, 0 stored, down  82.0 fC      -
+DFFR_S1                ma, clock high, 1 stored, up     120.8 fC     1.186  ma, clock high, 1 stored, up     107.5 fC     1.310
+=====================  ==============================  ===========  =====  ==============================  ===========  =====
+
+The extracted netlists give 38 node and state pairs in DFFR_N1 and 45 in DFFR_S1. The weakest pairs are those of the schematics. Every critical charge is 3 to 6% lower than on the schematic, and the gain falls from 1.208 to 1.186 at tt and from 1.334 to 1.310 at ss, well above the row's 1.02. Net names are lower case in the extracted netlists. No node of DFFR_S1 has a critical charge, or a bound, that is not above DFFR_N1's weakest at either corner, so ``signoff/pending`` gains no row for such a node.
+
+The stack_short fault
+---------------------
+
+The fault shorts XSI_NC1 drain to source in DFFR_S1's layout. XSI_NC1 is the device next to SA in the slave input's NMOS stack (SA, XSI_NC1, the middle, XSI_NC2, SN1), so the stack's middle diffusion joins SA. SA is the slave's storage node, and it upsets on its own with the clock low, when the slave holds. Then C is low, so the slave input is off and does not restore SA, and the stack is what keeps a strike on its middle from reaching SA. A short in the slave keeper, which restores SA in that state, would raise SA's critical charge instead, so it is not the fault.
+
+``signoff`` plants the patch (``tests/faults/stack_short.patch``) and requires DFFR_S1's lvs to fail. The own test ``the_short_lowers_the_critical_charge_of_the_stack_middle`` (``char/tests/stack_short.rs``) strikes the stack's middle diffusion with the clock low and 0 stored, where SA is at 1, through its n+ junction, at tt. On the clean extracted netlist the middle is m_si_nc; on the patched one it is SA. The test finds it as the terminal of the NMOS on C next to SN1, and fails with a clear error on a netlist that lacks that device. ``signoff extract`` refuses a layout that does not match its schematic, so ``make stack-short`` extracts the patched layout against a copy of the schematic with the same short. On the netlists of CI run d179223 the test printed 469.8 fC for the clean middle and 137.0 fC for the patched one: the stack keeps a strike on its middle 3.4 times further from an upset.
 
 Checks at one point
 -------------------
@@ -96,5 +132,5 @@ Two figures that ``signoff`` does not simulate again are compared with a second 
 What the bench does not cover yet
 ---------------------------------
 
-- The flip-flops are not drawn, so the bench runs on schematics. Once both are drawn, ``signoff`` runs it on the extracted netlists (``plan:cell:DFFR_S1``, ``plan:cell:DFFR_N1``).
-- The full table bisects every pair from 1 fC to 10 pC, and it is not built yet (``plan:study:hardening``). So are the distances between node pairs that must both be struck (``plan:study:spacing``) and the stack_short fault (``plan:fault:stack_short``).
+- The full table bisects every pair from 1 fC to 10 pC, and it is not built yet (``plan:study:hardening``). So are the distances between node pairs that must both be struck (``plan:study:spacing``).
+- The reference with the wider keeper is a schematic only, so its figures compare with DFFR_S1's schematic, not with the extracted cell.

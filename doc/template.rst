@@ -3,7 +3,7 @@ Cell template
 
 Every Elstak cell stands on one frame: a 0.42 um grid in x and y, rows of 12 tracks (5.04 um), NMOS in the lower half and PMOS in the upper half, and thick gate oxide over the whole cell. The engine draws to the numbers in ``engine/src/template.rs``, which hold the values below, and to the kit rules in ``engine/src/tech.rs``. Rule names are those of the SG13G2 layout rules as the kit's KLayout deck reports them.
 
-Each value was confirmed by ``signoff`` drc (the kit's deck with every cell placed between TAPs) and abutment (every pair of row cells in every flip, 55 junctions in 11 rows) on INV_S1, NAND2_S1, TIEHI, TAP and FILL, in CI run dbd4725 (see ``budget.rst``). The split gate contacts and the router's Metal2 jumpers are in no library cell yet. They were confirmed in the same run on two probe cells, described under `Probes`_ below.
+Each value was confirmed by ``signoff`` drc (the kit's deck with every cell placed between TAPs) and abutment (every pair of row cells in every flip) on INV_S1, NAND2_S1, TIEHI, TAP and FILL in CI run dbd4725, and again with DFFR_N1 and DFFR_S1 in CI run d179223 (see ``budget.rst``). The flip-flops are the first library cells with split gate contacts and Metal2 jumpers. Both were confirmed first on two probe cells, described under `Probes`_ below.
 
 Frame
 -----
@@ -145,7 +145,9 @@ The engine routes each cell after placing its devices. You name the nets of a ce
      - 0.22 um
      - V1.b
 
-The router fails with the names of the nets that it could not join, after trying again with those nets first. A routed cell is then extracted from its shapes alone: Metal1, Via1 and Metal2 are joined where they touch, and the nets found are compared with the pieces drawn before routing, so an open, a short or floating metal stops the engine with an error instead of a cell. The router's cases in ``tests/cases/router`` cover a net that must climb to Metal2 over a wall, two nets that cross, a pin on a blocked track, a pin that only a blocked track reaches (which fails and names its net), a net walled in on both layers (which fails and names its net) and a split-gate column.
+Each jumper's Via1 pads, cut and Metal2 bar are also checked against the shapes that its own path has drawn before it, with the same rules. Without that check, two jumpers of one net could land one grid step apart, and their pads left a 0.13 um notch (M1.b) on each side of the wire between them. The feasibility draw of DFFR_N1 met this on net CN. Landings two steps apart, 0.55 um between pads, are legal and still taken.
+
+The router fails with the names of the nets that it could not join, after trying again with those nets first. A routed cell is then extracted from its shapes alone: Metal1, Via1 and Metal2 are joined where they touch, and the nets found are compared with the pieces drawn before routing, so an open, a short or floating metal stops the engine with an error instead of a cell. The router's cases in ``tests/cases/router`` cover a net that must climb to Metal2 over a wall, two nets that cross, a pin on a blocked track, a pin that only a blocked track reaches (which fails and names its net), a net walled in on both layers (which fails and names its net), a split-gate column, and a net that must jump two walls, once where the cheapest landings stand one step apart (``jumpers_one_step_apart``, which failed before the router checked its own path) and once where they must stand exactly two steps apart (``jumpers_two_steps_apart``).
 
 Probes
 ------
@@ -176,6 +178,36 @@ TAP is four sites (1.68 um) wide. Its P+ substrate tie (y = 0.27 to 0.71 um, thr
 The top band was added when NAND2_S1 joined the library. With the new cell, ``signoff`` abutment placed two TAPs three sites apart in mirrored rows, and the open pSD of each TAP met the other's at the shared VDD edge in a neck 0.20 um wide, which failed pSD.a. With the band, every cell meets the row above with pSD over its whole width.
 
 FILL is one site of rails, NWell, pSD and thick gate oxide. It fills gaps in a row, because an empty gap breaks TGO.e and NW.b.
+
+TAP pitch
+---------
+
+Row cells carry no ties, so TAPs must stand close enough along every row. Two limits set the pitch. The widest row cell must fit between two TAPs with two sites to spare, and no diffusion may lie more than 20 um from a tie of its well (LU.a for P+ in the NWell to the N+ tie, LU.b for N+ in the substrate to the P+ tie), with at least 1 um of margin counting only the ties of its own row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - TAP pitch, inner rows
+     - 88 sites (36.96 um), from one TAP's start to the next
+   * - tapcell options
+     - ``-distance 18.48``, with TAP as ``-tapcell_master`` and ``-endcap_master``
+   * - Between two TAPs
+     - 84 sites (35.28 um), inner rows; 40 sites in the top and bottom rows, whose pitch is 44 sites
+   * - Widest cell
+     - DFFR_S1, 82 sites (34.44 um), two sites to spare
+   * - Worst distance to the N+ tie (LU.a)
+     - 18.26 um, 1.74 um inside 20 um
+   * - Worst distance to the P+ tie (LU.b)
+     - 17.91 um, 2.09 um inside 20 um
+
+OpenROAD's tapcell places TAPs only at whole multiples of the TAP's width (1.68 um), so the pitches it can make near the limit are 35.28, 36.96 and 38.64 um. Any ``-distance`` from 18.48 to 19.31 um gives 36.96 um in the inner rows and 18.48 um in the top and bottom rows. Rows start and end with a TAP only when TAP is also the endcap master.
+
+The worst distances come from the drawn TAP. Its N+ tie is 0.44 um wide and its P+ tie 1.14 um, both centred in the cell, so a Y-flipped TAP puts them in the same place. Two TAPs one pitch apart leave 36.96 - 0.44 = 36.52 um between their N+ ties and 35.82 um between their P+ ties. The point farthest from both ties lies halfway, 18.26 um and 17.91 um from them. The actives of the row cells overlap the ties' heights (NMOS 0.40 to 1.40 um against the P+ tie's 0.27 to 0.71 um, PMOS 2.64 to 4.64 um against the N+ tie's 3.96 to 4.70 um), so the distance is horizontal. Every cell with diffusion can stand at that point. The next pitch, 38.64 um, would give 19.10 um and keep only 0.90 um of margin. The unit test ``the_tap_pitch_keeps_the_latch_up_margin_and_the_next_pitch_does_not`` reads both ties from the drawn TAP and checks these figures, and ``the_widest_cell_fits_between_taps_with_two_sites_to_spare`` checks the pitch against every drawn cell of the library.
+
+DFFR_S1 came out at the 82 sites of the feasibility draw, so it carries no ties of its own. At 82 sites it stands only in the inner rows, and DFFR_N1 (40 sites) fills the 40 sites between TAPs in the top and bottom rows exactly. The kit's DRC deck grows ties through the NWell that two abutted rows share, so it would pass a pitch twice as long. The block's flow therefore checks every row's TAP positions itself, and the routed block is what proves the pitch (``plan:block:taps``).
 
 Measured size
 -------------
@@ -214,5 +246,15 @@ Measured size
      - 0.42 x 5.04 um
      - 2.12 um2
      - CI run dbd4725, ``signoff`` lvs
+   * - DFFR_N1
+     - 40
+     - 16.80 x 5.04 um
+     - 84.67 um2
+     - CI run d179223, ``signoff`` lvs
+   * - DFFR_S1
+     - 82
+     - 34.44 x 5.04 um
+     - 173.58 um2
+     - CI run d179223, ``signoff`` lvs
 
 The row height, 5.04 um, is the size that ``signoff`` lef read from every abstract in the same run.
