@@ -59,6 +59,7 @@ fn row(text: &str, stack: bool) -> Result<Vec<Slot>, Error> {
             .and_then(|rest| rest.strip_suffix(']'))
             .ok_or_else(|| Error::new(format!("DFFR row: '{token}' stands where a gate unit belongs")))?;
         let (gate, middle) = match inner.split_once(':') {
+            Some(_) if !stack => return Err(Error::new(format!("DFFR row: '{token}' has a middle, and a plain device has none"))),
             Some((gate, middle)) => (gate, Slot::Contact(middle.to_string())),
             None => (inner, Slot::Middle),
         };
@@ -121,5 +122,7 @@ mod tests {
         assert!(row("VSS VDD", false).is_err());
         assert!(row("[A] VSS [B]", false).is_err());
         assert!(columns("VSS [A] Y", "VDD [A] Y [B] Y", false).is_err());
+        assert!(row("VDD [A:M] Y", false).is_err());
+        assert_eq!(row("VDD [A:M] Y", true).unwrap()[2], Slot::Contact("M".into()));
     }
 }
