@@ -73,7 +73,7 @@ twin              64         66      MN3, clock high, 0 stored, down  113.4 fC  
 keeper (chosen)   64 (68)    74      MA, clock high, 1 stored, up     127.5 fC     1.208  MA, clock high, 1 stored, up     114.4 fC     1.334
 ================  =========  ======  ==============================  ===========  =====  ==============================  ===========  =====
 
-Devices counts the devices of the schematic, with the fingers in brackets where there are more. Sites is the estimate made before the layouts: two sites for each gate column, one column for each NMOS or PMOS finger (whichever kind has more), and two sites more. It gives INV_S1's 6 sites and NAND2_S1's 10, but it leaves out the diffusion breaks that the flip-flops' parallel PMOS devices need. The drawn cells have 40 sites (DFFR_N1) and 82 sites (DFFR_S1), three breaks and four more than the estimates.
+Devices counts the devices of the schematic, with the fingers in brackets where there are more. Sites is the estimate made before the layouts: two sites for each gate column, one column for each NMOS or PMOS finger (whichever kind has more), and two sites more. It gives INV_S1's 6 sites and NAND2_S1's 10, but it leaves out the diffusion breaks that the flip-flops' parallel PMOS devices need. The drawn cells have 40 sites (DFFR_N1) and 82 sites (DFFR_S1): DFFR_N1's three diffusion breaks and DFFR_S1's four each add two sites to the estimate.
 
 The equal-width twin clears 1.10 at ss (1.186) but not at tt (1.075). Its weakest node at both corners is MN3, the middle node of the master keeper's NMOS chain, with the clock high and 0 stored. MA is high, held by the keeper's pull-up through MK_PB and MK_PC. A strike on MN3 pulls MA down through the clock device, which is on. The twin halves that pull-up's current, and the stack between MN3 and MA adds too little resistance to make up for it.
 
