@@ -65,7 +65,7 @@ probe: cells probes
 signoff: cells
 	time signoff run $(CONFIG)
 
-# The critical-charge bench on the flip-flops' schematics at both corners, as signoff runs it.
+# The critical-charge bench on the flip-flops' schematics at both corners; signoff runs it on the extracted netlists.
 qcrit: engine
 	for corner in tt ss; do time $(ELSTAK) qcrit --corner $$corner || exit 1; done
 

@@ -12,9 +12,11 @@ use crate::flipflop::{self, Node, Subckt, DRIVEN};
 use crate::measure;
 use crate::pool::{self, Job};
 
-/// Bisection range and resolution.
+/// Bisection range and resolution. The strike is an ideal current source, and a few pC drive a
+/// node tens of volts past the rails, where a hold bounds nothing and a run may stop on its
+/// time step, so no strike goes above 1 pC.
 pub const LEAST: f64 = 1e-15;
-pub const MOST: f64 = 10e-12;
+pub const MOST: f64 = 1e-12;
 pub const RESOLUTION: f64 = 1.01;
 /// The strike: a double exponential that rises in 50 ps and falls in 200 ps, at 0.5 ns, in a
 /// run that ends at 5.5 ns.
@@ -91,7 +93,7 @@ pub fn resolved(low: f64, high: f64) -> bool {
     high / low <= RESOLUTION
 }
 
-/// The least charge that upsets, on the log bisection from 1 fC to 10 pC. A probe at or above
+/// The least charge that upsets, on the log bisection from 1 fC to 1 pC. A probe at or above
 /// `upsets_at`, where an upset is known, is taken as an upset without a run, so the result does
 /// not depend on it. Returns the upper end of the last bracket, which upset.
 pub fn bisect(oracle: &mut dyn Oracle, upsets_at: f64) -> Result<f64, Error> {
@@ -107,7 +109,24 @@ pub fn bisect(oracle: &mut dyn Oracle, upsets_at: f64) -> Result<f64, Error> {
     Ok(high)
 }
 
-/// One pair at the least charge so far: struck once, and bisected where it upsets.
+/// The charge that the next pair is struck at: the least critical charge so far, or 1 pC
+/// before any pair has upset.
+pub fn least_so_far(outcomes: &[(Pair, Outcome)]) -> f64 {
+    least(outcomes).map_or(MOST, |(charge, _)| charge)
+}
+
+/// Refuses a strike outside the bench's range.
+pub fn in_range(charge: f64) -> Result<(), Error> {
+    if charge >= LEAST && charge <= MOST {
+        Ok(())
+    } else {
+        Err(Error::new(format!("a strike of {charge:e} C is outside the bench's range of {} to {}", charge_words(LEAST), charge_words(MOST))))
+    }
+}
+
+/// One pair at the least charge so far: struck once, and bisected where it upsets. A pair that
+/// holds at 1 pC reads "> 1 pC"; one that upsets only in a window above 1 pC, or that turns
+/// back to a hold just below it, is not seen, because the bench strikes nothing higher.
 pub fn examine(oracle: &mut dyn Oracle, least: f64) -> Result<Outcome, Error> {
     if !oracle.upsets(least)? {
         return Ok(Outcome::Above(least));
@@ -278,6 +297,8 @@ pub struct Session {
     stored: bool,
     vdd: f64,
     pub runs: usize,
+    /// every strike, with the charge asked for
+    pub strikes: Vec<(f64, Strike)>,
 }
 
 impl Session {
@@ -303,7 +324,7 @@ impl Session {
             .map_err(|error| Error::new(format!("{place}: cannot run {ngspice}: {error}")))?;
         let input = child.stdin.take().ok_or_else(|| Error::new("ngspice has no input"))?;
         let output = BufReader::new(child.stdout.take().ok_or_else(|| Error::new("ngspice has no output"))?);
-        let mut session = Session { child, input, output, log, count: 0, node: pair.node.name.clone(), down: pair.down, stored, vdd, runs: 0 };
+        let mut session = Session { child, input, output, log, count: 0, node: pair.node.name.clone(), down: pair.down, stored, vdd, runs: 0, strikes: Vec::new() };
         session.command(&["set noaskquit".to_string()])?;
         Ok(session)
     }
@@ -341,6 +362,7 @@ impl Session {
 
     /// One strike of `charge`, as measured.
     pub fn strike(&mut self, charge: f64) -> Result<Strike, Error> {
+        in_range(charge)?;
         self.runs += 1;
         let extreme = if self.down { "minimum" } else { "maximum" };
         let node = &self.node;
@@ -357,11 +379,13 @@ impl Session {
         if let Some(line) = found.iter().find(|line| line.contains("ELSTAK-FAIL") && !line.contains("echo")) {
             return Err(Error::new(format!("ngspice: {}", line.trim())));
         }
-        Ok(Strike {
+        let strike = Strike {
             injected: value(&found, "elstak_injected")?,
             extreme: value(&found, "elstak_extreme")?,
             q_end: value(&found, "elstak_q_end")?,
-        })
+        };
+        self.strikes.push((charge, strike));
+        Ok(strike)
     }
 }
 
@@ -386,16 +410,25 @@ pub struct FlipFlop {
     pub settled: Vec<Vec<f64>>,
 }
 
-/// The result for one flip-flop: every pair with its outcome, and the runs it took.
+/// The result for one flip-flop: every pair with its outcome, and every strike it took.
 pub struct Study {
     pub name: String,
     pub outcomes: Vec<(Pair, Outcome)>,
-    pub runs: usize,
+    pub strikes: Vec<(Pair, f64, Strike)>,
 }
 
 impl Study {
     pub fn least(&self) -> Option<(f64, &Pair)> {
         least(&self.outcomes)
+    }
+
+    pub fn runs(&self) -> usize {
+        self.strikes.len()
+    }
+
+    /// The highest charge struck, or None before any strike.
+    pub fn highest(&self) -> Option<f64> {
+        self.strikes.iter().map(|(_, charge, _)| *charge).reduce(f64::max)
     }
 }
 
@@ -435,10 +468,10 @@ fn study(setup: &Setup, flipflop: &FlipFlop, cores: &Cores) -> Result<Study, Err
     let names = nets(&flipflop.subckt);
     let order = pairs(&nodes, &reorder(&names, &nodes, &flipflop.settled)?, setup.vdd);
     let mut outcomes: Vec<(Pair, Outcome)> = Vec::new();
-    let mut runs = 0;
+    let mut strikes = Vec::new();
     for round in order.chunks(ROUND) {
-        let least_so_far = least(&outcomes).map_or(MOST, |(charge, _)| charge);
-        let results: Vec<Result<(Outcome, usize), Error>> = std::thread::scope(|scope| {
+        let least_so_far = least_so_far(&outcomes);
+        let results: Vec<Result<(Outcome, Vec<(f64, Strike)>), Error>> = std::thread::scope(|scope| {
             let handles: Vec<_> = round
                 .iter()
                 .map(|pair| {
@@ -453,12 +486,12 @@ fn study(setup: &Setup, flipflop: &FlipFlop, cores: &Cores) -> Result<Study, Err
             handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err(Error::new("a strike thread panicked")))).collect()
         });
         for (pair, result) in round.iter().zip(results) {
-            let (outcome, count) = result?;
-            runs += count;
+            let (outcome, struck) = result?;
+            strikes.extend(struck.into_iter().map(|(charge, strike)| (pair.clone(), charge, strike)));
             outcomes.push((pair.clone(), outcome));
         }
     }
-    Ok(Study { name: flipflop.subckt.name.clone(), outcomes, runs })
+    Ok(Study { name: flipflop.subckt.name.clone(), outcomes, strikes })
 }
 
 /// Levels of the strike nodes, in the order of `nodes`, from levels in the order of `names`.
@@ -470,13 +503,13 @@ fn reorder(names: &[String], nodes: &[Node], settled: &[Vec<f64>]) -> Result<Vec
     Ok(settled.iter().map(|levels| at.iter().map(|&k| levels[k]).collect()).collect())
 }
 
-fn strike_pair(setup: &Setup, flipflop: &FlipFlop, pair: &Pair, least_so_far: f64) -> Result<(Outcome, usize), Error> {
+fn strike_pair(setup: &Setup, flipflop: &FlipFlop, pair: &Pair, least_so_far: f64) -> Result<(Outcome, Vec<(f64, Strike)>), Error> {
     let state = STATES[pair.state];
     let deck = strike_deck(&setup.header, &flipflop.subckt, setup.vdd, pair, &flipflop.settled[pair.state])?;
     let folder = setup.folder.join(&flipflop.subckt.name).join(format!("{}.{}", pair.node.name, pair.state));
     let mut session = Session::start(&folder, &deck, &setup.spiceinit, &setup.ngspice, pair, state.stored, setup.vdd)?;
     let outcome = examine(&mut session, least_so_far).map_err(|error| Error::new(format!("{}: {error}", flipflop.subckt.name)))?;
-    Ok((outcome, session.runs))
+    Ok((outcome, std::mem::take(&mut session.strikes)))
 }
 
 /// Settles both flip-flops, checks their function, and strikes both side by side.
@@ -510,6 +543,9 @@ pub fn bench(setup: &Setup, plain: &Subckt, stacked: &Subckt, workers: usize) ->
 
 /// The gain and whether it is a lower bound: the stacked flip-flop's least over the plain one's.
 pub fn gain(plain: &Study, stacked: &Study) -> Result<(f64, bool), Error> {
+    if stacked.strikes.is_empty() {
+        return Err(Error::new(format!("no pair of {} was struck, so there is no gain", stacked.name)));
+    }
     let (plain_least, _) = plain.least().ok_or_else(|| Error::new(format!("no pair of {} upsets at {}, so there is no gain", plain.name, charge_words(MOST))))?;
     match stacked.least() {
         Some((charge, _)) => Ok((charge / plain_least, false)),
@@ -540,12 +576,42 @@ pub fn summary(plain: &Study, stacked: &Study) -> Result<String, Error> {
                 let _ = writeln!(text, "* {}: no pair upsets at {}", study.name, charge_words(MOST));
             }
         }
-        let _ = writeln!(text, "{key}_runs = {}", study.runs);
+        let _ = writeln!(text, "{key}_runs = {}", study.runs());
+        if let Some(highest) = study.highest() {
+            let _ = writeln!(text, "{key}_highest_strike_fc = {:.2}", highest * 1e15);
+        }
     }
     if bound {
         let _ = writeln!(text, "gain_is_bound = 1\n* the gain is a lower bound: {} over {}'s least", charge_words(MOST), plain.name);
     }
     Ok(text)
+}
+
+/// Every strike in the order it ran within its pair: the charge asked for and passed, the
+/// node's farthest level, Q at the end and what it means.
+pub fn record(study: &Study, vdd: f64) -> String {
+    let mut text = String::new();
+    for (pair, charge, strike) in &study.strikes {
+        let sense = if pair.down { "down" } else { "up" };
+        let verdict = match judge(strike, *charge, STATES[pair.state].stored, vdd) {
+            Ok(true) => "upset".to_string(),
+            Ok(false) => "held".to_string(),
+            Err(error) => error.to_string(),
+        };
+        let _ = writeln!(
+            text,
+            "{} {:<10} {:<22} {:<5} {:>12}  passed {:>12}  node {:>8.3} V  Q {:>6.3} V  {verdict}",
+            study.name,
+            pair.node.name,
+            STATES[pair.state].words(),
+            sense,
+            charge_words(*charge),
+            charge_words(strike.injected),
+            strike.extreme,
+            strike.q_end
+        );
+    }
+    text
 }
 
 /// Every pair and its outcome, one line each, for the report.
@@ -583,7 +649,7 @@ mod tests {
 
     #[test]
     fn bisects_to_one_percent_in_at_most_ten_runs() {
-        for at in [1.3e-15, 96e-15, 100.9e-15, 2.2e-12, 9.9e-12] {
+        for at in [1.3e-15, 96e-15, 100.9e-15, 0.22e-12, 0.99e-12, 1e-12] {
             let mut oracle = Threshold { at, runs: 0 };
             let found = bisect(&mut oracle, MOST).unwrap();
             assert!(found >= at && found <= at * RESOLUTION, "{at:e} gave {found:e}");
@@ -600,12 +666,81 @@ mod tests {
     }
 
     #[test]
-    fn a_pair_that_never_upsets_reads_above_ten_pc() {
+    fn a_pair_that_never_upsets_reads_above_one_pc() {
         let mut oracle = Threshold { at: f64::INFINITY, runs: 0 };
         let outcome = examine(&mut oracle, MOST).unwrap();
         assert_eq!(outcome, Outcome::Above(MOST));
-        assert_eq!(outcome.words(), "> 10.0000 pC");
+        assert_eq!(outcome.words(), "> 1.0000 pC");
         assert_eq!(oracle.runs, 1);
+    }
+
+    /// Upsets only inside a window of charge, as DFFR_S1's CN does from 240 fC to past 5 pC,
+    /// and keeps the highest charge it was asked for.
+    struct Window {
+        from: f64,
+        to: f64,
+        highest: f64,
+    }
+
+    impl Oracle for Window {
+        fn upsets(&mut self, charge: f64) -> Result<bool, Error> {
+            self.highest = self.highest.max(charge);
+            Ok(charge >= self.from && charge <= self.to)
+        }
+    }
+
+    fn window(from: f64, to: f64) -> (Outcome, f64) {
+        let mut oracle = Window { from, to, highest: 0.0 };
+        let outcome = examine(&mut oracle, least_so_far(&[])).unwrap();
+        (outcome, oracle.highest)
+    }
+
+    #[test]
+    fn a_window_past_one_pc_bisects_to_its_lower_end() {
+        for to in [6.5e-12, 1e-12] {
+            let (outcome, highest) = window(240e-15, to);
+            let Outcome::Critical(found) = outcome else { panic!("240 fC to {to:e} C read {}", outcome.words()) };
+            assert!(found >= 240e-15 && found <= 240e-15 * RESOLUTION, "240 fC to {to:e} C gave {found:e}");
+            assert!(highest <= MOST, "struck at {highest:e} C");
+        }
+    }
+
+    #[test]
+    fn a_window_wholly_above_one_pc_reads_above_one_pc() {
+        let (outcome, highest) = window(4e-12, 5.5e-12);
+        assert_eq!(outcome, Outcome::Above(MOST));
+        assert_eq!(outcome.words(), "> 1.0000 pC");
+        assert_eq!(highest, MOST);
+    }
+
+    /// The limit of the method: a pair that upsets from 240 fC but holds again just below 1 pC
+    /// reads "> 1 pC", because the bench rests on no pair turning back below 1 pC.
+    #[test]
+    fn a_window_that_ends_just_below_one_pc_is_not_seen() {
+        let (outcome, highest) = window(240e-15, 0.99e-12);
+        assert_eq!(outcome, Outcome::Above(MOST));
+        assert_eq!(highest, MOST);
+    }
+
+    #[test]
+    fn the_first_strike_is_at_one_pc_and_later_ones_at_the_least_so_far() {
+        assert_eq!(least_so_far(&[]), 1e-12);
+        let a = (pair("SA", 1.0), Outcome::Critical(240e-15));
+        let b = (pair("MA", 2.0), Outcome::Critical(120e-15));
+        let c = (pair("CN", 3.0), Outcome::Above(MOST));
+        assert_eq!(least_so_far(&[a.clone(), b.clone(), c.clone()]), 120e-15);
+        assert_eq!(least_so_far(&[c.clone(), b, a]), 120e-15);
+        assert_eq!(least_so_far(&[c]), MOST);
+    }
+
+    #[test]
+    fn no_strike_goes_past_one_pc_or_below_one_fc() {
+        assert!(in_range(MOST).is_ok());
+        assert!(in_range(LEAST).is_ok());
+        assert!(in_range(MOST * 1.0001).unwrap_err().to_string().contains("outside the bench's range"));
+        assert!(in_range(LEAST * 0.9999).is_err());
+        assert!(in_range(-1e-13).is_err());
+        assert!(in_range(f64::NAN).is_err());
     }
 
     fn pair(name: &str, capacitance: f64) -> Pair {
@@ -683,16 +818,52 @@ mod tests {
         assert!((amplitude(150e-15) - 1e-3).abs() < 1e-12);
     }
 
+    /// A study of one pair struck at these charges, whose Q ended on the other rail from
+    /// 100 fC up.
+    fn study(name: &str, outcome: Outcome, charges: &[f64]) -> Study {
+        let strikes = charges
+            .iter()
+            .map(|&charge| (pair("SA", 1.0), charge, Strike { injected: charge, extreme: 0.0, q_end: if charge >= 100e-15 { 3.3 } else { 0.0 } }))
+            .collect();
+        Study { name: name.into(), outcomes: vec![(pair("SA", 1.0), outcome)], strikes }
+    }
+
     #[test]
     fn the_gain_of_a_stacked_flip_flop_that_never_upsets_is_a_bound() {
-        let plain = Study { name: "DFFR_N1".into(), outcomes: vec![(pair("SA", 1.0), Outcome::Critical(100e-15))], runs: 11 };
-        let stacked = Study { name: "DFFR_S1".into(), outcomes: vec![(pair("SA", 1.0), Outcome::Above(MOST))], runs: 1 };
+        let plain = study("DFFR_N1", Outcome::Critical(100e-15), &[MOST, 31.6e-15, 178e-15, 75e-15, 100e-15]);
+        let stacked = study("DFFR_S1", Outcome::Above(MOST), &[MOST]);
         let (value, bound) = gain(&plain, &stacked).unwrap();
-        assert!((value - 100.0).abs() < 1e-9 && bound);
-        assert!(summary(&plain, &stacked).unwrap().contains("gain_is_bound = 1"));
-        let upsets = Study { name: "DFFR_S1".into(), outcomes: vec![(pair("SA", 1.0), Outcome::Critical(121e-15))], runs: 11 };
+        assert!((value - 10.0).abs() < 1e-9 && bound);
+        let text = summary(&plain, &stacked).unwrap();
+        assert!(text.contains("gain_is_bound = 1") && text.contains("a lower bound: 1.0000 pC over DFFR_N1's least"), "{text}");
+        let upsets = study("DFFR_S1", Outcome::Critical(121e-15), &[MOST, 121e-15]);
         let (value, bound) = gain(&plain, &upsets).unwrap();
         assert!((value - 1.21).abs() < 1e-12 && !bound);
         assert!(gain(&stacked, &upsets).is_err());
+    }
+
+    #[test]
+    fn a_stacked_flip_flop_without_a_strike_has_no_gain() {
+        let plain = study("DFFR_N1", Outcome::Critical(100e-15), &[MOST, 100e-15]);
+        let none = Study { name: "DFFR_S1".into(), outcomes: Vec::new(), strikes: Vec::new() };
+        assert!(gain(&plain, &none).unwrap_err().to_string().contains("no pair of DFFR_S1 was struck"));
+    }
+
+    #[test]
+    fn the_highest_strike_is_found_in_either_order_and_recorded() {
+        let rising = study("DFFR_N1", Outcome::Critical(100e-15), &[31.6e-15, MOST, 100e-15]);
+        let falling = study("DFFR_N1", Outcome::Critical(100e-15), &[MOST, 100e-15, 31.6e-15]);
+        assert_eq!(rising.highest(), Some(MOST));
+        assert_eq!(falling.highest(), Some(MOST));
+        assert_eq!(rising.runs(), 3);
+        let none = Study { name: "DFFR_S1".into(), outcomes: Vec::new(), strikes: Vec::new() };
+        assert_eq!(none.highest(), None);
+        let text = summary(&rising, &study("DFFR_S1", Outcome::Critical(121e-15), &[MOST, 121e-15])).unwrap();
+        assert!(text.contains("plain_highest_strike_fc = 1000.00\n"), "{text}");
+        // stored 0: Q at 3.3 V is an upset, Q at 0 V a hold
+        let lines: Vec<String> = record(&rising, 3.3).lines().map(str::to_string).collect();
+        assert_eq!(lines.len(), 3);
+        assert!(lines[0].contains("31.6000 fC") && lines[0].ends_with("held"), "{}", lines[0]);
+        assert!(lines[1].contains("1.0000 pC") && lines[1].ends_with("upset"), "{}", lines[1]);
     }
 }

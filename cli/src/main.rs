@@ -233,6 +233,7 @@ fn critical_charge(args: &[String]) -> Result<(), Error> {
     let (plain, stacked) = qcrit::bench(&setup, &plain, &stacked, workers)?;
     let summary = qcrit::summary(&plain, &stacked)?;
     write_text(&setup.folder.join("qcrit.txt"), &(summary.clone() + &qcrit::table(&plain) + &qcrit::table(&stacked)))?;
+    write_text(&setup.folder.join("strikes.txt"), &(qcrit::record(&plain, setup.vdd) + &qcrit::record(&stacked, setup.vdd)))?;
     print!("{summary}");
     Ok(())
 }

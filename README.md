@@ -65,4 +65,6 @@ The critical-charge bench strikes every node of DFFR_N1 and DFFR_S1 in four stat
 
     elstak qcrit --plain cells/DFFR_N1.spice --stacked cells/DFFR_S1.spice --corner tt --out build/qcrit --jobs N
 
+It strikes no pair above 1 pC: a pair that holds at 1 pC reads "> 1 pC". It writes each pair's outcome to OUT/CORNER/qcrit.txt and every strike to OUT/CORNER/strikes.txt.
+
 `elstak char` runs as many ngspice processes as there are cores (or N), each with one thread, in run folders under build/char, and writes build/lib/*.lib only when every run has been measured. After a layout or characteriser change, `make lef` and `make lib` copy the rebuilt abstracts, Liberty, Verilog models and datasheet table over the committed ones, which `signoff`'s rebuilt check compares.
