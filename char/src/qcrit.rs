@@ -12,12 +12,16 @@ use crate::flipflop::{self, Node, Subckt, DRIVEN};
 use crate::measure;
 use crate::pool::{self, Job};
 
-/// Bisection range and resolution. The strike is an ideal current source, and a few pC drive a
-/// node tens of volts past the rails, where a hold bounds nothing and a run may stop on its
-/// time step, so no strike goes above 1 pC.
+/// Strike range and bisection resolution. The strike is an ideal current source, and a few pC
+/// drive a node tens of volts past the rails, where a hold bounds nothing and a run may stop on
+/// its time step, so no strike goes above 1 pC.
 pub const LEAST: f64 = 1e-15;
 pub const MOST: f64 = 1e-12;
 pub const RESOLUTION: f64 = 1.01;
+/// Top of the fixed grid that places the bisection's probes. It is the bench's earlier upper
+/// charge, above MOST: probes at or above the charge that upset are never run, so it only keeps
+/// the probes where earlier runs had them, and with them the figures.
+pub const GRID_TOP: f64 = 10e-12;
 /// The strike: a double exponential that rises in 50 ps and falls in 200 ps, at 0.5 ns, in a
 /// run that ends at 5.5 ns.
 pub const RISE: f64 = 50e-12;
@@ -93,11 +97,12 @@ pub fn resolved(low: f64, high: f64) -> bool {
     high / low <= RESOLUTION
 }
 
-/// The least charge that upsets, on the log bisection from 1 fC to 1 pC. A probe at or above
-/// `upsets_at`, where an upset is known, is taken as an upset without a run, so the result does
-/// not depend on it. Returns the upper end of the last bracket, which upset.
+/// The least charge that upsets, by log bisection between 1 fC and `upsets_at`, a charge known
+/// to upset, on the probes of the grid from 1 fC to GRID_TOP. A probe at or above `upsets_at`
+/// is taken as an upset without a run, so the result does not depend on it except within the
+/// last bracket. Returns the upper end of the last bracket, or `upsets_at` where that is lower.
 pub fn bisect(oracle: &mut dyn Oracle, upsets_at: f64) -> Result<f64, Error> {
-    let (mut low, mut high) = (LEAST, MOST);
+    let (mut low, mut high) = (LEAST, GRID_TOP);
     while !resolved(low, high) {
         let probe = (low * high).sqrt();
         if probe >= upsets_at || oracle.upsets(probe)? {
@@ -106,7 +111,7 @@ pub fn bisect(oracle: &mut dyn Oracle, upsets_at: f64) -> Result<f64, Error> {
             low = probe;
         }
     }
-    Ok(high)
+    Ok(high.min(upsets_at))
 }
 
 /// The charge that the next pair is struck at: the least critical charge so far, or 1 pC
@@ -702,6 +707,17 @@ mod tests {
             let Outcome::Critical(found) = outcome else { panic!("240 fC to {to:e} C read {}", outcome.words()) };
             assert!(found >= 240e-15 && found <= 240e-15 * RESOLUTION, "240 fC to {to:e} C gave {found:e}");
             assert!(highest <= MOST, "struck at {highest:e} C");
+        }
+    }
+
+    #[test]
+    fn a_result_is_never_above_the_charge_that_upset() {
+        for (from, start) in [(0.999e-12, MOST), (0.499e-12, 0.5e-12), (0.5e-12, 0.5e-12)] {
+            let mut oracle = Window { from, to: f64::INFINITY, highest: 0.0 };
+            let outcome = examine(&mut oracle, start).unwrap();
+            let Outcome::Critical(found) = outcome else { panic!("{from:e} C read {}", outcome.words()) };
+            assert!(found >= from && found <= start && found <= from * RESOLUTION, "{from:e} C from {start:e} C gave {found:e}");
+            assert_eq!(oracle.highest, start);
         }
     }
 
