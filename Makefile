@@ -55,8 +55,9 @@ stack-short:
 	cd $(SHORT)/copy && time CARGO_TARGET_DIR=../target $(CARGO) build --release --locked -p elstak
 	cd $(SHORT)/copy && ../target/release/elstak cell DFFR --stack on --out build && signoff extract signoff/elstak.toml DFFR_S1
 
+# Each passing test's printed figures follow its binary's results in the log.
 unit:
-	time $(CARGO) test --release --locked
+	time $(CARGO) test --release --locked -- --show-output
 
 # The probes run only the drawn checks, so their verdict is SIGNOFF PARTIAL; a failed check still fails.
 probe: cells probes
