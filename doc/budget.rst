@@ -22,24 +22,30 @@ CI run 4ae4a37     the same on commit 4ae4a37, 2026-12-20, with the flip-flops' 
                    and the critical-charge bench behind qcrit_gain
 CI run d179223     the same on commit d179223, 2026-12-20, with both flip-flops drawn, the
                    bench on their extracted netlists, five faults and the stack-short test
+CI run e0422a9     the same on commit e0422a9, 2026-12-21, on the machine of the next run, as
+                   its baseline
+CI run 45c1344     the same on commit 45c1344, 2026-12-21, with the critical-charge bench
+                   held to 1 pC and the clock-node test
 =================  ==========================================================================
 
 Stage times
 -----------
 
-==============================  ===========  ================  ================  ================  ================  ================
-Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb    CI run 4ae4a37    CI run d179223
-==============================  ===========  ================  ================  ================  ================  ================
-install and engine build        5 min        68 s              82 s              89 s              109 s             76 s
-draw all cells                  10 s         below 1 s         below 1 s         below 1 s         below 1 s         6 s
-``signoff extract``             1 min        not built         not built         not timed         4 s               4 s
-characterisation, 2 corners     4 min        not built         not built         49 s              58 s              49 s
-stack-short extraction          none set     not built         not built         not built         not built         112 s
-own tests                       5 min        part of the next  7 s               25 s              102 s             198 s
-template probes                 none set     not built         24 s              34 s              40 s              31 s
-``signoff run``                 31 min       36 s              38 s              57 s              359 s             444 s
-total                           30 min       104 s             151 s             258 s             674 s             921 s
-==============================  ===========  ================  ================  ================  ================  ================
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================
+Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb    CI run 4ae4a37    CI run d179223    CI run e0422a9    CI run 45c1344
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================
+install and engine build        5 min        68 s              82 s              89 s              109 s             76 s              105 s             119 s
+draw all cells                  10 s         below 1 s         below 1 s         below 1 s         below 1 s         6 s               7 s               8 s
+``signoff extract``             1 min        not built         not built         not timed         4 s               4 s               5 s               5 s
+characterisation, 2 corners     4 min        not built         not built         49 s              58 s              49 s              64 s              66 s
+stack-short extraction          none set     not built         not built         not built         not built         112 s             102 s             113 s
+own tests                       5 min        part of the next  7 s               25 s              102 s             198 s             227 s             281 s
+template probes                 none set     not built         24 s              34 s              40 s              31 s              35 s              33 s
+``signoff run``                 31 min       36 s              38 s              57 s              359 s             444 s             719 s             726 s
+total                           30 min       104 s             151 s             258 s             674 s             921 s             1294 s            1387 s
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================
+
+CI runs e0422a9 and 45c1344 ran one after the other on the same machine, with nothing else running, and the figures of CI run e0422a9 are the baseline for the change. That machine was slower than the one of CI run d179223: logic and arcs took about 50% longer (439 s against 291 s, and 441 s against 282 s), though commit e0422a9 changes only documents and one check of the engine that draws the same cells. Against the baseline, CI run 45c1344 took 54 s longer in the own tests, which now include the clock-node test (two bisections of DFFR_S1's CN on the extracted netlist, about 40 s), and its spec check, which holds the critical-charge bench at tt and ss, took 471 s against 487 s. The total of 1387 s (23 minutes) is within the 30 minutes.
 
 In CI run d179223 the "draw all cells" stage includes compiling nothing; DFFR_S1 alone takes most of its 6 s, because the router searches 81 columns for its 17 nets. The stack-short extraction (``make stack-short``) copies the project, applies the stack_short patch, builds the engine in a target folder of its own from no cached crates, draws DFFR_S1 and extracts it; its figure also holds the regeneration of the views, a few seconds, which ``make test`` does not time apart. The own tests include the stack-short test, which bisects two strikes on extracted netlists (about 50 s), and the function bench on five schematics at both corners. In ``signoff run`` the checks ran side by side on the two cores: logic took 291 s, arcs 282 s, spec 266 s (the critical-charge bench at tt and ss on the extracted flip-flops) and faults 152 s (five patches, each built and checked in a copy).
 
@@ -62,5 +68,16 @@ DFFR_N1 and DFFR_S1       220 s       184 s       139, 131
 ========================  ==========  ==========  ==================
 
 The chosen pair takes 404 s (6.7 minutes) for both corners, within the bench's budget of 10 minutes. Each strike run of DFFR_S1 lasts about twice as long as one of DFFR_N1, and DFFR_S1's weakest node is bisected later in the order than the twin's, so more pairs upset at the least charge of their round and are bisected. Inside ``signoff run`` the bench runs once for each corner, side by side with the other checks.
+
+Once the bench stopped striking above 1 pC, it was timed on the extracted netlists of the drawn flip-flops against the bench of commit e0422a9, which struck first at 10 pC. Both ran at the same time on one machine, each held to two cores (``taskset -c 2,3`` and ``taskset -c 4,5``, ``--jobs 2``), once for each corner:
+
+==========================================  ==========  ==========  ==========  ==================
+Bench (extracted DFFR_N1 and DFFR_S1)       tt          ss          both        strike runs (tt, ss)
+==========================================  ==========  ==========  ==========  ==================
+commit e0422a9, first strike at 10 pC       216.7 s     194.7 s     411 s       131, 123
+commit 45c1344, no strike above 1 pC        208.6 s     193.1 s     402 s       129, 122
+==========================================  ==========  ==========  ==========  ==================
+
+Both printed the same least critical charges and gains. Commit a2777f6 had placed the bisection's probes on a grid from 1 fC to 1 pC instead. That moved the figures by up to 0.4% and took 138 and 140 strike runs, because more pairs fell within 1% of the least so far and were bisected to it again, and timed side by side with the earlier bench it took 237.3 s against 219.1 s at tt and 246.5 s against 201.5 s at ss. The bench therefore keeps the earlier grid (see the Hardening page).
 
 On one core (``taskset -c 0``) and timed with GNU time, the engine drew all five library cells in under 0.01 s, and TGMUX_S1, the heaviest probe with its three Metal2 jumpers, in under 0.01 s too, on the build of CI run dbd4725. With the flip-flops, all seven library cells took 4.5 s on one core (``taskset -c 3``, GNU time) on the build of commit d179223, within the 10 s budget; DFFR_S1 takes most of it. The block is not built yet, so it is not in the table.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan went through a design review that looked for failures in ordinary operation, at limits and mode changes, and against the budgets. A second review of the plan's hardening study added findings 13 to 20, and a third, after a feasibility draw of both flip-flops, added findings 21 to 26 on the router and the TAP pitch. The tables hold each finding, its fix and what covers it today. A finding whose part is not built yet points at its row in ``signoff/pending``.
+Before any design work, the plan went through a design review that looked for failures in ordinary operation, at limits and mode changes, and against the budgets. A second review of the plan's hardening study added findings 13 to 20, a third, after a feasibility draw of both flip-flops, added findings 21 to 26 on the router and the TAP pitch, and a fifth added findings 32 to 35 on the critical-charge bench's range. The fourth review's findings (27 to 31, pin access) get their table with the pin-access repair. The tables hold each finding, its fix and what covers it today. A finding whose part is not built yet points at its row in ``signoff/pending``.
 
 First review
 ------------
@@ -175,3 +175,38 @@ A feasibility draw of both flip-flops, with a scratch family of the same column 
      - Without an endcap master, a flipped inner row's first TAP stood 36.96 um in, and a PMOS at the row's start was 37.3 um from a tie of its own row.
      - TAP is also tapcell's ``-endcap_master``.
      - not built yet: ``plan:block:bist``, with the flow's own TAP check of finding 25
+
+Fifth review
+------------
+
+A second simulation of the critical-charge bench on the extracted flip-flops at main e0422a9, with decks written apart from the project's, reproduced the four least critical charges within 0.8% and found nothing weaker among 328 struck pairs. It also found a pair whose upset does not grow with charge, and a review that replayed the bench's own decks found a strike that converged only by chance. All four findings are built in the bench, described under "The bench's range" on the Hardening page, except the parts that belong to the full table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 32
+     - serious
+     - The bench's first strike of DFFR_S1, m_mi_nc at 10 pC with the clock low and 1 stored, converged only as written. With the amplitude rounded at the eighth digit the run stopped at 0.55 ns with "Timestep too small", so a small change of parasitics could fail CI.
+     - The bench starts its least-so-far at 1 pC, so CI never strikes above 1 pC. The full table retries a stopped strike above 1 pC once with a tenth of the maximum step, and fails if it stops again.
+     - ``least_so_far`` and the unit test ``the_first_strike_is_at_one_pc_and_later_ones_at_the_least_so_far``; ``Session::strike`` refuses a charge outside 1 fC to 1 pC (``no_strike_goes_past_one_pc_or_below_one_fc``); ``signoff run`` in CI run 45c1344 printed a highest strike of 1 pC for both flip-flops at tt and ss, with the least critical charges of CI run d179223. The retry waits for the full table: ``plan:study:hardening``
+   * - 33
+     - serious for the study
+     - A hold at each step of a ladder above 1 pC bounds nothing between the steps. CN holds at 7 to 10 pC and upsets at 5 and 6 pC, and a split-node DFFR_S1 could claim a gain of 98 where 21.6 is true.
+     - No bound above 1 pC. A pair that holds at 1 pC reads "> 1 pC", and strikes at 2, 5 and 10 pC are printed as observations.
+     - the window-oracle unit tests of ``examine``: ``a_window_wholly_above_one_pc_reads_above_one_pc`` and ``a_window_that_ends_just_below_one_pc_is_not_seen``; the observations wait for the full table: ``plan:study:hardening``
+   * - 34
+     - minor
+     - A test on CN alone cannot tell the rule from a likely slip. A bisection that kept its known-upset shortcut at a held charge still gives CN 241 fC, but gives a window of 4 to 5.5 pC 10 pC instead of 4 pC.
+     - Unit tests with window oracles.
+     - ``a_window_past_one_pc_bisects_to_its_lower_end`` (240 fC to 6.5 pC and 240 fC to exactly 1 pC bisect to 240 fC within 1%) and ``a_window_wholly_above_one_pc_reads_above_one_pc`` (4 to 5.5 pC reads "> 1 pC"); the existing tests of the known-upset shortcut stay
+   * - 35
+     - minor
+     - The plan's evidence overstated what was struck: the second simulation struck 40 chosen pairs at tt only, and not the bench's first two pairs.
+     - The plan names the pairs and corners that were struck: the bench's first pairs at tt and ss and every clock-node pair at ss, down to 0.1 pC. CN also turns back at ss (219 fC).
+     - the Hardening page, which names them too; the own test ``the_clock_node_bisects_alike_from_one_pc_and_from_half_a_pc`` strikes CN on the extracted DFFR_S1 at tt from 1 pC and from 0.5 pC (241.4 fC from both on commit 45c1344); CN at ss and the other pairs above 1 pC wait for the full table: ``plan:study:hardening``

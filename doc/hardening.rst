@@ -12,7 +12,7 @@ The critical-charge bench
 
    elstak qcrit --plain cells/DFFR_N1.spice --stacked tests/cases/dffr/DFFR_S1_twin.spice --corner ss --jobs 2
 
-It prints the gain and each flip-flop's least critical charge, with the node and state that gave it. It writes every pair and its outcome to OUT/CORNER/qcrit.txt.
+It prints the gain and each flip-flop's least critical charge, with the node and state that gave it, the number of strike runs and the highest charge struck. It writes every pair and its outcome to OUT/CORNER/qcrit.txt, and every strike (charge asked for and passed, the node's farthest level, Q at the end and the verdict) to OUT/CORNER/strikes.txt. Under ``signoff`` both files are in the bench's run folder.
 
 The states. Each flip-flop is settled in four states: the clock low and the clock high, each with 0 and with 1 stored. In every state D is held at the opposite of the stored value and RN is high. The master is settled to the clock phase, so with the clock low it is transparent and shows D. A strike that opens a latch then loads the wrong value, and the upset is seen. The settling run clocks the value in at 1 ns, turns D over at 2.5 ns, brings the clock low again at 3 ns for the low states, and reads every net at 6 ns. Q must hold the stored value by then, or the bench fails.
 
@@ -20,15 +20,31 @@ The nodes. Every net with a diffusion on it is struck, the middle nodes of the s
 
 The strike. Each run starts from the settled levels (.ic) with the inputs held. A double-exponential current (ngspice EXP) that rises in 50 ps and falls in 200 ps starts at 0.5 ns, and the run ends at 5.5 ns, so no run clocks its state in. The current passes a 0 V source, whose integral must be within 2% of the charge asked for. An upset means that Q ends on the other rail. Q ending between 10% and 90% of VDD is an undecided result, and it fails the bench.
 
-The search. Pairs are taken in order of rising node capacitance, estimated from the widths of the gates and diffusions on the node (5 fF/um2 of gate, 1 fF/um of diffusion width); the estimate sets only the order. Each pair is struck once at the least critical charge found so far for its flip-flop (10 pC at first):
+The search. Pairs are taken in order of rising node capacitance, estimated from the widths of the gates and diffusions on the node (5 fF/um2 of gate, 1 fF/um of diffusion width); the estimate sets only the order. Each pair is struck once at the least critical charge found so far for its flip-flop (1 pC at first):
 
-- A pair that does not upset is reported as "> Q", never as a number.
-- A pair that upsets is bisected on a log scale between 1 fC and 10 pC to 1%, in at most 10 runs.
+- A pair that does not upset is reported as "> Q", never as a number. A pair that holds at 1 pC reads "> 1 pC".
+- A pair that upsets is bisected on a log scale between 1 fC and the charge at which it upset, to 1%, in at most 10 runs.
 - A probe at or above a charge known to upset counts as an upset without a run, so the result does not depend on the order.
+
+The probes lie on one fixed grid, the log midpoints from 1 fC to 10 pC, which was the bench's range before it stopped at 1 pC. No probe above the charge that upset is run, so the grid only places the probes. It keeps them where the earlier runs had them, so those runs' figures still stand. A bisection never reports more than the charge at which the pair upset.
+
+If no pair of DFFR_S1 upsets at 1 pC, the gain is 1 pC over DFFR_N1's least, and the bench prints ``gain_is_bound = 1`` with a line that says it is a lower bound. No strike goes above 1 pC, and a strike outside 1 fC to 1 pC fails the bench. The reason is given in `The bench's range`_.
 
 Two pairs of each flip-flop are struck side by side at the same least charge, so the report is the same on any number of cores. Each pair runs in one interactive ngspice process with one thread, which keeps the models loaded between its runs. The two flip-flops share the cores.
 
 A run that does not converge, an ngspice error line, ngspice ending early, a node that the netlist lacks, a missing or garbled figure or a charge off by more than 2% fails the bench. So does a flip-flop that fails its function bench.
+
+The bench's range
+-----------------
+
+The strike is an ideal current source, so a charge of a few pC drives the struck node tens of volts past the rails. There, a hold bounds nothing and a run can stop on its time step. The fifth design review (see the Design review page) found two pairs of DFFR_S1's extracted netlist that show this, with a second simulation and with the bench's own decks, and they are why the bench no longer starts at 10 pC:
+
+- CN, struck down with the clock low and 0 stored, holds at 7, 8, 9 and 10 pC (CN reaches -37.6 V) but upsets at 5 and 6 pC. Its critical charge is 241 fC. A bench that starts at 10 pC reads this pair as "> 10 pC", a bound that is 40 times too high.
+- m_mi_nc, struck down with the clock low and 1 stored, was the first DFFR_S1 pair of every earlier CI run at 10 pC. That run converges as the bench writes the deck, and stops at 0.55 ns with "Timestep too small" when the source's amplitude is rounded at the eighth digit. A small change of parasitics could then fail CI at a charge that has no bearing on the gain.
+
+The CN case was run again on this project's build: the strike deck that the test below writes, on the extracted DFFR_S1 of commit a2777f6 at tt, with the strike source altered to 10, 7, 5 and 1 pC in turn in one ngspice batch run. It held at 10 and 7 pC (CN at -37.6 V and -23.5 V) and upset at 5 and 1 pC. At 1 pC, CN upsets and the bisection finds its critical charge. The own test ``the_clock_node_bisects_alike_from_one_pc_and_from_half_a_pc`` (``char/tests/clock_node.rs``) strikes this pair on the extracted DFFR_S1 at tt from 1 pC and from 0.5 pC, and requires both to upset and to bisect to the same charge within 2%. On commit 45c1344 (``cargo test --release -p elstak-char --test clock_node -- --show-output``) both gave 241.4 fC in 10 runs. Both searches probe the same charges once they are below 0.5 pC, so the test shows that starting at 1 pC loses nothing on this pair.
+
+The method rests on no pair turning back to a hold below 1 pC. A pair that upsets only between, say, 240 fC and 0.99 pC holds at 1 pC and reads "> 1 pC", and the unit test ``a_window_that_ends_just_below_one_pc_is_not_seen`` states that limit. The evidence for the rule is the review's: it struck 40 chosen pairs at tt, the bench's first pairs (DFFR_N1 mn1, DFFR_S1 m_mi_nc) at tt and ss, and every clock-node pair at ss, at 10 pC and then down to 0.1 pC where they held, and CN was the only pair that turned back. The project has not repeated those strikes above 1 pC. The full table will (see below). The unit tests ``a_window_past_one_pc_bisects_to_its_lower_end`` and ``a_window_wholly_above_one_pc_reads_above_one_pc`` give ``examine`` oracles that upset only inside a window: 240 fC to 6.5 pC and 240 fC to 1 pC bisect to 240 fC within 1%, and 4 to 5.5 pC reads "> 1 pC".
 
 The function bench
 ------------------
@@ -112,7 +128,7 @@ DFFR_N1                mn3, clock high, 0 stored, down  101.8 fC     -      mn3,
 DFFR_S1                ma, clock high, 1 stored, up     120.8 fC     1.186  ma, clock high, 1 stored, up     107.5 fC     1.310
 =====================  ==============================  ===========  =====  ==============================  ===========  =====
 
-The extracted netlists give 38 node and state pairs in DFFR_N1 and 45 in DFFR_S1. The weakest pairs are those of the schematics. Every critical charge is 3 to 6% lower than on the schematic, and the gain falls from 1.208 to 1.186 at tt and from 1.334 to 1.310 at ss, well above the row's 1.02. Net names are lower case in the extracted netlists. No node of DFFR_S1 has a critical charge, or a bound, that is not above DFFR_N1's weakest at either corner, so ``signoff/pending`` gains no row for such a node.
+CI run 45c1344, the first in which no strike went above 1 pC, printed the same figures, with 129 strikes at tt and 122 at ss (``strikes.txt``), the highest of them 1 pC. The extracted netlists give 38 node and state pairs in DFFR_N1 and 45 in DFFR_S1. The weakest pairs are those of the schematics. Every critical charge is 3 to 6% lower than on the schematic, and the gain falls from 1.208 to 1.186 at tt and from 1.334 to 1.310 at ss, well above the row's 1.02. Net names are lower case in the extracted netlists. No node of DFFR_S1 has a critical charge, or a bound, that is not above DFFR_N1's weakest at either corner, so ``signoff/pending`` gains no row for such a node.
 
 The stack_short fault
 ---------------------
@@ -132,5 +148,5 @@ Two figures that ``signoff`` does not simulate again are compared with a second 
 What the bench does not cover yet
 ---------------------------------
 
-- The full table bisects every pair from 1 fC to 10 pC, and it is not built yet (``plan:study:hardening``). So are the distances between node pairs that must both be struck (``plan:study:spacing``).
+- The full table bisects every pair from 1 fC to 1 pC, and it is not built yet (``plan:study:hardening``). It will strike a pair that holds at 1 pC again at 2, 5 and 10 pC and print each outcome as an observation, not a bound. So are the distances between node pairs that must both be struck (``plan:study:spacing``).
 - The reference with the wider keeper is a schematic only, so its figures compare with DFFR_S1's schematic, not with the extracted cell.
