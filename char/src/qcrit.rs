@@ -301,7 +301,6 @@ pub struct Session {
     down: bool,
     stored: bool,
     vdd: f64,
-    pub runs: usize,
     /// every strike, with the charge asked for
     pub strikes: Vec<(f64, Strike)>,
 }
@@ -329,7 +328,7 @@ impl Session {
             .map_err(|error| Error::new(format!("{place}: cannot run {ngspice}: {error}")))?;
         let input = child.stdin.take().ok_or_else(|| Error::new("ngspice has no input"))?;
         let output = BufReader::new(child.stdout.take().ok_or_else(|| Error::new("ngspice has no output"))?);
-        let mut session = Session { child, input, output, log, count: 0, node: pair.node.name.clone(), down: pair.down, stored, vdd, runs: 0, strikes: Vec::new() };
+        let mut session = Session { child, input, output, log, count: 0, node: pair.node.name.clone(), down: pair.down, stored, vdd, strikes: Vec::new() };
         session.command(&["set noaskquit".to_string()])?;
         Ok(session)
     }
@@ -368,7 +367,6 @@ impl Session {
     /// One strike of `charge`, as measured.
     pub fn strike(&mut self, charge: f64) -> Result<Strike, Error> {
         in_range(charge)?;
-        self.runs += 1;
         let extreme = if self.down { "minimum" } else { "maximum" };
         let node = &self.node;
         let lines = [

@@ -43,7 +43,7 @@ fn the_clock_node_bisects_alike_from_one_pc_and_from_half_a_pc() {
     let search = |name: &str, start: f64| {
         let mut session = Session::start(&folder.join(name), &deck, &kit.spiceinit(), "ngspice", &pair, false, corner.vdd).unwrap();
         let outcome = examine(&mut session, start).unwrap();
-        println!("CN, {}, struck down from {}: {} in {} runs", STATES[state].words(), qcrit::charge_words(start), outcome.words(), session.runs);
+        println!("CN, {}, struck down from {}: {} in {} runs", STATES[state].words(), qcrit::charge_words(start), outcome.words(), session.strikes.len());
         let highest = session.strikes.iter().map(|(charge, _)| *charge).fold(0.0, f64::max);
         (outcome, highest)
     };
