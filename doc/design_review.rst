@@ -209,4 +209,4 @@ A second simulation of the critical-charge bench on the extracted flip-flops at 
      - minor
      - The plan's evidence overstated what was struck: the second simulation struck 40 chosen pairs at tt only, and not the bench's first two pairs.
      - The plan names the pairs and corners that were struck: the bench's first pairs at tt and ss and every clock-node pair at ss, down to 0.1 pC. CN also turns back at ss (219 fC).
-     - the Hardening page, which names them too; the own test ``the_clock_node_bisects_alike_from_one_pc_and_from_half_a_pc`` strikes CN on the extracted DFFR_S1 at tt from 1 pC and from 0.5 pC (241.4 fC from both on commit 45c1344); CN at ss and the other pairs above 1 pC wait for the full table: ``plan:study:hardening``
+     - the Hardening page, which names them too; the own test ``the_clock_node_bisects_alike_from_one_pc_and_from_half_a_pc`` strikes CN on the extracted DFFR_S1 at tt from 1 pC and from 0.5 pC (241.4 fC from both in CI run 334c562); CN at ss and the other pairs above 1 pC wait for the full table: ``plan:study:hardening``

@@ -42,7 +42,7 @@ The strike is an ideal current source, so a charge of a few pC drives the struck
 - CN, struck down with the clock low and 0 stored, holds at 7, 8, 9 and 10 pC (CN reaches -37.6 V) but upsets at 5 and 6 pC. Its critical charge is 241 fC. A bench that starts at 10 pC reads this pair as "> 10 pC", a bound that is 40 times too high.
 - m_mi_nc, struck down with the clock low and 1 stored, was the first DFFR_S1 pair of every earlier CI run at 10 pC. That run converges as the bench writes the deck, and stops at 0.55 ns with "Timestep too small" when the source's amplitude is rounded at the eighth digit. A small change of parasitics could then fail CI at a charge that has no bearing on the gain.
 
-The CN case was run again on this project's build: the strike deck that the test below writes, on the extracted DFFR_S1 of commit a2777f6 at tt, with the strike source altered to 10, 7, 5 and 1 pC in turn in one ngspice batch run. It held at 10 and 7 pC (CN at -37.6 V and -23.5 V) and upset at 5 and 1 pC. At 1 pC, CN upsets and the bisection finds its critical charge. The own test ``the_clock_node_bisects_alike_from_one_pc_and_from_half_a_pc`` (``char/tests/clock_node.rs``) strikes this pair on the extracted DFFR_S1 at tt from 1 pC and from 0.5 pC, and requires both to upset and to bisect to the same charge within 2%. On commit 45c1344 (``cargo test --release -p elstak-char --test clock_node -- --show-output``) both gave 241.4 fC in 10 runs. Both searches probe the same charges once they are below 0.5 pC, so the test shows that starting at 1 pC loses nothing on this pair.
+The CN case was run again on this project's build: the strike deck that the test below writes, on the extracted DFFR_S1 of commit a2777f6 at tt, with the strike source altered to 10, 7, 5 and 1 pC in turn in one ngspice batch run. It held at 10 and 7 pC (CN at -37.6 V and -23.5 V) and upset at 5 and 1 pC. At 1 pC, CN upsets and the bisection finds its critical charge. The own test ``the_clock_node_bisects_alike_from_one_pc_and_from_half_a_pc`` (``char/tests/qcrit.rs``) strikes this pair on the extracted DFFR_S1 at tt from 1 pC and from 0.5 pC, and requires both to upset and to bisect to the same charge within 2%. In CI run 334c562, whose log holds the figures that passing tests print, both gave 241.4 fC in 10 runs. Both searches probe the same charges once they are below 0.5 pC, so the test shows that starting at 1 pC loses nothing on this pair.
 
 The method rests on no pair turning back to a hold below 1 pC. A pair that upsets only between, say, 240 fC and 0.99 pC holds at 1 pC and reads "> 1 pC", and the unit test ``a_window_that_ends_just_below_one_pc_is_not_seen`` states that limit. The evidence for the rule is the review's: it struck 40 chosen pairs at tt, the bench's first pairs (DFFR_N1 mn1, DFFR_S1 m_mi_nc) at tt and ss, and every clock-node pair at ss, at 10 pC and then down to 0.1 pC where they held, and CN was the only pair that turned back. Apart from the CN run above, the project has not repeated those strikes above 1 pC. The full table will (see below). The unit tests ``a_window_past_one_pc_bisects_to_its_lower_end`` and ``a_window_wholly_above_one_pc_reads_above_one_pc`` give ``examine`` oracles that upset only inside a window: 240 fC to 6.5 pC and 240 fC to 1 pC bisect to 240 fC within 1%, and 4 to 5.5 pC reads "> 1 pC".
 

@@ -8,7 +8,7 @@ use elstak_char::corner::{read_corners, Corner, Kit};
 use elstak_char::flipflop::{self, Node, Subckt};
 use elstak_char::measure::printed;
 use elstak_char::pool::{self, Job};
-use elstak_char::qcrit::{self, bisect, nets, Pair, Session, FALL, MOST, RISE, STATES};
+use elstak_char::qcrit::{self, bisect, examine, nets, Outcome, Pair, Session, FALL, MOST, RISE, STATES};
 
 fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).parent().unwrap().to_path_buf()
@@ -143,6 +143,47 @@ fn dffr_n1_slave_node_against_a_hand_calculation() {
         assert!(listed(key), "bisected {bisected:e} C against the hand figure {hand:e} C (ratio {ratio:.3}), and signoff/pending has no row {key}");
         println!("listed miss {key}: the ratio is {ratio:.3}, outside 1/1.5 to 1.5");
     }
+}
+
+/// DFFR_S1's CN, struck down with the clock low and 0 stored, holds at 7 to 10 pC and upsets at
+/// 5 and 6 pC, so only a search that starts at or below 1 pC finds its critical charge. The
+/// search from 1 pC and one from 0.5 pC must both upset and agree within 2%. This run needs
+/// build/extracted/DFFR_S1.spice from `signoff extract`.
+#[test]
+fn the_clock_node_bisects_alike_from_one_pc_and_from_half_a_pc() {
+    let path = root().join("build/extracted/DFFR_S1.spice");
+    assert!(path.exists(), "{} is missing: run make extract first", path.display());
+    let subckt = flipflop::read(&path, "DFFR_S1").unwrap();
+    let (corner, kit, header) = corner("tt");
+
+    // settle, and find CN high with the clock low and 0 stored
+    println!("settling DFFR_S1 at tt");
+    let settled = settle("cn_settle", &subckt, &kit, &header, corner.vdd);
+    let state = 0;
+    assert!(!STATES[state].clock_high && !STATES[state].stored);
+    let names = nets(&subckt);
+    let at = names.iter().position(|net| net.eq_ignore_ascii_case("CN")).expect("DFFR_S1 has no net CN");
+    assert!(settled[state][at] > corner.vdd / 2.0, "CN is {} V with the clock low", settled[state][at]);
+    let pair = Pair { node: node(&subckt, &names[at]), state, down: true };
+
+    // one search from the bench's first charge, one from half of it, side by side
+    let search = |name: &str, start: f64| {
+        let mut struck = session(name, &subckt, &kit, &header, corner.vdd, &pair, &settled[state]);
+        let outcome = examine(&mut struck, start).unwrap();
+        println!("CN, {}, struck down from {}: {} in {} runs", STATES[state].words(), qcrit::charge_words(start), outcome.words(), struck.strikes.len());
+        let highest = struck.strikes.iter().map(|(charge, _)| *charge).fold(0.0, f64::max);
+        (outcome, highest)
+    };
+    let ((full, full_highest), (half, half_highest)) = std::thread::scope(|scope| {
+        let full = scope.spawn(|| search("cn_from_1pc", MOST));
+        let half = scope.spawn(|| search("cn_from_0p5pc", 0.5e-12));
+        (full.join().unwrap(), half.join().unwrap())
+    });
+    assert!(full_highest <= MOST && half_highest <= 0.5e-12, "struck at {full_highest:e} and {half_highest:e} C");
+    let Outcome::Critical(from_full) = full else { panic!("CN holds at 1 pC: {}", full.words()) };
+    let Outcome::Critical(from_half) = half else { panic!("CN holds at 0.5 pC: {}", half.words()) };
+    let ratio = from_full / from_half;
+    assert!((ratio - 1.0).abs() <= 0.02, "from 1 pC {}, from 0.5 pC {}", full.words(), half.words());
 }
 
 /// Whether signoff/pending holds a row with this key.
