@@ -6,8 +6,9 @@ ELSTAK := target/release/elstak
 CONFIG := signoff/elstak.toml
 PROBES := CINV TGMUX
 PROBE_CHECKS := drc,abutment,lvs,pex,lef,original
+ROW_CELLS := INV_S1 NAND2_S1 DFFR_S1 DFFR_N1 TIEHI TAP FILL
 
-.PHONY: all engine cells probes lef extract char views lib qcrit stack-short unit probe signoff test clean
+.PHONY: all engine cells probes lef extract char views lib qcrit stack-short pin-access unit probe signoff test clean
 
 all: cells
 
@@ -55,6 +56,13 @@ stack-short:
 	cd $(SHORT)/copy && time CARGO_TARGET_DIR=../target $(CARGO) build --release --locked -p elstak
 	cd $(SHORT)/copy && ../target/release/elstak cell DFFR --stack on --out build && signoff extract signoff/elstak.toml DFFR_S1
 
+# One instance of every row cell in each orientation, with the block's tracks: OpenROAD's pin
+# access must find every signal pin, and the placement must route with no violation. The
+# bad-input cases must each fail with their own line.
+pin-access: cells
+	block/pin_access_cases.sh build/lef build/pin_access_cases
+	time block/pin_access.sh build/lef build/pin_access $(ROW_CELLS)
+
 # Each passing test's printed figures follow its binary's results in the log.
 unit:
 	time $(CARGO) test --release --locked -- --show-output
@@ -72,7 +80,7 @@ qcrit: engine
 
 # The own tests read the extracted netlists and the committed Liberty.
 test: cells
-	$(MAKE) --no-print-directory extract char views stack-short unit probe signoff
+	$(MAKE) --no-print-directory extract char views stack-short pin-access unit probe signoff
 
 clean:
 	rm -rf build
