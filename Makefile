@@ -58,8 +58,9 @@ stack-short:
 
 # One instance of every row cell in each orientation, with the block's tracks: OpenROAD's pin
 # access must find every signal pin, and the placement must route with no violation. The
-# bad-input cases must each fail with their own line.
+# bad-input cases and the route report's cases must each fail with their own line.
 pin-access: cells
+	tclsh block/route_report_test.tcl
 	block/pin_access_cases.sh build/lef build/pin_access_cases
 	time block/pin_access.sh build/lef build/pin_access $(ROW_CELLS)
 

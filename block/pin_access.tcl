@@ -24,6 +24,7 @@ set lef_dir $::env(PIN_ACCESS_LEF)
 set cells $::env(PIN_ACCESS_CELLS)
 set out $::env(PIN_ACCESS_OUT)
 set block_dir [file dirname [file normalize [info script]]]
+source $block_dir/route_report.tcl
 file mkdir $out
 
 # Instance orientations, and the row orientation that each stands in
@@ -164,20 +165,10 @@ if {$counts eq ""} {
   fail "detailed_route printed no count of violations"
 }
 set counted [lindex $counts end]
-if {![file exists $report]} {
-  fail "detailed_route wrote no report $report"
-}
-set file [open $report]
-set text [read $file]
-close $file
-set violations [dict create]
-foreach {line type} [regexp -all -inline -line {^\s*violation type:\s*(.+?)\s*$} $text] {
-  dict incr violations $type
+if {[catch {route_violations $report $counted} violations]} {
+  fail $violations
 }
 set listed [tcl::mathop::+ 0 {*}[dict values $violations]]
-if {$listed != $counted} {
-  fail "$report lists $listed violations by type, and detailed_route counted $counted"
-}
 set unrouted {}
 foreach net [$block getNets] {
   if {[$net getSigType] eq "SIGNAL" && [llength [$net getITerms]] > 0 && [$net getWire] eq "NULL"} {

@@ -106,8 +106,11 @@ Gate contacts and pins
      - Metal1 tracks 2 to 10
      - tracks 1 and 11 are blocked by the rails (M1.b)
    * - Metal2 in cells
-     - straight jumpers, 0.20 um wide, only where Metal1 is blocked; covered by OBS
-     - Mn.a, Mn.b; no library cell needs one yet
+     - straight jumpers, 0.20 um wide, only where Metal1 is blocked; covered by OBS; never over a pin's access point
+     - Mn.a, Mn.b; the block router sees every cell Metal2 shape as an obstruction
+   * - Pin access
+     - every signal pin keeps one access point: a Via1 on a grid column at a Metal1 track, with its Metal1 landing clear of other nets and its Metal2 clear to the nearer cell edge
+     - OpenROAD's detailed router stops (DRT-0073) on a pin with no access point; see `Pin access`_
 
 A shared-gate column can carry one contact only. Pads on tracks 4 and 5 would be 0.12 um apart, under Gat.b, and the split contacts at 1.62 and 2.42 um serve columns whose NMOS and PMOS gates carry different signals. The NMOS pad (1.31 to 1.93 um) covers track 4 and the PMOS pad (2.11 to 2.73 um) covers track 6, and both block track 5 in their column.
 
@@ -148,6 +151,40 @@ The engine routes each cell after placing its devices. You name the nets of a ce
 Each jumper's Via1 pads, cut and Metal2 bar are also checked against the shapes that its own path has drawn before it, with the same rules. Without that check, two jumpers of one net could land one grid step apart, and their pads left a 0.13 um notch (M1.b) on each side of the wire between them. The feasibility draw of DFFR_N1 met this on net CN. Landings two steps apart, 0.55 um between pads, are legal and still taken.
 
 The router fails with the names of the nets that it could not join, after trying again with those nets first. A routed cell is then extracted from its shapes alone: Metal1, Via1 and Metal2 are joined where they touch, and the nets found are compared with the pieces drawn before routing, so an open, a short or floating metal stops the engine with an error instead of a cell. The router's cases in ``tests/cases/router`` cover a net that must climb to Metal2 over a wall, two nets that cross, a pin on a blocked track, a pin that only a blocked track reaches (which fails and names its net), a net walled in on both layers (which fails and names its net), a split-gate column, and a net that must jump two walls, once where the cheapest landings stand one step apart (``jumpers_one_step_apart``, which failed before the router checked its own path) and once where they must stand exactly two steps apart (``jumpers_two_steps_apart``).
+
+Pin access
+----------
+
+A block router reaches a pin through a Via1 from Metal2. The block's tracks (``block/tracks.tcl``) put Metal1 tracks on the cells' 0.42 um grid in y and Metal2 tracks on it in x, so every grid column of a placed cell is a Metal2 track in every orientation. The router keeps one access point of each signal pin free while it wires the rest of the cell:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 38 36
+
+   * - Item
+     - Value
+     - Reason
+   * - Access point
+     - a Via1 centred on a grid column and a Metal1 track (2 to 10), on an upright 0.16 um strip of the pin that spans the landing's height
+     - Metal2 track of the block in x, Metal1 track in y
+   * - Metal1 landing
+     - 0.21 x 0.29 um, upright, as the kit's Via1_YY; it reaches 0.025 um past each side of the pin
+     - V1.c 0.01 um and V1.c1 0.05 um on a 0.19 um cut
+   * - Clear Metal1 beside the pin
+     - no Metal1 of another net within 0.18 um of the landing: 0.205 um on each side of a 0.16 um pin
+     - M1.b; a 0.29 um jumper pad on the next column stood 0.195 um from DFFR_N1's D pin, and left 0.17 um
+   * - Metal2 corridor
+     - the landing's Metal2 pad (0.20 x 0.29 um) and a 0.20 um wire from it along the column to the nearer cell edge (down from tracks 2 to 5, up from tracks 6 to 10); no Metal2 of the cell, the pin's own included, within 0.21 um of it
+     - Mn.b; the cell's Metal2 is OBS to the block router whatever its net
+   * - Via1 beside the access point
+     - no Via1 of the cell within 0.22 um of the cut
+     - V1.b
+
+The router takes, for each pin in the order that the family names, the first candidate point that fits beside the points of the pins before it: points with the shorter corridor first, then those nearer a cell side, where fewer of the cell's own jumpers have to pass. It then routes the whole cell with every chosen point kept. Where the cell does not route, each pin in turn tries its other points, and the first set with which the whole cell routes is kept. A pin with no candidate point fails the engine with a line that names it. DFFR_N1 takes its RN point on column 32 after column 8 left net C unrouted, and the probe TGMUX_S1 its S point on column 4 after column 2 left SN unrouted; every other cell routes with its first points.
+
+The repair changed only the flip-flops. INV_S1, NAND2_S1, TIEHI, TAP and FILL came out byte-identical in GDS and LEF, because their wiring already kept a point of every pin. DFFR_S1 stays at 82 sites and DFFR_N1 at 40. The unit test ``every_library_cell_and_probe_passes_the_same_checks`` prints each cell's access points and checks each against the drawn cell, and the router case ``jumper_past_a_kept_pin`` puts a jumper where the cheapest path would cross a kept corridor.
+
+``make pin-access`` checks the rule the way the block router sees it. ``block/pin_access.sh`` runs ``block/pin_access.tcl`` in OpenROAD, which places one instance of every row cell in each of the four orientations (R0, MX, MY and R180, in DEF N, FS, FN and S) abutted on ElstakSite, with the block's tracks, puts every signal pin on a net to a port of its own, and runs ``pin_access``. Because ``pin_access`` names only the first pin without an access point in each instance, the test disconnects each named pin and runs it again until none is named. It then routes the placement with ``global_route`` and ``detailed_route`` and fails on any named pin, any violation (counted by type from the router's report, which must agree with the router's own count) and any net without wires. Before the repair it named DFFR_N1 D and DFFR_S1 D and RN in all four orientations, 12 pins in all, and routed the rest to no violation. The reader of that report (``block/route_report.tcl``) has cases of its own in ``block/route_report_test.tcl``: a report of six violations that the router wrote when stopped after its first iteration (``tests/fixtures/pin_access``) reads as one short, one cut short and four rechecks, and a router count of 5 or 7 against it, an empty report against a count of 1, a violation without a type and a missing report each fail. ``block/pin_access_cases.sh`` runs its bad inputs, each of which must fail with its own line: a missing LEF, a LEF that holds no macro of the cell's name, a garbled LEF, OpenROAD missing from PATH, and the case LEF ``tests/cases/pin_access/CASE_UNDER_OBS.lef``, whose input lies wholly under Metal1 and Metal2 obstructions and must be named in all four orientations.
 
 Probes
 ------

@@ -1,5 +1,6 @@
 // Drawn cells
 
+use crate::access::Access;
 use crate::geom::{Nm, Rect};
 use crate::tech::{self, Layer};
 use crate::template::*;
@@ -50,12 +51,14 @@ pub struct Cell {
     pub class: CellClass,
     pub pins: Vec<Pin>,
     pub shapes: Vec<Shape>,
+    /// The access point that the router kept free on each signal pin.
+    pub access: Vec<Access>,
 }
 
 impl Cell {
     /// A cell of `sites` sites with its boundary, thick oxide, wells, pSD and rails.
     pub fn frame(name: &str, sites: i64, class: CellClass) -> Cell {
-        let mut cell = Cell { name: name.to_string(), sites, class, pins: Vec::new(), shapes: Vec::new() };
+        let mut cell = Cell { name: name.to_string(), sites, class, pins: Vec::new(), shapes: Vec::new(), access: Vec::new() };
         let width = cell.width();
 
         // boundary and thick oxide

@@ -1,5 +1,6 @@
 // Elstak layout engine
 
+pub mod access;
 pub mod cells;
 pub mod extract;
 pub mod gds;

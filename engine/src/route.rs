@@ -3,6 +3,7 @@
 use std::cmp::Reverse;
 use std::collections::{BTreeMap, BinaryHeap};
 
+use crate::access::{self, Access};
 use crate::extract;
 use crate::geom::{Nm, Rect};
 use crate::layout::Cell;
@@ -83,6 +84,41 @@ fn bridge(rect: &Rect, other: &Rect) -> Option<Rect> {
     None
 }
 
+/// Narrow shapes are found by their left edge; wider ones, such as the rails, are always looked at.
+const NARROW: Nm = 4 * GRID;
+
+/// The shapes of one layer, found by where they stand.
+struct Nearby {
+    /// Left edge and index in the cell's shapes of each shape at most NARROW wide, by left edge.
+    narrow: Vec<(Nm, usize)>,
+    wide: Vec<usize>,
+}
+
+impl Nearby {
+    fn new(cell: &Cell, layer: Layer) -> Nearby {
+        let mut nearby = Nearby { narrow: Vec::new(), wide: Vec::new() };
+        for (index, shape) in cell.shapes.iter().enumerate().filter(|(_, shape)| shape.layer == layer) {
+            if shape.rect.width() <= NARROW {
+                nearby.narrow.push((shape.rect.x0, index));
+            } else {
+                nearby.wide.push(index);
+            }
+        }
+        nearby.narrow.sort_unstable();
+        nearby
+    }
+
+    /// The indices, in the cell's order, of every shape that may stand within `space` of `rect`.
+    fn around(&self, rect: &Rect, space: Nm) -> Vec<usize> {
+        let first = self.narrow.partition_point(|(x0, _)| *x0 < rect.x0 - space - NARROW);
+        let mut found: Vec<usize> =
+            self.narrow[first..].iter().take_while(|(x0, _)| *x0 <= rect.x1 + space).map(|(_, index)| *index).collect();
+        found.extend(&self.wide);
+        found.sort_unstable();
+        found
+    }
+}
+
 /// The search for one connection of one net.
 struct Search<'a> {
     cell: &'a Cell,
@@ -91,9 +127,28 @@ struct Search<'a> {
     gate_net: bool,
     first_column: i64,
     last_column: i64,
+    /// Pins' access points that the wiring keeps free.
+    access: &'a [Access],
+    metal1: Nearby,
+    metal2: Nearby,
+    via1: Nearby,
 }
 
-impl Search<'_> {
+impl<'a> Search<'a> {
+    fn new(cell: &'a Cell, net: &'a str, gate_net: bool, access: &'a [Access]) -> Search<'a> {
+        Search {
+            cell,
+            net,
+            gate_net,
+            first_column: 1,
+            last_column: cell.sites - 1,
+            access,
+            metal1: Nearby::new(cell, METAL1),
+            metal2: Nearby::new(cell, METAL2),
+            via1: Nearby::new(cell, VIA1),
+        }
+    }
+
     fn same_net(&self, net: &Option<String>) -> bool {
         net.as_deref() == Some(self.net)
     }
@@ -103,7 +158,8 @@ impl Search<'_> {
     fn fit_metal1(&self, rect: Rect) -> Option<Rect> {
         let mut rect = rect;
         'grown: for _ in 0..4 {
-            for shape in self.cell.on(METAL1) {
+            for index in self.metal1.around(&rect, METAL1_WIDE_SPACE) {
+                let shape = &self.cell.shapes[index];
                 let space = metal1_space(&rect, &shape.rect);
                 if !rect.closer_than(&shape.rect, space) {
                     continue;
@@ -117,15 +173,26 @@ impl Search<'_> {
                 rect = bridge(&rect, &shape.rect)?;
                 continue 'grown;
             }
-            return Some(rect);
+            return self.access.iter().all(|point| point.admits_metal1(self.net, &rect)).then_some(rect);
         }
         None
     }
 
     fn clear(&self, layer: Layer, rect: &Rect, space: Nm) -> bool {
-        self.cell
-            .on(layer)
-            .all(|shape| !rect.closer_than(&shape.rect, space) || (self.same_net(&shape.net) && rect.overlaps(&shape.rect)))
+        let kept = self.access.iter().all(|point| match layer {
+            METAL2 => point.admits_metal2(rect),
+            VIA1 => point.admits_via1(rect),
+            _ => true,
+        });
+        let nearby = match layer {
+            METAL1 => &self.metal1,
+            METAL2 => &self.metal2,
+            VIA1 => &self.via1,
+            _ => unreachable!("the router keeps space only on Metal1, Via1 and Metal2"),
+        };
+        kept && nearby.around(rect, space).into_iter().map(|index| &self.cell.shapes[index]).all(|shape| {
+            !rect.closer_than(&shape.rect, space) || (self.same_net(&shape.net) && rect.overlaps(&shape.rect))
+        })
     }
 
     fn inside(&self, node: &Node) -> bool {
@@ -367,14 +434,14 @@ fn pieces(cell: &Cell, net: &str) -> Vec<Vec<Rect>> {
 }
 
 /// Joins the pieces of one net; false where a piece cannot be reached.
-fn route_net(cell: &mut Cell, net: &str, gate_net: bool) -> bool {
+fn route_net(cell: &mut Cell, net: &str, gate_net: bool, access: &[Access]) -> bool {
     loop {
         let pieces = pieces(cell, net);
         if pieces.len() < 2 {
             return true;
         }
         let targets: Vec<Rect> = pieces[1..].iter().flatten().copied().collect();
-        let search = Search { cell, net, gate_net, first_column: 1, last_column: cell.sites - 1 };
+        let search = Search::new(cell, net, gate_net, access);
         let Some(drawn) = search.connect(&pieces[0], &targets) else { return false };
         for (layer, rect) in drawn {
             cell.add_net(layer, net, rect);
@@ -388,6 +455,54 @@ fn route_net(cell: &mut Cell, net: &str, gate_net: bool) -> bool {
 /// by extracting the drawn metal into nets and comparing them with the nets drawn before
 /// routing, so an open, a short or floating metal is an error, never a drawn cell.
 pub fn route(cell: &mut Cell, nets: &[&str]) -> Result<(), Error> {
+    route_keeping(cell, nets, &[])
+}
+
+/// Routes as `route` does, and keeps one access point of each of `pins` free for the block
+/// router (see `access`). Each pin takes its best point that fits beside the points of the
+/// pins before it; where the cell does not route with those, each pin in turn tries its
+/// other points, keeping the first with which the whole cell routes.
+pub fn route_pins(cell: &mut Cell, nets: &[&str], pins: &[&str]) -> Result<(), Error> {
+    let options: Vec<Vec<Access>> = pins.iter().map(|pin| access::candidates(cell, pin)).collect();
+    if let Some((pin, _)) = pins.iter().zip(&options).find(|(_, found)| found.is_empty()) {
+        return Err(Error::new(format!("{}: pin {pin} has no point where a Via1 can land", cell.name)));
+    }
+    let fits = |chosen: &[Access], point: &Access| chosen.iter().all(|other| other.fits_beside(point));
+    let mut chosen: Vec<Access> = Vec::new();
+    for (pin, found) in pins.iter().zip(&options) {
+        let Some(point) = found.iter().find(|point| fits(&chosen, point)) else {
+            return Err(Error::new(format!("{}: no access point of pin {pin} fits beside the other pins'", cell.name)));
+        };
+        chosen.push(point.clone());
+    }
+    let mut first_error = match route_keeping(cell, nets, &chosen) {
+        Ok(()) => {
+            cell.access = chosen;
+            return Ok(());
+        }
+        Err(error) => error,
+    };
+    for index in 0..pins.len() {
+        for point in &options[index] {
+            let others: Vec<Access> = chosen.iter().enumerate().filter(|(at, _)| *at != index).map(|(_, other)| other.clone()).collect();
+            if *point == chosen[index] || !fits(&others, point) {
+                continue;
+            }
+            let mut trial = chosen.clone();
+            trial[index] = point.clone();
+            match route_keeping(cell, nets, &trial) {
+                Ok(()) => {
+                    cell.access = trial;
+                    return Ok(());
+                }
+                Err(error) => first_error = error,
+            }
+        }
+    }
+    Err(first_error)
+}
+
+fn route_keeping(cell: &mut Cell, nets: &[&str], access: &[Access]) -> Result<(), Error> {
     let wanted = extract::terminals(cell);
     if let Some(missing) = nets.iter().find(|net| !wanted.contains_key(**net)) {
         return Err(Error::new(format!("{}: net {missing} has no shape to route from", cell.name)));
@@ -398,7 +513,7 @@ pub fn route(cell: &mut Cell, nets: &[&str]) -> Result<(), Error> {
     let mut failed: Vec<&str> = Vec::new();
     for _ in 0..nets.len().max(1) {
         let mut trial = cell.clone();
-        failed = order.iter().copied().filter(|net| !route_net(&mut trial, net, gate.iter().any(|g| g == net))).collect();
+        failed = order.iter().copied().filter(|net| !route_net(&mut trial, net, gate.iter().any(|g| g == net), access)).collect();
         if failed.is_empty() {
             extract::compare(&trial, &wanted)?;
             *cell = trial;
@@ -448,7 +563,7 @@ mod tests {
     }
 
     fn search<'a>(cell: &'a Cell, net: &'a str) -> Search<'a> {
-        Search { cell, net, gate_net: false, first_column: 1, last_column: cell.sites - 1 }
+        Search::new(cell, net, false, &[])
     }
 
     #[test]
@@ -496,7 +611,7 @@ mod tests {
         assert_eq!(search.fit_metal1(below), Some(Rect::new(340, 2020, 500, 2660)));
         // a lying wire under the strap's end would only widen, so it is refused
         assert_eq!(search.fit_metal1(Rect::new(340, 2440, 1340, 2600)), None);
-        let other = Search { net: "Z", ..search };
+        let other = Search::new(&cell, "Z", false, &[]);
         assert_eq!(other.fit_metal1(below), None);
     }
 

@@ -251,7 +251,10 @@ mod tests {
         devices.columns[1] = column(gate("A"), gate("B"));
         let mut cell = Cell::frame("SPLIT", devices.sites(), CellClass::Core);
         devices.draw(&mut cell).unwrap();
-        assert_eq!(count(&cell, GATPOLY), 2);
+        // the NMOS poly ends Cnt.d above its contact at 1.62 um, the PMOS poly Cnt.d below its
+        // contact at 2.42 um: 1.62 + 0.08 + 0.07 and 2.42 - 0.08 - 0.07
+        let poly: Vec<Rect> = cell.on(GATPOLY).map(|shape| shape.rect).collect();
+        assert_eq!(poly, vec![Rect::new(615, 220, 1065, 1770), Rect::new(615, 2270, 1065, 4820)]);
         assert_eq!(cell.metal("A"), vec![Rect::new(760, 1310, 920, 1930)]);
         assert_eq!(cell.metal("B"), vec![Rect::new(760, 2110, 920, 2730)]);
     }

@@ -4,8 +4,8 @@ use std::path::{Path, PathBuf};
 
 use elstak_layout::extract;
 use elstak_layout::geom::{Nm, Rect};
-use elstak_layout::layout::{Cell, CellClass};
-use elstak_layout::route::route;
+use elstak_layout::layout::{Cell, CellClass, PinUse};
+use elstak_layout::route::{route, route_pins};
 use elstak_layout::tech::*;
 use elstak_layout::template::*;
 
@@ -13,6 +13,7 @@ use elstak_layout::template::*;
 struct Case {
     cell: Option<Cell>,
     nets: Vec<String>,
+    keep: Vec<String>,
     unrouted: Option<Vec<String>>,
     metal2: Vec<String>,
     below: Vec<(String, Nm)>,
@@ -52,6 +53,7 @@ fn read(path: &Path) -> Case {
                 cell.add(CONT, Rect::centred(x, y, CONT_SIZE, CONT_SIZE));
             }
             ["route", nets @ ..] if !nets.is_empty() => case.nets = nets.iter().map(|net| net.to_string()).collect(),
+            ["keep", pins @ ..] if !pins.is_empty() => case.keep = pins.iter().map(|pin| pin.to_string()).collect(),
             ["expect", "routed"] => case.unrouted = Some(Vec::new()),
             ["expect", "unrouted", nets @ ..] if !nets.is_empty() => {
                 case.unrouted = Some(nets.iter().map(|net| net.to_string()).collect())
@@ -130,6 +132,15 @@ fn check_drawn(name: &str, cell: &Cell, wanted: &extract::Terminals, first_route
     }
 }
 
+/// Checks that each of `pins` holds an access point that the drawn cell keeps.
+fn check_access(name: &str, cell: &Cell, pins: &[&str]) {
+    assert_eq!(cell.access.len(), pins.len(), "{name}: access points {:?}", cell.access);
+    for (pin, point) in pins.iter().zip(&cell.access) {
+        assert_eq!(point.net, *pin, "{name}: access points {:?}", cell.access);
+        assert!(point.kept_in(cell), "{name}: the access point {point:?} of {pin} is not kept");
+    }
+}
+
 fn cases() -> Vec<PathBuf> {
     let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("../tests/cases/router");
     let mut paths: Vec<PathBuf> = std::fs::read_dir(&folder)
@@ -153,7 +164,8 @@ fn every_case_routes_as_expected() {
         let wanted = extract::terminals(&cell);
         let given = cell.shapes.len();
         let nets: Vec<&str> = case.nets.iter().map(String::as_str).collect();
-        let result = route(&mut cell, &nets);
+        let keep: Vec<&str> = case.keep.iter().map(String::as_str).collect();
+        let result = if keep.is_empty() { route(&mut cell, &nets) } else { route_pins(&mut cell, &nets, &keep) };
         let unrouted = case.unrouted.unwrap();
 
         if !unrouted.is_empty() {
@@ -164,6 +176,7 @@ fn every_case_routes_as_expected() {
         }
         result.unwrap_or_else(|error| panic!("{name}: {error}"));
         check_drawn(&name, &cell, &wanted, given);
+        check_access(&name, &cell, &keep);
         for net in &case.metal2 {
             let climbs = cell.shapes[given..].iter().any(|shape| shape.layer == METAL2 && shape.net.as_deref() == Some(net));
             assert!(climbs, "{name}: {net} has no Metal2");
@@ -192,6 +205,16 @@ fn every_library_cell_and_probe_passes_the_same_checks() {
         println!("cell {}", cell.name);
         let wanted = extract::terminals(&cell);
         check_drawn(&cell.name, &cell, &wanted, cell.shapes.len());
+        let pins: Vec<&str> = cell.pins.iter().filter(|pin| pin.pin_use == PinUse::Signal).map(|pin| pin.name.as_str()).collect();
+        let mut kept: Vec<&str> = cell.access.iter().map(|point| point.net.as_str()).collect();
+        kept.sort();
+        let mut wanted_pins = pins.clone();
+        wanted_pins.sort();
+        assert_eq!(kept, wanted_pins, "{}: access points {:?}", cell.name, cell.access);
+        for point in &cell.access {
+            assert!(point.kept_in(&cell), "{}: the access point {point:?} is not kept", cell.name);
+            println!("  {} column {} track {}", point.net, point.column, point.track);
+        }
     }
 }
 

@@ -21,7 +21,7 @@ pub fn cinv(drive: u32, stack: bool) -> Result<Cell, Error> {
         column(contact("Y"), contact("Y")),
     ];
     let nets = ["VSS", "VDD", "A", "CK", "CKN", "Y"];
-    let mut cell = draw_routed(&cell_name("CINV", drive, stack), CellClass::Core, columns, &nets)?;
+    let mut cell = draw_routed(&cell_name("CINV", drive, stack), CellClass::Core, columns, &nets, &["A", "CK", "CKN", "Y"])?;
     for input in ["A", "CK", "CKN"] {
         cell.pin(input, Direction::Input, PinUse::Signal);
     }

@@ -29,6 +29,9 @@ const STACKED_PMOS: &str = "CN [CLK] VDD [CN] C | MP1 [RN] VDD [D] MP1 [C] MA [C
 const NETS: [&str; 17] =
     ["VSS", "VDD", "M_MK_PB", "M_MK_PC", "MP1", "MP2", "SP2", "MA", "MB", "SA", "SB", "Q", "D", "CLK", "CN", "C", "RN"];
 
+/// Signal pins, in the order they take their access points.
+const PINS: [&str; 4] = ["D", "RN", "CLK", "Q"];
+
 /// One grid column's slot for a node token.
 fn node(token: &str) -> Slot {
     match token {
@@ -86,7 +89,7 @@ fn columns(nmos: &str, pmos: &str, stack: bool) -> Result<Vec<Column>, Error> {
 pub fn dffr(drive: u32, stack: bool) -> Result<Cell, Error> {
     let (nmos, pmos) = if stack { (STACKED_NMOS, STACKED_PMOS) } else { (PLAIN_NMOS, PLAIN_PMOS) };
     let nets: Vec<&str> = NETS.iter().copied().filter(|net| stack || !net.starts_with("M_")).collect();
-    let mut cell = draw_routed(&cell_name("DFFR", drive, stack), CellClass::Core, columns(nmos, pmos, stack)?, &nets)?;
+    let mut cell = draw_routed(&cell_name("DFFR", drive, stack), CellClass::Core, columns(nmos, pmos, stack)?, &nets, &PINS)?;
     for input in ["CLK", "D", "RN"] {
         cell.pin(input, Direction::Input, PinUse::Signal);
     }

@@ -14,7 +14,7 @@ pub fn inv(drive: u32, stack: bool) -> Result<Cell, Error> {
         column(gate("A"), gate("A")),
         column(contact("Y"), contact("Y")),
     ];
-    let mut cell = draw_routed(&cell_name("INV", drive, stack), CellClass::Core, columns, &["VSS", "VDD", "A", "Y"])?;
+    let mut cell = draw_routed(&cell_name("INV", drive, stack), CellClass::Core, columns, &["VSS", "VDD", "A", "Y"], &["A", "Y"])?;
     cell.pin("A", Direction::Input, PinUse::Signal);
     cell.pin("Y", Direction::Output, PinUse::Signal);
     cell.supply_pins();

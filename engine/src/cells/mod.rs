@@ -11,7 +11,7 @@ mod tie;
 
 use crate::geom::Nm;
 use crate::layout::{Cell, CellClass};
-use crate::route::route;
+use crate::route::route_pins;
 use crate::symbolic::{Column, Devices};
 use crate::template::GATE_TRACKS;
 use crate::Error;
@@ -22,12 +22,13 @@ fn cell_name(family: &str, drive: u32, stack: bool) -> String {
 }
 
 /// Draws drive-1 devices (Wn 1.00 um, Wp 2.00 um, shared gate contacts on track 4) on a
-/// frame just wide enough for them, then routes `nets` in that order.
-fn draw_routed(name: &str, class: CellClass, columns: Vec<Column>, nets: &[&str]) -> Result<Cell, Error> {
+/// frame just wide enough for them, then routes `nets` in that order, keeping an access
+/// point of each of the signal pins `pins` free.
+fn draw_routed(name: &str, class: CellClass, columns: Vec<Column>, nets: &[&str], pins: &[&str]) -> Result<Cell, Error> {
     let devices = Devices { columns, wn: 1000, wp: 2000, gate_track: GATE_TRACKS[0] };
     let mut cell = Cell::frame(name, devices.sites(), class);
     devices.draw(&mut cell)?;
-    route(&mut cell, nets)?;
+    route_pins(&mut cell, nets, pins)?;
     Ok(cell)
 }
 

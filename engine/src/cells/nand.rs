@@ -22,7 +22,7 @@ pub fn nand2(drive: u32, stack: bool) -> Result<Cell, Error> {
         column(contact("Y"), contact("VDD")),
     ];
     let nets = ["VSS", "VDD", "A", "B", "Y"];
-    let mut cell = draw_routed(&cell_name("NAND2", drive, stack), CellClass::Core, columns, &nets)?;
+    let mut cell = draw_routed(&cell_name("NAND2", drive, stack), CellClass::Core, columns, &nets, &["A", "B", "Y"])?;
     cell.pin("A", Direction::Input, PinUse::Signal);
     cell.pin("B", Direction::Input, PinUse::Signal);
     cell.pin("Y", Direction::Output, PinUse::Signal);

@@ -22,7 +22,7 @@ pub fn tgmux(drive: u32, stack: bool) -> Result<Cell, Error> {
         column(contact("B"), contact("B")),
     ];
     let nets = ["A", "B", "Y", "S", "SN"];
-    let mut cell = draw_routed(&cell_name("TGMUX", drive, stack), CellClass::Core, columns, &nets)?;
+    let mut cell = draw_routed(&cell_name("TGMUX", drive, stack), CellClass::Core, columns, &nets, &["A", "B", "S", "SN", "Y"])?;
     for input in ["A", "B", "S", "SN"] {
         cell.pin(input, Direction::Input, PinUse::Signal);
     }

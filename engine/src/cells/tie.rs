@@ -14,7 +14,7 @@ pub fn tiehi(_drive: u32, _stack: bool) -> Result<Cell, Error> {
         column(gate("TN"), gate("TN")),
         column(contact("TN"), contact("Y")),
     ];
-    let mut cell = draw_routed("TIEHI", CellClass::TieHigh, columns, &["VSS", "VDD", "TN"])?;
+    let mut cell = draw_routed("TIEHI", CellClass::TieHigh, columns, &["VSS", "VDD", "TN"], &["Y"])?;
     cell.pin("Y", Direction::Output, PinUse::Signal);
     cell.supply_pins();
     Ok(cell)

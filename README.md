@@ -14,7 +14,7 @@ which writes build/gds/CELL.gds, build/lef/CELL.lef and build/lef/site.lef. Run 
 
     make test
 
-which extracts the cells (`signoff extract`), characterises them at tt and ss (`elstak char`, 49 s on 2 cores in CI run 1dbaadb), regenerates the views made from the committed Liberty (`elstak specify`, `elstak datasheet`), extracts DFFR_S1 with its stack_short fault for the own test of that fault (`make stack-short`), and runs the own tests, the template probes (`signoff run signoff/probe.toml` on the drawn checks only) and then `signoff run signoff/elstak.toml`, and fails when any of them fails. The probes are two cells that are not in the library, CINV_S1 and TGMUX_S1, drawn to put the split gate contacts and the router's Metal2 jumpers through the kit's DRC and LVS before a library cell needs them.
+which extracts the cells (`signoff extract`), characterises them at tt and ss (`elstak char`, 49 s on 2 cores in CI run 1dbaadb), regenerates the views made from the committed Liberty (`elstak specify`, `elstak datasheet`), extracts DFFR_S1 with its stack_short fault for the own test of that fault (`make stack-short`), runs the pin-access test (`make pin-access`: OpenROAD's pin access and detailed router on one instance of every row cell in each orientation, and the test's bad-input cases), and runs the own tests, the template probes (`signoff run signoff/probe.toml` on the drawn checks only) and then `signoff run signoff/elstak.toml`, and fails when any of them fails. The probes are two cells that are not in the library, CINV_S1 and TGMUX_S1, drawn to put the split gate contacts and the router's Metal2 jumpers through the kit's DRC and LVS before a library cell needs them.
 
 ## Sign-off
 
@@ -27,6 +27,7 @@ The project needs the `signoff` command, which judges the cells in the kit's DRC
 | signoff | sign-off of every view |
 | cargo (Rust 1.95) | the engine and its tests |
 | ngspice 45 | the characteriser, and signoff |
+| OpenROAD | the pin-access test (block/) |
 | KLayout, Magic, Netgen | called by signoff |
 | IHP SG13G2 PDK in $PDK_ROOT/ihp-sg13g2 | rules, models and kit cells |
 | make, patch, git | the build, and planting faults in copies |
@@ -42,7 +43,8 @@ The project needs the `signoff` command, which judges the cells in the kit's DRC
 | lib/ | committed Liberty, elstak_typ_3p30V_25C.lib and elstak_slow_3p30V_125C.lib, within 1% of the rebuilt ones |
 | signoff/ | elstak.toml, probe.toml, the locked elstak.limits.toml and pending |
 | doc/ | template, cells (with the generated datasheet table figures.rst), design review and budget |
-| tests/cases/ | router cases, the probes' schematics, DFFR_N1's width table, the DFFR_S1 candidates and the study reference DFFR_N1_keeper, and stand-ins for a broken ngspice |
+| block/ | the block's routing tracks and the pin-access test |
+| tests/cases/ | router cases, the pin-access case LEF, the probes' schematics, DFFR_N1's width table, the DFFR_S1 candidates and the study reference DFFR_N1_keeper, and stand-ins for a broken ngspice |
 | tests/faults/ | deliberate test bugs that signoff plants in copies |
 
 The `elstak` command draws one cell or the whole library:
