@@ -5,7 +5,8 @@
 # pin access. pin_access names only the first pin without an access point in each instance,
 # so each named pin is disconnected and pin access runs again until none is named. The
 # placement, with the named pins left open, is then routed with detailed_route. The test
-# fails when any pin was named or the route left any violation.
+# fails when any pin was named, the route left any violation (block/route_report.tcl reads
+# them by type) or a signal net has no wires.
 #
 # Environment: PIN_ACCESS_LEF (folder with site.lef and CELL.lef), PIN_ACCESS_CELLS (the row
 # cells), PIN_ACCESS_OUT (run folder), PIN_ACCESS_TECH (the kit's technology LEF).

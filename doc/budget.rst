@@ -26,24 +26,29 @@ CI run e0422a9     the same on commit e0422a9, 2026-12-21, on the machine of the
                    its baseline
 CI run 45c1344     the same on commit 45c1344, 2026-12-21, with the critical-charge bench
                    held to 1 pC and the clock-node test
+CI run 5e61b19     the same on commit 5e61b19, 2026-12-21, with the pin-access test and the
+                   flip-flops re-routed to keep every pin's access point
 =================  ==========================================================================
 
 Stage times
 -----------
 
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================
-Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb    CI run 4ae4a37    CI run d179223    CI run e0422a9    CI run 45c1344
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================
-install and engine build        5 min        68 s              82 s              89 s              109 s             76 s              105 s             119 s
-draw all cells                  10 s         below 1 s         below 1 s         below 1 s         below 1 s         6 s               7 s               8 s
-``signoff extract``             1 min        not built         not built         not timed         4 s               4 s               5 s               5 s
-characterisation, 2 corners     4 min        not built         not built         49 s              58 s              49 s              64 s              66 s
-stack-short extraction          none set     not built         not built         not built         not built         112 s             102 s             113 s
-own tests                       5 min        part of the next  7 s               25 s              102 s             198 s             227 s             281 s
-template probes                 none set     not built         24 s              34 s              40 s              31 s              35 s              33 s
-``signoff run``                 31 min       36 s              38 s              57 s              359 s             444 s             719 s             726 s
-total                           30 min       104 s             151 s             258 s             674 s             921 s             1294 s            1387 s
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================
+Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb    CI run 4ae4a37    CI run d179223    CI run e0422a9    CI run 45c1344    CI run 5e61b19
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================
+install and engine build        5 min        68 s              82 s              89 s              109 s             76 s              105 s             119 s             96 s
+draw all cells                  10 s         below 1 s         below 1 s         below 1 s         below 1 s         6 s               7 s               8 s               4 s
+``signoff extract``             1 min        not built         not built         not timed         4 s               4 s               5 s               5 s               4 s
+characterisation, 2 corners     4 min        not built         not built         49 s              58 s              49 s              64 s              66 s              56 s
+stack-short extraction          none set     not built         not built         not built         not built         112 s             102 s             113 s             93 s
+pin-access test                 none set     not built         not built         not built         not built         not built         not built         not built         105 s
+own tests                       5 min        part of the next  7 s               25 s              102 s             198 s             227 s             281 s             217 s
+template probes                 none set     not built         24 s              34 s              40 s              31 s              35 s              33 s              35 s
+``signoff run``                 31 min       36 s              38 s              57 s              359 s             444 s             719 s             726 s             839 s
+total                           30 min       104 s             151 s             258 s             674 s             921 s             1294 s            1387 s            1553 s
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================
+
+CI run 5e61b19 adds the pin-access test (``make pin-access``: its bad-input cases, then OpenROAD's pin access and detailed router on one instance of every row cell in four orientations), which took 105 s. Its "draw all cells" stage took 4 s against 8 s, because the router now finds the shapes near a wire by their position instead of reading every shape of the cell, and draws the same cells: on the same engine, with and without that lookup, every GDS and LEF came out byte-identical. Drawn alone on one core (``taskset -c 5 target/release/elstak library``, three times on the machine of CI run 5e61b19 while that run held two other cores), the library took 3.25 to 3.60 s, against the budget's 10 s; the engine of commit 4e16192, timed once the same day with ``taskset -c 3``, took 7.56 s. Its ``signoff run`` took 839 s, against 726 s in CI run 45c1344: logic 449 s, arcs 436 s, spec 409 s and faults 388 s ran side by side on the two cores, and the machine ran other work on its other cores. The total of 1553 s (26 minutes) is within the 30 minutes.
 
 CI runs e0422a9 and 45c1344 ran one after the other on the same machine, with nothing else running, and the figures of CI run e0422a9 are the baseline for the change. That machine was slower than the one of CI run d179223: logic and arcs took about 50% longer (439 s against 291 s, and 441 s against 282 s), though commit e0422a9 changes only documents and one check of the engine that draws the same cells. Against the baseline, CI run 45c1344 took 54 s longer in the own tests, which now include the clock-node test (two bisections of DFFR_S1's CN on the extracted netlist, about 40 s), and its spec check, which holds the critical-charge bench at tt and ss, took 471 s against 487 s. The total of 1387 s (23 minutes) is within the 30 minutes.
 

@@ -43,16 +43,16 @@ Cells
      - DFFR_N1's 32 devices, each two in series at its width; the master keeper's pull-up stacks MK_PB and MK_PC at two fingers (68 fingers)
      - 82
      - 173.58 um2
-     - 49.43 fF
-     - CI run d179223
+     - 50.83 fF
+     - CI run 5e61b19
    * - DFFR_N1
      - rising-edge D flip-flop, Q cleared while RN is low, not stacked
      - CLK D RN Q VDD VSS
      - 16 NMOS 1.00/0.45, 16 PMOS 2.00/0.45
      - 40
      - 84.67 um2
-     - 29.09 fF
-     - CI run d179223
+     - 28.30 fF
+     - CI run 5e61b19
    * - TAP
      - well and substrate ties
      - VDD VSS
@@ -116,11 +116,11 @@ CLK, D and RN end on gate contacts on track 4, which are their pins. Q is the dr
 
 Each row of devices is written in ``engine/src/cells/dffr.rs`` as a chain of diffusion nodes and gates, and the stacked row repeats each gate with an uncontacted middle. The chains share diffusion wherever a series chain or a common drain allows. In DFFR_N1 the NMOS row runs in four pieces: the clock inverters, the master's input and keeper chains (which share VSS and meet at MA), the master inverter with the slave's input and keeper chains, and the slave inverter with the output inverter. The PMOS row follows it gate for gate. The parallel devices of each clocked NAND (MI_PD and MI_PR, MK_PB and MK_PR, SK_PB and SK_PR) leave their shared node (MP1, MP2, SP2) contacted at both ends of a VDD contact, and the router joins the two. Four gate columns carry different signals on their NMOS and PMOS gates (C on one and CN on the other) and take split gate contacts.
 
-DFFR_S1 keeps that order, except that the master inverter ends the master's piece and the output inverter starts the slave's. Its master keeper's pull-up has two fingers on each stack, and the fingers share one middle net in the schematic (M_MK_PB, M_MK_PC), so those middles are contacted and wired. The single PMOS row then holds 36 fingers and needs four diffusion breaks, and the cell is 82 sites wide. Eight gate columns are split. Horizontal Metal1 between the rows has only tracks 4 to 6, and the contact straps block the tracks over the devices, so the router jumps the long nets over them on Metal2: 22 jumpers in DFFR_N1 and 29 in DFFR_S1, most of them on the clocks C (6 and 5) and CN (5 and 7), the rest on MB, RN, SA and the shorter nets. Every Metal2 shape and Via1 lies under OBS in the LEF.
+DFFR_S1 keeps that order, except that the master inverter ends the master's piece and the output inverter starts the slave's. Its master keeper's pull-up has two fingers on each stack, and the fingers share one middle net in the schematic (M_MK_PB, M_MK_PC), so those middles are contacted and wired. The single PMOS row then holds 36 fingers and needs four diffusion breaks, and the cell is 82 sites wide. Eight gate columns are split. Horizontal Metal1 between the rows has only tracks 4 to 6, and the contact straps block the tracks over the devices, so the router jumps the long nets over them on Metal2: 21 jumpers in DFFR_N1 and 29 in DFFR_S1, most of them on the clocks C (6 and 5) and CN (5 and 7), the rest on MB, RN, SA and the shorter nets. Every Metal2 shape and Via1 lies under OBS in the LEF, and none within 0.21 um of a pin's access point or the Metal2 path from it to the nearer cell edge (see "Pin access" on the Template page). The router keeps D's access point on column 16 of DFFR_S1 and 10 of DFFR_N1, RN's on columns 74 and 32, CLK's on column 2 of both and Q's on columns 51 and 39; the counts above are those of this routing, from commit 5e61b19.
 
 Against the kit's flip-flop with clear, sg13g2_dfrbp_1 (52.6 um2, thin oxide at 1.2 V, Q and QN), DFFR_N1 takes 1.61 times the area and DFFR_S1 3.30 times. The flip-flops' Liberty arcs and constraints are not characterised yet, so ``elstak char`` leaves them out of both Liberty files and says so, and their Liberty and arcs items stand open in ``signoff/pending``. Their Verilog models (``cells/DFFR_N1.v``, ``cells/DFFR_S1.v``) have no specify block yet for that reason.
 
-In CI run d179223 both flip-flops passed the kit's DRC, abutment with every other row cell in every flip, LVS (32 devices in DFFR_N1, 64 in DFFR_S1 after the fingers of each m=2 device are merged), pex, LEF, original and logic at tt and ss against their Verilog models. Four faults are planted in DFFR_S1 by ``signoff`` (see the Hardening page for stack_short):
+In CI run d179223, and again after the re-routing for pin access in CI run 5e61b19, both flip-flops passed the kit's DRC, abutment with every other row cell in every flip, LVS (32 devices in DFFR_N1, 64 in DFFR_S1 after the fingers of each m=2 device are merged), pex, LEF, original and logic at tt and ss against their Verilog models. Four faults are planted in DFFR_S1 by ``signoff`` (see the Hardening page for stack_short):
 
 - stack_short: XSI_NC1 shorted drain to source; lvs fails;
 - d_rn_swap: D and RN exchanged in the layout; lvs fails;

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan went through a design review that looked for failures in ordinary operation, at limits and mode changes, and against the budgets. A second review of the plan's hardening study added findings 13 to 20, a third, after a feasibility draw of both flip-flops, added findings 21 to 26 on the router and the TAP pitch, and a fifth added findings 32 to 35 on the critical-charge bench's range. The fourth review's findings (27 to 31, pin access) get their table with the pin-access repair. The tables hold each finding, its fix and what covers it today. A finding whose part is not built yet points at its row in ``signoff/pending``.
+Before any design work, the plan went through a design review that looked for failures in ordinary operation, at limits and mode changes, and against the budgets. A second review of the plan's hardening study added findings 13 to 20, a third, after a feasibility draw of both flip-flops, added findings 21 to 26 on the router and the TAP pitch, a fourth, after a routed probe, added findings 27 to 31 on pin access, and a fifth added findings 32 to 35 on the critical-charge bench's range. The tables hold each finding, its fix and what covers it today. A finding whose part is not built yet points at its row in ``signoff/pending``.
 
 First review
 ------------
@@ -158,7 +158,7 @@ A feasibility draw of both flip-flops, with a scratch family of the same column 
    * - 23
      - serious
      - Tapcell makes pitches only in whole TAP widths (1.68 um): 35.28, 36.96 and 38.64 um. A pitch near 38 um cannot be made, and 38.64 um keeps only 0.90 um of the 1 um latch-up margin in one row.
-     - The pitch is 88 sites (36.96 um, ``-distance 18.48``), with 84 sites between TAPs. A DFFR_S1 wider than 82 sites would carry its own ties.
+     - The pitch is 88 sites (36.96 um, ``-distance 18.48``), with 84 sites between TAPs. DFFR_S1's 82 sites are a hard limit (finding 29).
      - the unit tests ``the_tap_pitch_keeps_the_latch_up_margin_and_the_next_pitch_does_not`` and ``the_widest_cell_fits_between_taps_with_two_sites_to_spare`` (DFFR_S1 is drawn at 82 sites), and the Template page; the routed block is not built yet: ``plan:block:taps``
    * - 24
      - serious
@@ -175,6 +175,46 @@ A feasibility draw of both flip-flops, with a scratch family of the same column 
      - Without an endcap master, a flipped inner row's first TAP stood 36.96 um in, and a PMOS at the row's start was 37.3 um from a tie of its own row.
      - TAP is also tapcell's ``-endcap_master``.
      - not built yet: ``plan:block:bist``, with the flow's own TAP check of finding 25
+
+Fourth review
+-------------
+
+A probe routed a design written outside the project with the drawn library at main e0422a9: several hundred cells, 35 of them DFFR_S1, placed on ElstakSite with the committed LEF. Detailed routing stopped at pin access on DFFR_S1's D and RN and DFFR_N1's D, and with those pins left open the block routed to no violation and passed the routed check's DRC and LVS. The plan gained a pin-access row in the template and a pin-access test. Findings 27, 29, 30 and 31 are built with the router's access points, described under "Pin access" on the Template page; finding 28 comes with the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 27
+     - serious
+     - A rule that asks for Metal1 enclosure inside the pin rejects every pin that routes: a pin is a 0.16 um strip and the kit's least Via1 landing is 0.21 x 0.29 um. Checking clearance on Metal2 alone would pass DFFR_N1's D, which fails on Metal1 (0.17 um left against M1.b).
+     - The landing overlaps the pin and keeps M1.b from every Metal1 shape of another net: 0.205 um of clear Metal1 on each side of a 0.16 um pin.
+     - the router's access points and the unit test ``other_nets_keep_m1b_from_the_landing_and_one_nm_less_is_refused`` (0.205 um kept, 0.204 and 0.195 um refused); the pin-access test (``make pin-access``) on every row cell in four orientations, which passes in CI run 5e61b19
+   * - 28
+     - serious
+     - ``dfflibmap`` picks the smaller DFFR_N1 for every register, so the hardened block would hold no DFFR_S1, and ``abc -liberty`` ends with status B on this library.
+     - ``dfflibmap -dont_use DFFR_N1``, the one DFFR_N1 register instantiated by name, ``hilomap -hicell TIEHI Y``, and ``abc -g NAND`` with a techmap onto INV_S1 and NAND2_S1.
+     - not built yet: the block flow's cell-use check, ``plan:block:bist``
+   * - 29
+     - serious
+     - Ties of its own would not let a wider DFFR_S1 into the rows: the inner rows leave 84 sites between TAPs, and the next pitch keeps only 0.90 um of latch-up margin.
+     - 82 sites is a hard limit for DFFR_S1, and the fallback of finding 23 is removed.
+     - the unit test ``the_widest_cell_fits_between_taps_with_two_sites_to_spare``; DFFR_S1 stays at 82 sites and DFFR_N1 at 40 after the repair
+   * - 30
+     - minor
+     - A Metal2 jumper at y 1.58 to 1.78 um also ran over DFFR_N1's D pin; access appeared only with the Metal1 pads and that Metal2 both removed.
+     - The access point keeps both clear: other nets' Metal1 off the landing, and all Metal2 of the cell off the corridor from the landing to the nearer cell edge.
+     - the unit test ``every_metal2_keeps_m2b_from_the_corridor_and_one_nm_less_is_refused``, the router case ``jumper_past_a_kept_pin``, and the pin-access test
+   * - 31
+     - minor
+     - ``pin_access`` names only the first blocked pin of each instance: with five cells in four orientations it named D on all eight flip-flops and never RN of DFFR_S1.
+     - The test disconnects each named pin and runs again until none is named, then lists them all.
+     - the pin-access test, which named DFFR_N1 D and DFFR_S1 D and RN, 12 pins in four orientations, in its first commit (ac112d1), before the repair
 
 Fifth review
 ------------

@@ -119,23 +119,25 @@ The wider keeper alone raises DFFR_N1's least critical charge by 10% at tt and 1
 The drawn flip-flops
 --------------------
 
-Both flip-flops are drawn by one family (``elstak cell DFFR --stack off`` and ``--stack on``), described on the Cells page. ``signoff`` runs the bench on their extracted netlists, with Magic's wiring capacitance, in every CI run. In CI run d179223 it printed:
+Both flip-flops are drawn by one family (``elstak cell DFFR --stack off`` and ``--stack on``), described on the Cells page. ``signoff`` runs the bench on their extracted netlists, with Magic's wiring capacitance, in every CI run. Since commit 5e61b19 the router keeps an access point of every pin free for the block router (see "Pin access" on the Template page), which re-routed both flip-flops at the same widths. In CI run 5e61b19, on the re-routed cells, it printed:
 
 =====================  ==============================  ===========  =====  ==============================  ===========  =====
 flip-flop (extracted)  weakest at tt                   Qcrit tt     gain   weakest at ss                   Qcrit ss     gain
 =====================  ==============================  ===========  =====  ==============================  ===========  =====
-DFFR_N1                mn3, clock high, 0 stored, down  101.8 fC     -      mn3, clock high, 0 stored, down  82.0 fC      -
-DFFR_S1                ma, clock high, 1 stored, up     120.8 fC     1.186  ma, clock high, 1 stored, up     107.5 fC     1.310
+DFFR_N1                mn3, clock high, 0 stored, down  102.7 fC     -      mn3, clock high, 0 stored, down  82.8 fC      -
+DFFR_S1                ma, clock high, 1 stored, up     123.0 fC     1.197  ma, clock high, 1 stored, up     108.4 fC     1.310
 =====================  ==============================  ===========  =====  ==============================  ===========  =====
 
-CI run 45c1344, the first in which no strike went above 1 pC, printed the same figures, with 129 strikes at tt and 122 at ss (``strikes.txt``), the highest of them 1 pC. The extracted netlists give 38 node and state pairs in DFFR_N1 and 45 in DFFR_S1. The weakest pairs are those of the schematics. Every critical charge is 3 to 6% lower than on the schematic, and the gain falls from 1.208 to 1.186 at tt and from 1.334 to 1.310 at ss, well above the row's 1.02. Net names are lower case in the extracted netlists. No node of DFFR_S1 has a critical charge, or a bound, that is not above DFFR_N1's weakest at either corner, so ``signoff/pending`` gains no row for such a node.
+The run struck 129 times at tt and 122 times at ss (``strikes.txt``), the highest strike 1 pC. The extracted netlists give 37 node and state pairs in DFFR_N1 and 46 in DFFR_S1 at tt, and 38 and 45 at ss: a stack's middle node that sits near a rail in one corner and not in the other is struck in one only. The weakest pairs are those of the schematics. Every critical charge is 2.6 to 5.2% lower than on the schematic, and the gain falls from 1.208 to 1.197 at tt and from 1.334 to 1.310 at ss, well above the row's 1.02. Net names are lower case in the extracted netlists. No node of DFFR_S1 has a critical charge, or a bound, that is not above DFFR_N1's weakest at either corner, so ``signoff/pending`` gains no row for such a node.
+
+The routing before the repair gave 101.8 and 120.8 fC at tt (gain 1.186) and 82.0 and 107.5 fC at ss (gain 1.310), in CI runs d179223 to 4e16192. The re-routing raised the least critical charges by 0.9 to 1.8%, and moved the gain at ss by less than 0.0001.
 
 The stack_short fault
 ---------------------
 
 The fault shorts XSI_NC1 drain to source in DFFR_S1's layout. XSI_NC1 is the device next to SA in the slave input's NMOS stack (SA, XSI_NC1, the middle, XSI_NC2, SN1), so the stack's middle diffusion joins SA. SA is the slave's storage node, and it upsets on its own with the clock low, when the slave holds. Then C is low, so the slave input is off and does not restore SA, and the stack is what keeps a strike on its middle from reaching SA. A short in the slave keeper, which restores SA in that state, would raise SA's critical charge instead, so it is not the fault.
 
-``signoff`` plants the patch (``tests/faults/stack_short.patch``) and requires DFFR_S1's lvs to fail. The own test ``the_short_lowers_the_critical_charge_of_the_stack_middle`` (``char/tests/stack_short.rs``) strikes the stack's middle diffusion with the clock low and 0 stored, where SA is at 1, through its n+ junction, at tt. On the clean extracted netlist the middle is m_si_nc; on the patched one it is SA. The test finds it as the terminal of the NMOS on C next to SN1, and fails with a clear error on a netlist that lacks that device. ``signoff extract`` refuses a layout that does not match its schematic, so ``make stack-short`` extracts the patched layout against a copy of the schematic with the same short. On the netlists of CI run d179223 the test printed 469.8 fC for the clean middle and 137.0 fC for the patched one: the stack keeps a strike on its middle 3.4 times further from an upset.
+``signoff`` plants the patch (``tests/faults/stack_short.patch``) and requires DFFR_S1's lvs to fail. The own test ``the_short_lowers_the_critical_charge_of_the_stack_middle`` (``char/tests/stack_short.rs``) strikes the stack's middle diffusion with the clock low and 0 stored, where SA is at 1, through its n+ junction, at tt. On the clean extracted netlist the middle is m_si_nc; on the patched one it is SA. The test finds it as the terminal of the NMOS on C next to SN1, and fails with a clear error on a netlist that lacks that device. ``signoff extract`` refuses a layout that does not match its schematic, so ``make stack-short`` extracts the patched layout against a copy of the schematic with the same short. On the netlists of CI run 5e61b19 the test printed 474.0 fC for the clean middle and 137.0 fC for the patched one (469.8 and 137.0 fC in CI run d179223, before the re-routing): the stack keeps a strike on its middle 3.5 times further from an upset.
 
 Checks at one point
 -------------------
