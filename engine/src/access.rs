@@ -194,6 +194,18 @@ mod tests {
     }
 
     #[test]
+    fn two_pins_whose_corridors_cross_are_refused() {
+        // B's only point, on track 2 of A's column, stands in the corridor of A's point
+        let mut cell = with_pin();
+        cell.add_metal("B", Rect::centred(column_x(2), track_y(2), METAL1_WIDTH, 620));
+        let (a, b) = (candidates(&cell, "A"), candidates(&cell, "B"));
+        assert_eq!((a.len(), b.len()), (1, 1));
+        assert!(!a[0].fits_beside(&b[0]) && !b[0].fits_beside(&a[0]));
+        let error = crate::route::route_pins(&mut cell, &[], &["A", "B"]).unwrap_err().to_string();
+        assert_eq!(error, "X: no access point of pin B fits beside the other pins'");
+    }
+
+    #[test]
     fn a_pin_without_a_point_is_refused() {
         let mut cell = with_pin();
         cell.add_metal("B", Rect::new(1115, 400, 1275, 3000));

@@ -475,7 +475,7 @@ pub fn route_pins(cell: &mut Cell, nets: &[&str], pins: &[&str]) -> Result<(), E
         };
         chosen.push(point.clone());
     }
-    let mut first_error = match route_keeping(cell, nets, &chosen) {
+    let mut last_error = match route_keeping(cell, nets, &chosen) {
         Ok(()) => {
             cell.access = chosen;
             return Ok(());
@@ -495,11 +495,11 @@ pub fn route_pins(cell: &mut Cell, nets: &[&str], pins: &[&str]) -> Result<(), E
                     cell.access = trial;
                     return Ok(());
                 }
-                Err(error) => first_error = error,
+                Err(error) => last_error = error,
             }
         }
     }
-    Err(first_error)
+    Err(last_error)
 }
 
 fn route_keeping(cell: &mut Cell, nets: &[&str], access: &[Access]) -> Result<(), Error> {
