@@ -52,11 +52,13 @@ The function bench
 Before any strike, each flip-flop runs a function bench at its corner, with Q loaded by 10 fF:
 
 - D = 1 and D = 0 are each captured on a rising edge of CLK.
-- Q holds over the falling edges, while D has already changed.
-- RN low at 30 ns clears Q with the clock running, both with the clock high and over a rising edge with D = 1.
+- Q holds over the falling edges at 10 and 20 ns while D already has the other value, once holding a 1 against D = 0 and once a 0 against D = 1.
+- RN low at 36 ns clears Q while CLK is high, Q stays clear with CLK low and over a rising edge with D = 1, and RN low at 61 ns clears Q again while CLK is low.
 - Q stays clear after RN rises until the next rising edge, which captures D again.
 
-Every sample must lie within 10% of its rail. ``char/tests/dffr.rs`` runs the bench on DFFR_N1 and on every DFFR_S1 candidate at tt and ss. All pass, so no candidate was dropped.
+Every sample must lie within 10% of its rail, on either side. ``char/tests/dffr.rs`` runs the bench on DFFR_N1 and on every DFFR_S1 candidate at tt and ss. All pass, so no candidate was dropped.
+
+The bench must also fail three broken circuits, each DFFR_N1 with one fault, in ``tests/cases/dffr``: a latch that passes D while CLK is high (``broken_latch.spice``), a flip-flop that captures on the falling edge (``broken_falling_edge.spice``), and one whose reset waits for the clock to go low (``broken_reset_clock_high.spice``). The test ``the_function_bench_fails_a_latch_a_falling_edge_and_a_reset_that_waits_for_the_clock`` runs them at tt. The first bench cleared Q with RN falling at 30 ns, where CLK also fell, so it never cleared Q with CLK high, and the third circuit passed it. A review's mutation draw found the gap from another side: moving D's fall from 7 to 14 ns passed every test. The unit test ``the_bench_holds_each_value_against_the_other_d_over_a_falling_edge`` now holds the stimulus to it.
 
 The flip-flops
 --------------

@@ -299,6 +299,46 @@ mod tests {
         assert!(fo4(&tables, true, 40e-15, "A").unwrap_err().to_string().contains("do not settle"));
     }
 
+    /// A library of one inverter X whose tables are flat: A takes 10 fF, the output rises in
+    /// 100 ps and falls in 50 ps, rising costs 3 fJ and falling 1 fJ, and it leaks 63 pW.
+    const FLAT_LIBRARY: &str = r#"library (flat) {
+  time_unit : "1ns";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+  lu_table_template (t) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; index_1 ("0.001, 1"); index_2 ("0.001, 1"); }
+  power_lut_template (e) { variable_1 : input_transition_time; variable_2 : total_output_net_capacitance; index_1 ("0.001, 1"); index_2 ("0.001, 1"); }
+  cell (X) {
+    cell_leakage_power : 63;
+    pin (A) { direction : input; capacitance : 0.01; }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (t) { values ("0.1, 0.1", "0.1, 0.1"); }
+        rise_transition (t) { values ("0.2, 0.2", "0.2, 0.2"); }
+        cell_fall (t) { values ("0.05, 0.05", "0.05, 0.05"); }
+        fall_transition (t) { values ("0.08, 0.08", "0.08, 0.08"); }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (e) { values ("0.003, 0.003", "0.003, 0.003"); }
+        fall_power (e) { values ("0.001, 0.001", "0.001, 0.001"); }
+      }
+    }
+  }
+}
+"#;
+
+    #[test]
+    fn every_datasheet_column_is_its_liberty_value() {
+        let library = crate::liberty::read(FLAT_LIBRARY).unwrap();
+        let text = datasheet(&library, &library, &library, &[("X", "X")], "a test").unwrap();
+        let row: Vec<&str> = text.lines().find(|line| line.starts_with("X ")).unwrap().split_whitespace().collect();
+        // cell, corner, pin, input fF, FO4 rise ps, FO4 fall ps, energy fJ (the mean of 3 and 1), leakage pW
+        assert_eq!(row, ["X", "tt", "A", "10.0", "100", "50", "2.0", "63.0"], "{text}");
+    }
+
     #[test]
     fn a_load_off_the_table_is_refused() {
         let tables = [flat(1e-10), flat(1e-10), flat(1e-10), flat(1e-10), flat(0.0), flat(0.0)];

@@ -181,17 +181,19 @@ const NS: f64 = 1e-9;
 /// Input edges of the function bench, ns.
 const EDGE_NS: f64 = 0.1;
 
-/// Level changes of CLK, D and RN over the function bench, in ns: each (time, level).
+/// Level changes of CLK, D and RN over the function bench, in ns: each (time, level). CLK
+/// rises at 5, 15, 25 ns and so on, and falls 5 ns after each rise.
 fn stimulus() -> [(&'static str, Vec<(f64, bool)>); 3] {
     let clock: Vec<(f64, bool)> = (0..14).map(|at| (5.0 + 5.0 * at as f64, at % 2 == 0)).collect();
     [
         ("CLK", clock),
-        ("D", vec![(0.0, true), (7.0, false), (17.0, true), (57.0, false)]),
-        ("RN", vec![(0.0, true), (30.0, false), (47.0, true)]),
+        ("D", vec![(0.0, true), (7.0, false), (17.0, true), (67.0, false)]),
+        ("RN", vec![(0.0, true), (36.0, false), (47.0, true), (61.0, false), (63.0, true)]),
     ]
 }
 
-/// The samples of the function bench, each 4 ns after the event that it judges.
+/// The samples of the function bench, each after the event that it judges, by 4 ns where the
+/// next event leaves room.
 pub fn samples() -> Vec<Sample> {
     vec![
         Sample { at: 9.0 * NS, high: true, what: "D = 1 captured on the rising edge at 5 ns" },
@@ -199,12 +201,14 @@ pub fn samples() -> Vec<Sample> {
         Sample { at: 19.0 * NS, high: false, what: "D = 0 captured on the rising edge at 15 ns" },
         Sample { at: 24.0 * NS, high: false, what: "Q held over the falling edge at 20 ns, D = 1 since 17 ns" },
         Sample { at: 29.0 * NS, high: true, what: "D = 1 captured on the rising edge at 25 ns" },
-        Sample { at: 34.0 * NS, high: false, what: "RN low at 30 ns clears Q with CLK high" },
-        Sample { at: 39.0 * NS, high: false, what: "Q stays clear over the rising edge at 35 ns with D = 1" },
+        Sample { at: 34.0 * NS, high: true, what: "Q held over the falling edge at 30 ns" },
+        Sample { at: 39.0 * NS, high: false, what: "RN low at 36 ns clears Q with CLK high" },
         Sample { at: 44.0 * NS, high: false, what: "Q stays clear with CLK low" },
+        Sample { at: 46.8 * NS, high: false, what: "Q stays clear over the rising edge at 45 ns with D = 1" },
         Sample { at: 49.0 * NS, high: false, what: "RN high at 47 ns leaves Q clear until a rising edge" },
         Sample { at: 59.0 * NS, high: true, what: "D = 1 captured on the rising edge at 55 ns after the reset" },
-        Sample { at: 69.0 * NS, high: false, what: "D = 0 captured on the rising edge at 65 ns" },
+        Sample { at: 62.9 * NS, high: false, what: "RN low at 61 ns clears Q with CLK low" },
+        Sample { at: 69.0 * NS, high: true, what: "D = 1 captured on the rising edge at 65 ns after the reset with CLK low" },
     ]
 }
 
@@ -330,15 +334,39 @@ mod tests {
         Wave::parse(&text, "q").unwrap()
     }
 
-    /// Q as a flip-flop that works gives it, sampled on a 1 ns grid.
+    /// Q as a flip-flop that works gives it at every whole ns and at every sample: the level of
+    /// the next sample. Whole ns stand at their own index up to 46 ns.
     fn working() -> Vec<(f64, f64)> {
-        let mut levels = Vec::new();
-        for ns in 0..71 {
-            let at = ns as f64 * NS;
-            let high = samples().iter().rev().find(|sample| sample.at <= at + 4.0 * NS).map_or(false, |sample| sample.high);
-            levels.push((at, if high { 3.3 } else { 0.0 }));
+        let mut times: Vec<f64> = (0..71).map(f64::from).collect();
+        times.extend(samples().iter().map(|sample| sample.at / NS).filter(|at| at.fract() != 0.0));
+        times.sort_by(f64::total_cmp);
+        let last = samples().last().map_or(false, |sample| sample.high);
+        times
+            .into_iter()
+            .map(|ns| {
+                let high = samples().iter().find(|sample| sample.at >= ns * NS * (1.0 - 1e-12)).map_or(last, |sample| sample.high);
+                (ns * NS, if high { 3.3 } else { 0.0 })
+            })
+            .collect()
+    }
+
+    /// The level of one input at `at` ns, from the stimulus.
+    fn level(pin: &str, at: f64) -> bool {
+        let (_, changes) = stimulus().into_iter().find(|(name, _)| *name == pin).unwrap();
+        let before = changes.iter().filter(|(time, _)| *time <= at).last();
+        before.map_or_else(|| !changes[0].1, |(_, high)| *high)
+    }
+
+    #[test]
+    fn the_bench_holds_each_value_against_the_other_d_over_a_falling_edge() {
+        // the samples after the falling edges at 10 and 20 ns, and D at each edge
+        for (edge, sample) in [(10.0, 14.0), (20.0, 24.0)] {
+            assert!(!level("CLK", edge + 0.5), "CLK does not fall at {edge} ns");
+            let held = samples().iter().find(|found| found.at == sample * NS).unwrap().high;
+            assert_ne!(level("D", edge), held, "D at the falling edge at {edge} ns equals the value held");
         }
-        levels
+        // and each is held once as a 1 and once as a 0
+        assert_ne!(level("D", 10.0), level("D", 20.0));
     }
 
     #[test]
@@ -355,8 +383,14 @@ mod tests {
         assert!(judge(&q_wave(&weak), 3.3, "DFFR_X").is_ok());
         weak[9].1 = 2.969;
         assert!(judge(&q_wave(&weak), 3.3, "DFFR_X").unwrap_err().to_string().contains("captured on the rising edge at 5 ns"));
+        // the low side: 0.33 V is 10% of 3.3 V, and 0.331 V is past it
+        let mut high_low = working();
+        high_low[19].1 = 0.33;
+        assert!(judge(&q_wave(&high_low), 3.3, "DFFR_X").is_ok());
+        high_low[19].1 = 0.331;
+        assert!(judge(&q_wave(&high_low), 3.3, "DFFR_X").unwrap_err().to_string().contains("D = 0 captured on the rising edge at 15 ns"));
         let mut stuck = working();
-        stuck[34].1 = 3.3;
+        stuck[39].1 = 3.3;
         assert!(judge(&q_wave(&stuck), 3.3, "DFFR_X").unwrap_err().to_string().contains("RN low"));
         assert!(judge(&q_wave(&working()[..50]), 3.3, "DFFR_X").unwrap_err().to_string().contains("stops"));
     }

@@ -479,6 +479,12 @@ mod tests {
         assert!(read("library (x) {\n  cell (INV) {\n    area : 1;\n").is_err());
         assert!(read("library (x) {\n  area 12;\n}\n").is_err());
         assert!(read("library (x) {\n  /* open comment\n}\n").is_err());
+        // a comment left open after the closing brace is the file's only fault
+        for tail in ["/* open at the end", "/*", "/* almost *"] {
+            let error = read(&format!("library (x) {{\n}}\n{tail}")).unwrap_err().to_string();
+            assert!(error.contains("comment without end"), "{tail}: {error}");
+        }
+        assert!(read("library (x) {\n}\n/* closed */\n").is_ok());
         assert!(read("cell (x) {\n}\n").is_err());
         assert!(read("library (x) {\n}\n}\n").is_err());
         let garbled = read("library (x) {\n  t (y) {\n    values (\"1, z\");\n  }\n}\n").unwrap();

@@ -188,6 +188,16 @@ mod tests {
     }
 
     #[test]
+    fn a_standing_current_from_the_first_time_point_is_taken_off() {
+        // the falling edge above, with 1 uA standing from 0 ns: it gives 6 fC over the run,
+        // 1 fC of it before the first time point after the start
+        let text = " time v(a) v(y) i(v_vdd)\n 0 0 3.3 -1e-6\n 1e-9 0 3.3 -1e-6\n 2e-9 3.3 3.3 -1.001e-3\n 3e-9 3.3 1.65 -1.001e-3\n 4e-9 3.3 0 -1e-6\n 6e-9 3.3 0 -1e-6\n";
+        let wave = Wave::parse(text, "standing").unwrap();
+        let found = edge(&wave, &PROBES, true, false, 3.3, 1e-15).unwrap();
+        assert!((found.energy - 2e-12 * 3.3).abs() < 1e-20, "{found:?}");
+    }
+
+    #[test]
     fn a_rising_output_pays_for_its_load() {
         let text = " time v(a) v(y) i(v_vdd)\n 0 3.3 0 0\n 1e-9 3.3 0 0\n 2e-9 0 0 -1e-3\n 3e-9 0 1.65 -1e-3\n 4e-9 0 3.3 0\n";
         let wave = Wave::parse(text, "rising").unwrap();

@@ -1,9 +1,10 @@
 // ngspice job pool: one process a job, one thread a process
 
+use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
+use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
+use std::sync::{Condvar, Mutex};
 
 use elstak_layout::Error;
 
@@ -62,17 +63,163 @@ pub fn run_one(job: &Job, ngspice: &str) -> Result<(), Error> {
     Ok(())
 }
 
-/// Runs the jobs in their order over `workers` threads. Every job is run; the error names
-/// each one that failed.
+/// An interactive ngspice in a run folder of its own, which keeps its models and circuit
+/// loaded between the runs that its commands ask for. Its output goes to job.log too.
+pub struct Interactive {
+    child: Child,
+    input: ChildStdin,
+    output: BufReader<ChildStdout>,
+    log: std::fs::File,
+    count: usize,
+}
+
+impl Interactive {
+    /// Empties the folder, writes the deck and .spiceinit, and starts ngspice on the deck.
+    pub fn start(folder: &Path, deck: &str, spiceinit: &str, ngspice: &str) -> Result<Interactive, Error> {
+        let place = folder.display().to_string();
+        let io = |error: std::io::Error| Error::new(format!("{place}: {error}"));
+        if folder.exists() {
+            std::fs::remove_dir_all(folder).map_err(io)?;
+        }
+        std::fs::create_dir_all(folder).map_err(io)?;
+        std::fs::write(folder.join(DECK), deck).map_err(io)?;
+        std::fs::write(folder.join(".spiceinit"), spiceinit).map_err(io)?;
+        let log = std::fs::File::create(folder.join(LOG)).map_err(io)?;
+        let mut child = Command::new(ngspice)
+            .arg("-i")
+            .arg(DECK)
+            .current_dir(folder)
+            .env("OMP_NUM_THREADS", "1")
+            .stdin(Stdio::piped())
+            .stdout(Stdio::piped())
+            .stderr(log.try_clone().map_err(io)?)
+            .spawn()
+            .map_err(|error| Error::new(format!("{place}: cannot run {ngspice}: {error}")))?;
+        let input = child.stdin.take().ok_or_else(|| Error::new("ngspice has no input"))?;
+        let output = BufReader::new(child.stdout.take().ok_or_else(|| Error::new("ngspice has no output"))?);
+        let mut process = Interactive { child, input, output, log, count: 0 };
+        process.command(&["set noaskquit".to_string()])?;
+        Ok(process)
+    }
+
+    /// Sends commands and reads what ngspice prints up to a marker of its own. An error line,
+    /// or ngspice ending before the marker, is an error.
+    pub fn command(&mut self, lines: &[String]) -> Result<Vec<String>, Error> {
+        self.count += 1;
+        let marker = format!("ELSTAK-END {}", self.count);
+        let text = lines.join("\n") + &format!("\necho {marker}\n");
+        // ngspice may end before it reads, or after: both are the same failure
+        let ended = |error: std::io::Error| Error::new(format!("ngspice ended before {marker}: it stopped taking commands ({error})"));
+        self.input.write_all(text.as_bytes()).map_err(ended)?;
+        self.input.flush().map_err(ended)?;
+        let mut found = Vec::new();
+        loop {
+            let mut line = String::new();
+            let read = self.output.read_line(&mut line).map_err(|error| Error::new(format!("ngspice output: {error}")))?;
+            if read == 0 {
+                return Err(Error::new(format!("ngspice ended before {marker}; the last lines were: {}", found.iter().rev().take(3).cloned().collect::<Vec<_>>().join(" | "))));
+            }
+            let _ = self.log.write_all(line.as_bytes());
+            let line = line.trim_end().to_string();
+            if line.trim() == marker {
+                break;
+            }
+            let trimmed = line.trim();
+            if trimmed.starts_with("Error") || trimmed.contains("Timestep too small") || trimmed.contains("simulation(s) aborted") {
+                return Err(Error::new(format!("ngspice: {trimmed}")));
+            }
+            found.push(line);
+        }
+        Ok(found)
+    }
+}
+
+impl Drop for Interactive {
+    fn drop(&mut self) {
+        let _ = self.input.write_all(b"quit\n");
+        let _ = self.input.flush();
+        let _ = self.child.wait();
+    }
+}
+
+/// The cores that ngspice processes share: at most `limit` are taken at once. The job pool
+/// and the critical-charge bench both take their cores here.
+pub struct Cores {
+    limit: usize,
+    free: Mutex<usize>,
+    freed: Condvar,
+}
+
+/// One core taken from `Cores`, given back when it is dropped.
+pub struct Core<'a> {
+    cores: &'a Cores,
+}
+
+impl Drop for Core<'_> {
+    fn drop(&mut self) {
+        self.cores.give();
+    }
+}
+
+impl Cores {
+    /// `limit` cores, at least one.
+    pub fn new(limit: usize) -> Cores {
+        let limit = limit.max(1);
+        Cores { limit, free: Mutex::new(limit), freed: Condvar::new() }
+    }
+
+    fn lock(&self) -> std::sync::MutexGuard<'_, usize> {
+        self.free.lock().unwrap_or_else(|poison| poison.into_inner())
+    }
+
+    /// Takes a core, waiting until one is free.
+    pub fn take(&self) -> Core<'_> {
+        let mut free = self.lock();
+        while *free == 0 {
+            free = self.freed.wait(free).unwrap_or_else(|poison| poison.into_inner());
+        }
+        *free -= 1;
+        Core { cores: self }
+    }
+
+    /// Takes a core where one is free, without waiting.
+    pub fn try_take(&self) -> Option<Core<'_>> {
+        let mut free = self.lock();
+        if *free == 0 {
+            return None;
+        }
+        *free -= 1;
+        Some(Core { cores: self })
+    }
+
+    /// The cores free now.
+    pub fn free(&self) -> usize {
+        *self.lock()
+    }
+
+    fn give(&self) {
+        let mut free = self.lock();
+        *free = (*free + 1).min(self.limit);
+        drop(free);
+        self.freed.notify_one();
+    }
+}
+
+/// Runs the jobs in their order over `workers` threads, each holding one of `workers` cores
+/// while its ngspice runs. Every job is run; the error names each one that failed.
 pub fn run(jobs: &[Job], workers: usize, ngspice: &str) -> Result<(), Error> {
     let next = AtomicUsize::new(0);
+    let cores = Cores::new(workers);
     let failed: Mutex<Vec<(usize, Error)>> = Mutex::new(Vec::new());
     std::thread::scope(|scope| {
         for _ in 0..workers.max(1).min(jobs.len().max(1)) {
             scope.spawn(|| loop {
                 let at = next.fetch_add(1, Ordering::SeqCst);
                 let Some(job) = jobs.get(at) else { break };
-                if let Err(error) = run_one(job, ngspice) {
+                let core = cores.take();
+                let result = run_one(job, ngspice);
+                drop(core);
+                if let Err(error) = result {
                     failed.lock().unwrap_or_else(|poison| poison.into_inner()).push((at, error));
                 }
             });
@@ -109,6 +256,47 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("elstak-pool-{}-{name}", std::process::id()));
         let _ = std::fs::remove_dir_all(&folder);
         folder
+    }
+
+    #[test]
+    fn cores_are_taken_and_given_in_either_order_and_never_past_the_limit() {
+        let cores = Cores::new(2);
+        let first = cores.take();
+        let second = cores.take();
+        assert_eq!(cores.free(), 0);
+        assert!(cores.try_take().is_none(), "a third core was taken of two");
+        // given back in the order taken
+        drop(first);
+        assert_eq!(cores.free(), 1);
+        drop(second);
+        assert_eq!(cores.free(), 2);
+        // and in the other order
+        let (first, second) = (cores.take(), cores.take());
+        drop(second);
+        assert_eq!(cores.free(), 1);
+        let third = cores.try_take().expect("a given core can be taken again");
+        assert!(cores.try_take().is_none());
+        drop(first);
+        drop(third);
+        assert_eq!(cores.free(), 2);
+        assert_eq!(Cores::new(0).free(), 1);
+    }
+
+    #[test]
+    fn a_waiting_take_goes_on_when_a_core_is_given() {
+        let cores = Cores::new(1);
+        let held = cores.take();
+        std::thread::scope(|scope| {
+            let waiter = scope.spawn(|| {
+                let _core = cores.take();
+                cores.free()
+            });
+            std::thread::sleep(std::time::Duration::from_millis(20));
+            assert!(!waiter.is_finished(), "a take went on with no core free");
+            drop(held);
+            assert_eq!(waiter.join().unwrap(), 0);
+        });
+        assert_eq!(cores.free(), 1);
     }
 
     #[test]

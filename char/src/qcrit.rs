@@ -1,16 +1,13 @@
 // The critical-charge bench: each flip-flop's weakest node, struck through its own junctions
 
 use std::fmt::Write as _;
-use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
-use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
-use std::sync::{Condvar, Mutex};
 
 use elstak_layout::Error;
 
 use crate::flipflop::{self, Node, Subckt, DRIVEN};
 use crate::measure;
-use crate::pool::{self, Job};
+use crate::pool::{self, Cores, Interactive, Job};
 
 /// Strike range and bisection resolution. The strike is an ideal current source, and a few pC
 /// drive a node tens of volts past the rails, where a hold bounds nothing and a run may stop on
@@ -292,11 +289,7 @@ pub fn judge(strike: &Strike, charge: f64, stored: bool, vdd: f64) -> Result<boo
 
 /// An interactive ngspice that keeps its models and circuit loaded between strikes.
 pub struct Session {
-    child: Child,
-    input: ChildStdin,
-    output: BufReader<ChildStdout>,
-    log: std::fs::File,
-    count: usize,
+    process: Interactive,
     node: String,
     down: bool,
     stored: bool,
@@ -307,61 +300,13 @@ pub struct Session {
 
 impl Session {
     pub fn start(folder: &Path, deck: &str, spiceinit: &str, ngspice: &str, pair: &Pair, stored: bool, vdd: f64) -> Result<Session, Error> {
-        let place = folder.display().to_string();
-        let io = |error: std::io::Error| Error::new(format!("{place}: {error}"));
-        if folder.exists() {
-            std::fs::remove_dir_all(folder).map_err(io)?;
-        }
-        std::fs::create_dir_all(folder).map_err(io)?;
-        std::fs::write(folder.join(pool::DECK), deck).map_err(io)?;
-        std::fs::write(folder.join(".spiceinit"), spiceinit).map_err(io)?;
-        let log = std::fs::File::create(folder.join(pool::LOG)).map_err(io)?;
-        let mut child = Command::new(ngspice)
-            .arg("-i")
-            .arg(pool::DECK)
-            .current_dir(folder)
-            .env("OMP_NUM_THREADS", "1")
-            .stdin(Stdio::piped())
-            .stdout(Stdio::piped())
-            .stderr(log.try_clone().map_err(io)?)
-            .spawn()
-            .map_err(|error| Error::new(format!("{place}: cannot run {ngspice}: {error}")))?;
-        let input = child.stdin.take().ok_or_else(|| Error::new("ngspice has no input"))?;
-        let output = BufReader::new(child.stdout.take().ok_or_else(|| Error::new("ngspice has no output"))?);
-        let mut session = Session { child, input, output, log, count: 0, node: pair.node.name.clone(), down: pair.down, stored, vdd, strikes: Vec::new() };
-        session.command(&["set noaskquit".to_string()])?;
-        Ok(session)
+        let process = Interactive::start(folder, deck, spiceinit, ngspice)?;
+        Ok(Session { process, node: pair.node.name.clone(), down: pair.down, stored, vdd, strikes: Vec::new() })
     }
 
-    /// Sends commands and reads what ngspice prints up to a marker of its own. An error line,
-    /// or ngspice ending before the marker, is an error.
+    /// Sends commands and reads what ngspice prints (see `Interactive::command`).
     pub fn command(&mut self, lines: &[String]) -> Result<Vec<String>, Error> {
-        self.count += 1;
-        let marker = format!("ELSTAK-END {}", self.count);
-        let text = lines.join("\n") + &format!("\necho {marker}\n");
-        // ngspice may end before it reads, or after: both are the same failure
-        let ended = |error: std::io::Error| Error::new(format!("ngspice ended before {marker}: it stopped taking commands ({error})"));
-        self.input.write_all(text.as_bytes()).map_err(ended)?;
-        self.input.flush().map_err(ended)?;
-        let mut found = Vec::new();
-        loop {
-            let mut line = String::new();
-            let read = self.output.read_line(&mut line).map_err(|error| Error::new(format!("ngspice output: {error}")))?;
-            if read == 0 {
-                return Err(Error::new(format!("ngspice ended before {marker}; the last lines were: {}", found.iter().rev().take(3).cloned().collect::<Vec<_>>().join(" | "))));
-            }
-            let _ = self.log.write_all(line.as_bytes());
-            let line = line.trim_end().to_string();
-            if line.trim() == marker {
-                break;
-            }
-            let trimmed = line.trim();
-            if trimmed.starts_with("Error") || trimmed.contains("Timestep too small") || trimmed.contains("simulation(s) aborted") {
-                return Err(Error::new(format!("ngspice: {trimmed}")));
-            }
-            found.push(line);
-        }
-        Ok(found)
+        self.process.command(lines)
     }
 
     /// One strike of `charge`, as measured.
@@ -399,14 +344,6 @@ impl Oracle for Session {
     }
 }
 
-impl Drop for Session {
-    fn drop(&mut self) {
-        let _ = self.input.write_all(b"quit\n");
-        let _ = self.input.flush();
-        let _ = self.child.wait();
-    }
-}
-
 /// What the bench needs of one flip-flop.
 pub struct FlipFlop {
     pub subckt: Subckt,
@@ -435,27 +372,6 @@ impl Study {
     }
 }
 
-/// Cores that the sessions share.
-struct Cores {
-    free: Mutex<usize>,
-    freed: Condvar,
-}
-
-impl Cores {
-    fn take(&self) {
-        let mut free = self.free.lock().unwrap_or_else(|poison| poison.into_inner());
-        while *free == 0 {
-            free = self.freed.wait(free).unwrap_or_else(|poison| poison.into_inner());
-        }
-        *free -= 1;
-    }
-
-    fn give(&self) {
-        *self.free.lock().unwrap_or_else(|poison| poison.into_inner()) += 1;
-        self.freed.notify_one();
-    }
-}
-
 /// Where the bench runs and how.
 pub struct Setup {
     pub header: String,
@@ -479,10 +395,8 @@ fn study(setup: &Setup, flipflop: &FlipFlop, cores: &Cores) -> Result<Study, Err
                 .iter()
                 .map(|pair| {
                     scope.spawn(move || {
-                        cores.take();
-                        let result = strike_pair(setup, flipflop, pair, least_so_far);
-                        cores.give();
-                        result
+                        let _core = cores.take();
+                        strike_pair(setup, flipflop, pair, least_so_far)
                     })
                 })
                 .collect();
@@ -534,7 +448,7 @@ pub fn bench(setup: &Setup, plain: &Subckt, stacked: &Subckt, workers: usize) ->
         let log = pool::read(&jobs[2 * at].folder, pool::LOG)?;
         flipflops.push(FlipFlop { subckt: subckt.clone(), settled: settled(&log, subckt, setup.vdd)? });
     }
-    let cores = Cores { free: Mutex::new(workers.max(1)), freed: Condvar::new() };
+    let cores = Cores::new(workers);
     let (first, second) = std::thread::scope(|scope| {
         let plain = scope.spawn(|| study(setup, &flipflops[0], &cores));
         let stacked = scope.spawn(|| study(setup, &flipflops[1], &cores));

@@ -192,3 +192,28 @@ fn every_schematic_works_at_tt_and_ss() {
     }
     assert!(failed.is_empty(), "{}", failed.join("\n"));
 }
+
+#[test]
+fn the_function_bench_fails_a_latch_a_falling_edge_and_a_reset_that_waits_for_the_clock() {
+    let kit = Kit::find(std::env::var("PDK_ROOT").ok().as_deref()).unwrap();
+    let corner = read_corners(&root().join("signoff/elstak.limits.toml")).unwrap().into_iter().next().unwrap();
+    let header = corner.header(&kit);
+    // each broken circuit and the sample that shows its fault first
+    let broken = [
+        ("broken_latch", "BROKEN_LATCH", "Q held over the falling edge at 10 ns"),
+        ("broken_falling_edge", "BROKEN_FALLING_EDGE", "Q held over the falling edge at 20 ns"),
+        ("broken_reset_clock_high", "BROKEN_RESET_CLOCK_HIGH", "RN low at 36 ns clears Q with CLK high"),
+    ];
+    let mut runs = Vec::new();
+    for (file, name, _) in broken {
+        let subckt = flipflop::read(&root().join(format!("tests/cases/dffr/{file}.spice")), name).unwrap();
+        let folder = root().join("build/char/tests/broken").join(format!("{file}.{}", corner.name));
+        runs.push(Job { folder, deck: flipflop::function_deck(&header, &subckt, corner.vdd), spiceinit: kit.spiceinit() });
+    }
+    pool::run(&runs, pool::cores(), "ngspice").unwrap();
+    for ((_, name, miss), job) in broken.iter().zip(&runs) {
+        let error = flipflop::judge_run(&job.folder, corner.vdd, name).expect_err(&format!("{name} passes the function bench"));
+        println!("{error}");
+        assert!(error.to_string().contains(miss), "{name}: {error}");
+    }
+}
