@@ -1,7 +1,7 @@
 Budget
 ======
 
-CI must end within 60 minutes on a machine with 2 cores, and within 30 minutes while the library holds its combinational cells and the two flip-flops without their sequential arcs. Characterising INV_S1, NAND2_S1 and TIEHI (with TAP and FILL, which have only leakage) at both corners must take at most 4 minutes on 2 cores. The critical-charge bench must take at most 10 minutes on 2 cores for both corners. Drawing every cell must take less than 10 seconds on one core. Each stage below was timed by ``.ci/run`` itself, which prints the table at the end of every run, and ``make test`` prints the time of each of its parts.
+CI must end within 60 minutes on a machine with 2 cores, and within 45 minutes while the library holds its combinational cells and the two flip-flops with their sequential arcs (30 minutes before them). Characterising the whole library at both corners must take at most 12 minutes on 2 cores; before the flip-flops were characterised, INV_S1, NAND2_S1 and TIEHI (with TAP and FILL) had 4 minutes. The critical-charge bench must take at most 10 minutes on 2 cores for both corners. Drawing every cell must take less than 10 seconds on one core. Each stage below was timed by ``.ci/run`` itself, which prints the table at the end of every run, and ``make test`` prints the time of each of its parts.
 
 Runs
 ----
@@ -59,6 +59,11 @@ In CI run 4ae4a37 the own tests include the flip-flops' function bench on four s
 In CI run 1dbaadb the "char, tests and signoff" stage of ``.ci/run`` took 169 s, and ``make test`` timed its parts within it. Characterisation ran 30 ngspice processes, 15 a corner (two arcs of INV_S1, four of NAND2_S1 and one pins-and-leakage job for each of the five cells), two at a time; it used 93 CPU-s. The own tests include compiling them, and the two that run ngspice (``char/tests/second.rs``) took 8 s of them. The slowest ``signoff`` checks were arcs (36 s), abutment (34 s), logic (31 s) and spec (29 s), which run side by side, and the stack_node_cut fault took 19 s.
 
 In CI run dbd4725 the own tests include compiling them. The slowest ``signoff`` checks of the library were logic (29 s), abutment (27 s), spec (26 s) and drc (23 s), which run side by side, and the stack_node_cut fault took 9 s. The probes' run (``signoff/probe.toml``) covers drc, abutment, lvs, pex, lef and original on CINV_S1 and TGMUX_S1.
+
+Flip-flop characterisation
+--------------------------
+
+``elstak char`` with the flip-flops was run on this project's machine with ``taskset -c 2-7`` and ``--jobs 6``, on the netlists that ``signoff extract`` wrote from the layouts of commit 5e61b19, while other work ran on its other cores. It took 8.3 minutes and 42.4 CPU minutes, so about 21 minutes on 2 cores, against the budget's 12 (``plan:budget:char``). The combinational cells take about 2 of those CPU minutes. Each constraint point of DFFR_S1 took 60 to 114 s of one core, and of DFFR_N1 19 to 46 s: 60 to 97 short runs a point. The points at 4 ns of clock slew are the longest, because every short run holds the clock's 6.7 ns ramp. The first ``signoff`` arcs check of the flip-flops took 227 s on the same machine.
 
 Critical-charge bench
 ---------------------

@@ -118,7 +118,7 @@ Each row of devices is written in ``engine/src/cells/dffr.rs`` as a chain of dif
 
 DFFR_S1 keeps that order, except that the master inverter ends the master's piece and the output inverter starts the slave's. Its master keeper's pull-up has two fingers on each stack, and the fingers share one middle net in the schematic (M_MK_PB, M_MK_PC), so those middles are contacted and wired. The single PMOS row then holds 36 fingers and needs four diffusion breaks, and the cell is 82 sites wide. Eight gate columns are split. Horizontal Metal1 between the rows has only tracks 4 to 6, and the contact straps block the tracks over the devices, so the router jumps the long nets over them on Metal2: 21 jumpers in DFFR_N1 and 29 in DFFR_S1, most of them on the clocks C (6 and 5) and CN (5 and 7), the rest on MB, RN, SA and the shorter nets. Every Metal2 shape and Via1 lies under OBS in the LEF, and none within 0.21 um of a pin's access point or the Metal2 path from it to the nearer cell edge (see "Pin access" on the Template page). The router keeps D's access point on column 16 of DFFR_S1 and 10 of DFFR_N1, RN's on columns 74 and 32, CLK's on column 2 of both and Q's on columns 51 and 39; the counts above are those of this routing, from commit 5e61b19.
 
-Against the kit's flip-flop with clear, sg13g2_dfrbp_1 (52.6 um2, thin oxide at 1.2 V, Q and QN), DFFR_N1 takes 1.61 times the area and DFFR_S1 3.30 times. The flip-flops' Liberty arcs and constraints are not characterised yet, so ``elstak char`` leaves them out of both Liberty files and says so, and their Liberty and arcs items stand open in ``signoff/pending``. Their Verilog models (``cells/DFFR_N1.v``, ``cells/DFFR_S1.v``) have no specify block yet for that reason.
+Against the kit's flip-flop with clear, sg13g2_dfrbp_1 (52.6 um2, thin oxide at 1.2 V, Q and QN), DFFR_N1 takes 1.61 times the area and DFFR_S1 3.30 times. Both flip-flops are in both Liberty files, with the arcs and constraints described under `Flip-flop timing`_ below, and their Verilog models (``cells/DFFR_N1.v``, ``cells/DFFR_S1.v``) carry specify blocks generated from the typical Liberty file.
 
 In CI run d179223, and again after the re-routing for pin access in CI run 5e61b19, both flip-flops passed the kit's DRC, abutment with every other row cell in every flip, LVS (32 devices in DFFR_N1, 64 in DFFR_S1 after the fingers of each m=2 device are merged), pex, LEF, original and logic at tt and ss against their Verilog models. Four faults are planted in DFFR_S1 by ``signoff`` (see the Hardening page for stack_short):
 
@@ -183,6 +183,24 @@ Index ranges. The input slews are 0.02, 0.1, 0.25, 0.5, 1, 2 and 4 ns, and the l
 
 ``elstak char`` runs each arc (cell, input, output edge, corner) as one ngspice process that sweeps its 49 points in a control loop, and each cell's pins and leakage as one more. The pool runs as many processes as there are cores, each with one thread and in a run folder of its own under build/char/CORNER/. A run that ends with an error, stops short of its end time, passes 20,000 time points or writes a line that does not parse fails the whole characterisation, and no Liberty file is written.
 
+Flip-flop timing
+~~~~~~~~~~~~~~~~
+
+``elstak char`` measures DFFR_N1 and DFFR_S1 as sequential cells (``char/src/sequential.rs`` and ``char/src/constraint.rs``). Liberty gives each an ``ff (IQ, IQN)`` group with ``clocked_on : "CLK"``, ``next_state : "D"`` and ``clear : "!RN"``, and Q = IQ.
+
+Every run starts from the state that a real clock cycle leaves, not from a DC operating point. A run of the cycle (CLK rises, captures the old value, falls, and D takes its new value) saves the level of every net of the extracted netlist at a fixed time in the clock's low phase, and the runs that follow load that snapshot with ``.ic``. Each snapshot is taken before the first edge that any run from it moves.
+
+- **CLK to Q, rising and falling**: 7 by 7 tables over CLK slew and Q's load, on the same index as the combinational cells; D has held its new value since just after the falling clock edge, 3 ns before the measured edge. The ``timing_type`` is ``rising_edge``. The energy of these runs, less the load's C V\ :sup:`2` on a rising Q, is Q's ``internal_power`` from CLK. A run from a snapshot starts while currents that the last cycle left still flow, so no standing current is taken off; the leakage over a run is a few pW.
+- **RN to Q**: the clear arc, Q falling from 1, as a 7 by 7 table over RN slew and load (``timing_type : clear``), in three side states: CLK low with D at 1 and at 0, and CLK high, where the clear must pass through the master first and is slowest. Each point takes the side state with the longest delay, with its transition and energy, as ``signoff`` judges a delay by its slowest side state.
+- **Setup and hold of D, recovery and removal of RN**: 3 by 3 tables over the data (or RN) slew and the CLK slew, at 0.02, 0.5 and 4 ns of the library's index. Each is bisected on the data or reset edge to 1 ps. Setup, hold and recovery are met where CLK to Q has grown by at most 10% over its value with ample margin (D or RN changed just after the falling clock edge): a bisection that only asks whether Q settles would find the capture cliff instead. Hold is measured with D's arriving edge at that point's setup value, the worst lead that a timed path allows; with D arriving earlier the hold is shorter. A removal run passes where Q stays below 10% of VDD until the clock edge plus 1.5 times the ample-margin CLK to Q, and it ends there: RN released after the edge leaves Q low for the whole cycle, so there is no push-out to measure. Each point has one settling run for each of its three families (D rising first, D falling first, RN released), whose snapshot its bisections start from, and one ngspice for each family keeps the models loaded between runs.
+- **Hold at the slowest data edges**: the earliest return that the runs place starts as the arriving edge ends. Where even that return meets the hold, the table holds that bound, the arriving edge's ramp less the setup. At 4 ns data slew the hold tables of DFFR_S1 read 5.5 to 6.0 ns at tt (D returning rising), most of it the 6.7 ns ramp of the arriving edge, which asks more of a hold path than the cell may need.
+- **Pin capacitance and the energy of an input edge that switches no output**: CLK pulsed with D equal to Q (0 and 1), D moved with CLK low and high, and RN pulsed low with Q at 0, each edge at 0.1 ns. The charge of the pin's source and the supply's energy less its standing current are read in a window from just before the edge to 2 ns after it; each is the greatest over the pin's runs. These energies are the scalar ``internal_power`` of each input pin; the energy of a clock edge that switches Q is in Q's ``internal_power`` from CLK, from the CLK to Q runs, and that of the clear in Q's from RN.
+- **Leakage**: every state that can hold, twelve in all (RN low leaves Q at 0), each set by a clock cycle and then held for 10 ms from its snapshot, because the floating middles of the stacks settle over milliseconds (after 100 us some states still leaked four times their settled current). The supply current at the end is the state's leakage. A DC operating point could not serve: a flip-flop has two in most states, and one started from the state's levels with ``.nodeset`` came out in the other state in two states of DFFR_S1 at ss.
+
+Minimum pulse widths are not measured yet (``plan:char:pulse_width``), nor are the own checks of the constraints listed in ``signoff/pending``.
+
+``elstak specify`` gives each flip-flop a specify block: CLK to Q and RN to Q at a 0.1 ns edge into four D pins, and ``$setup``, ``$hold``, ``$recovery`` and ``$removal``, each the worse of its Liberty tables at the middle of their index. The datasheet table below sets both flip-flops beside sg13g2_dfrbp_1 at the kit's typical corner: CLK's capacitance, CLK to Q at a 0.1 ns clock edge into four D pins, setup and hold at 0.1 ns on both edges (the worse of rising and falling D, interpolated in each library's own index), the energy of a clock cycle that switches no output, and ``cell_leakage_power``.
+
 FO4 figures
 ~~~~~~~~~~~
 
@@ -198,5 +216,7 @@ The figures of the Elstak cells come from the Liberty files that CI run 1dbaadb 
 .. include:: figures.rst
 
 INV_S1's FO4 delay is 8.3 times the kit inverter's on the rising edge and 6.6 times on the falling edge. Its input takes 3.8 times the charge and its internal energy per transition is 18 times as large. Three things add up to this. The thick-oxide devices are 0.45 um long against 0.13 um, each stack halves the drive, and the energy scales with (3.3 / 1.2)\ :sup:`2` = 7.6. At ss the delays grow by 38% (rise) and 42% (fall), and the leakage grows by two orders. At both corners it stays below the kit inverter's 63 pW.
+
+The flip-flops are slower than sg13g2_dfrbp_1 by a larger factor than the inverter: DFFR_S1's CLK to Q is 6.7 times the kit's rising and 6.0 times falling at tt, and DFFR_N1's 2.2 and 1.8 times. Setup is 632 ps for DFFR_S1 and 140 ps for DFFR_N1 against the kit's 126 ps. The holds are not comparable: the kit's -41 ps comes from its own definition, and Elstak's are measured with D arriving at the setup value, which makes them long (696 and 242 ps). A clock cycle that switches no output costs DFFR_S1 856 fJ, 28 times the kit's, because its clocks drive about twice as many thick-oxide gates as DFFR_N1's (488 fJ), at 3.3 V. Leakage at tt is 2.3 pW for DFFR_S1 and 4.1 pW for DFFR_N1, against the kit's 567 pW. These figures come from the Liberty files committed with the flip-flops' characterisation (see the Budget page for the run).
 
 Two own tests check these figures against the transistors (``char/tests/second.rs``; the figures below are what they printed on a clean clone of commit 1dbaadb with ``cargo test -- --nocapture``). INV_S1's table delay into 200 fF from a 20 ps input, 1032 ps falling and 1646 ps rising at tt, lies within 4% of the load's charge from VDD to VDD/2 over the stack's measured on-current (332 uA NMOS, 206 uA PMOS). A chain of INV_S1 in ngspice, each stage driving four, gives FO4 delays of 558 ps rising and 401 ps falling, within 8% of the figures above. Both bounds are tight enough to catch a factor of two or a swapped edge, because the edges differ by 39%.

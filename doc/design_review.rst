@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan went through a design review that looked for failures in ordinary operation, at limits and mode changes, and against the budgets. A second review of the plan's hardening study added findings 13 to 20, a third, after a feasibility draw of both flip-flops, added findings 21 to 26 on the router and the TAP pitch, a fourth, after a routed probe, added findings 27 to 31 on pin access, and a fifth added findings 32 to 35 on the critical-charge bench's range. The tables hold each finding, its fix and what covers it today. A finding whose part is not built yet points at its row in ``signoff/pending``.
+Before any design work, the plan went through a design review that looked for failures in ordinary operation, at limits and mode changes, and against the budgets. A second review of the plan's hardening study added findings 13 to 20, a third, after a feasibility draw of both flip-flops, added findings 21 to 26 on the router and the TAP pitch, a fourth, after a routed probe, added findings 27 to 31 on pin access, a fifth added findings 32 to 35 on the critical-charge bench's range, and a sixth added findings 36 to 40 on the method and cost of the flip-flops' constraints. The tables hold each finding, its fix and what covers it today. A finding whose part is not built yet points at its row in ``signoff/pending``.
 
 First review
 ------------
@@ -250,3 +250,43 @@ A second simulation of the critical-charge bench on the extracted flip-flops at 
      - The plan's evidence overstated what was struck: the second simulation struck 40 chosen pairs at tt only, and not the bench's first two pairs.
      - The plan names the pairs and corners that were struck: the bench's first pairs at tt and ss and every clock-node pair at ss, down to 0.1 pC. CN also turns back at ss (219 fC).
      - the Hardening page, which names them too; the own test ``the_clock_node_bisects_alike_from_one_pc_and_from_half_a_pc`` strikes CN on the extracted DFFR_S1 at tt from 1 pC and from 0.5 pC (241.4 fC from both in CI run 334c562); CN at ss and the other pairs above 1 pC wait for the full table: ``plan:study:hardening``
+
+Sixth review
+------------
+
+One reviewer ran about 180 single-thread ngspice runs on the extracted flip-flops at main e0422a9 and broke the first short-run method for the constraints. The method that ``elstak char`` uses is described under "Flip-flop timing" on the Cells page. Findings 36, 38 and 39 are built in it; their own checks and finding 37 are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 36
+     - serious
+     - Short runs from a DC start are not the state that a real clock cycle leaves: floating stack middles of DFFR_S1 sit past the rails for 10 to 20 ns after a cycle, and such runs were 6 to 34 ps optimistic (hold -93.8 ps against -59.5 ps).
+     - Each table point has a settling run for each family of its constraints, with a stated clock cycle (CLK high 2 ns, low 3 ns plus the measured edges' ramps) and data lead, whose every net is saved before the first edge that the point's runs move and loaded with ``.ic`` by each of them.
+     - the unit test ``every_point_starts_its_short_runs_after_the_falling_clock_edge_and_before_its_edges``; the check against long runs is not built yet: ``plan:char:short_long``
+   * - 37
+     - serious
+     - A check of CLK to Q within 1% at one point cannot fail on these errors: near the 10% point CLK to Q climbs 4 to 10 ps per ps of offset.
+     - Compare the constraints themselves: short against long bisection within 1 ps at tt, at the four corner points of each of DFFR_S1's tables.
+     - not built yet: ``plan:char:short_long``
+   * - 38
+     - serious
+     - Hold depends on how early D arrived: +100 to +125 ps with D 0.8 ns ahead, -59.5 ps with D 10 ns ahead, so a pair of 625 ps setup and -94 ps hold would pass a D pulse that the cell loses.
+     - Hold is measured with D's arriving edge at that point's setup value (``Check::Hold``), and an own test drives a D pulse that just meets setup and hold.
+     - the hold runs of ``constraint_point``; the D-pulse test is not built yet: ``plan:char:d_pulse``. ``signoff`` arcs finds the cell working at 70% of these holds, which stands in ``signoff/pending`` under ``elstak:arcs:DFFR_*``
+   * - 39
+     - minor
+     - Removal has no push-out: RN released up to 1 ns after the clock leaves Q at or below 12 mV, and a run that ends once Q settles cannot see a capture 1.4 ns later.
+     - A removal run passes where Q stays below 10% of VDD until the clock edge plus 1.5 times the ample-margin CLK to Q, and ends there.
+     - the unit test ``removal_passes_below_ten_percent_and_fails_just_past_it_or_short_of_its_end``, and ``run_end``
+   * - 40
+     - minor
+     - The plan's 10 ps figure was low: an 8 ns run of DFFR_S1 took 3.7 to 3.8 s at a 10 ps step, and the constraints take about 7 minutes as short runs.
+     - The figures corrected; the runs use a 50 ps maximum step.
+     - the Budget page, with the measured time of the characterisation, which misses the plan's 12 minutes: ``plan:budget:char``

@@ -14,11 +14,8 @@ pub const FUNCTIONS: [(&str, &str, &str); 3] = [("INV_S1", "Y", "!A"), ("NAND2_S
 
 pub const SUPPLIES: [&str; 2] = ["VDD", "VSS"];
 
-/// Library cells that the characteriser leaves out, with the reason it prints.
-pub const LEFT_OUT: [(&str, &str); 2] = [
-    ("DFFR_S1", "sequential arcs and constraints are not characterised yet"),
-    ("DFFR_N1", "sequential arcs and constraints are not characterised yet"),
-];
+/// The flip-flops, which the characteriser measures as sequential cells.
+pub const FLIP_FLOPS: [&str; 2] = ["DFFR_S1", "DFFR_N1"];
 
 #[derive(Clone, Debug)]
 pub struct CellDef {
@@ -49,7 +46,7 @@ pub fn ports(netlist: &Path, name: &str) -> Result<Vec<String>, Error> {
 pub fn library(extracted: &Path) -> Result<Vec<CellDef>, Error> {
     let mut found = Vec::new();
     for cell in cells::library()? {
-        if LEFT_OUT.iter().any(|(name, _)| *name == cell.name) {
+        if FLIP_FLOPS.contains(&cell.name.as_str()) {
             continue;
         }
         let netlist = extracted.join(format!("{}.spice", cell.name));
@@ -85,6 +82,32 @@ pub fn library(extracted: &Path) -> Result<Vec<CellDef>, Error> {
     Ok(found)
 }
 
+/// A flip-flop of the library as the characteriser sees it.
+#[derive(Clone, Debug)]
+pub struct FlipFlopDef {
+    pub name: String,
+    pub area_um2: f64,
+    pub netlist: PathBuf,
+}
+
+/// The flip-flops of the library, with their netlists under `extracted`, whose ports must be
+/// CLK D RN Q VDD VSS.
+pub fn flip_flops(extracted: &Path) -> Result<Vec<FlipFlopDef>, Error> {
+    let mut found = Vec::new();
+    for cell in cells::library()? {
+        if !FLIP_FLOPS.contains(&cell.name.as_str()) {
+            continue;
+        }
+        let netlist = extracted.join(format!("{}.spice", cell.name));
+        let ports = ports(&netlist, &cell.name)?;
+        if ports.iter().map(String::as_str).ne(crate::flipflop::PORTS) {
+            return Err(Error::new(format!("{}: the netlist's ports {ports:?} are not {:?}", cell.name, crate::flipflop::PORTS)));
+        }
+        found.push(FlipFlopDef { name: cell.name.clone(), area_um2: cell.width() as f64 * ROW_HEIGHT as f64 / 1e6, netlist });
+    }
+    Ok(found)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -105,20 +128,23 @@ mod tests {
     }
 
     #[test]
-    fn every_logic_cell_of_the_library_has_a_function_or_is_left_out() {
+    fn every_logic_cell_of_the_library_has_a_function_or_is_a_flip_flop() {
         for cell in cells::library().unwrap() {
             if matches!(cell.class, CellClass::Core | CellClass::TieHigh) {
                 let known = FUNCTIONS.iter().any(|(name, _, _)| *name == cell.name);
-                let left_out = LEFT_OUT.iter().any(|(name, _)| *name == cell.name);
-                assert!(known != left_out, "{}: function {known}, left out {left_out}", cell.name);
+                let flip_flop = FLIP_FLOPS.contains(&cell.name.as_str());
+                assert!(known != flip_flop, "{}: function {known}, flip-flop {flip_flop}", cell.name);
             }
         }
     }
 
     #[test]
-    fn the_flip_flops_are_left_out_and_every_other_cell_is_taken() {
+    fn the_flip_flops_are_taken_apart_from_every_other_cell() {
         let extracted = Path::new(env!("CARGO_MANIFEST_DIR")).join("../build/extracted");
         let taken: Vec<String> = library(&extracted).unwrap().into_iter().map(|cell| cell.name).collect();
         assert_eq!(taken, ["INV_S1", "NAND2_S1", "TIEHI", "TAP", "FILL"]);
+        let sequential: Vec<String> = flip_flops(&extracted).unwrap().into_iter().map(|cell| cell.name).collect();
+        assert_eq!(sequential, ["DFFR_S1", "DFFR_N1"]);
+        assert!(flip_flops(Path::new("/nonexistent/extracted")).unwrap_err().to_string().contains("DFFR_S1.spice"));
     }
 }

@@ -60,7 +60,7 @@ impl Units {
 }
 
 /// A table group of a timing or internal_power group. `energy` scales values by cap V^2.
-fn lib_table(library: &Group, owner: &Group, kind: &str, energy: bool) -> Result<LibTable, Error> {
+pub fn lib_table(library: &Group, owner: &Group, kind: &str, energy: bool) -> Result<LibTable, Error> {
     let units = Units::of(library)?;
     let group = owner.all(kind).next().ok_or_else(|| Error::new(format!("no {kind} table")))?;
     let template_name = group.args.first().ok_or_else(|| Error::new(format!("{kind} names no template")))?;
@@ -179,6 +179,133 @@ pub fn cell_figures(library: &Group, name: &str) -> Result<CellFigures, Error> {
     Ok(CellFigures { name: name.to_string(), inputs, fo4: fo4s, leakage })
 }
 
+/// A constraint table of a timing group, over data slew (index_1) and clock slew (index_2),
+/// in s, read as a LibTable whose loads are the clock slews.
+fn constraint_table(library: &Group, owner: &Group, kind: &str) -> Result<LibTable, Error> {
+    let units = Units::of(library)?;
+    let group = owner.all(kind).next().ok_or_else(|| Error::new(format!("no {kind} table")))?;
+    let template_name = group.args.first().ok_or_else(|| Error::new(format!("{kind} names no template")))?;
+    let template = library.groups.iter().find(|found| found.kind.ends_with("_template") && found.args.first() == Some(template_name));
+    let index = |name: &str| group.numbers(name).or_else(|error| template.map_or(Err(error), |template| template.numbers(name)));
+    let data: Vec<f64> = index("index_1")?.iter().map(|value| value * units.time).collect();
+    let clock: Vec<f64> = index("index_2")?.iter().map(|value| value * units.time).collect();
+    let values: Vec<f64> = group.numbers("values")?.iter().map(|value| value * units.time).collect();
+    if data.is_empty() || clock.is_empty() || values.len() != data.len() * clock.len() {
+        return Err(Error::new(format!("{kind}: {} values for a {} by {} table", values.len(), data.len(), clock.len())));
+    }
+    let rows = values.chunks(clock.len()).map(<[f64]>::to_vec).collect();
+    Ok(LibTable { grid: Grid { slews: data, loads: clock }, values: Table(rows) })
+}
+
+/// Where the flip-flop figures are read: a 0.1 ns edge on every input.
+pub const FLIP_FLOP_SLEW: f64 = 0.1e-9;
+
+/// The datasheet figures of a flip-flop with clear, whose pins are named CLK, D, the clear
+/// `clear` and Q: CLK's capacitance, CLK to Q into four D pins, setup and hold (the worse of
+/// rising and falling D), the energy of a clock cycle that switches no output, and leakage.
+#[derive(Clone, Debug, PartialEq)]
+pub struct FlipFlopFigures {
+    pub name: String,
+    pub clock_capacitance: f64,
+    pub rise: f64,
+    pub fall: f64,
+    pub setup: f64,
+    pub hold: f64,
+    pub clock_energy: f64,
+    pub leakage: f64,
+}
+
+pub fn flip_flop_figures(library: &Group, name: &str) -> Result<FlipFlopFigures, Error> {
+    let units = Units::of(library)?;
+    let place = |error: Error| Error::new(format!("{name}: {error}"));
+    let cell = library.named("cell", name).ok_or_else(|| Error::new(format!("the library has no cell {name}")))?;
+    let pin = |pin: &str| cell.named("pin", pin).ok_or_else(|| place(Error::new(format!("no pin {pin}"))));
+    let (clock, data, q) = (pin("CLK")?, pin("D")?, pin("Q")?);
+    let timing = |owner: &Group, related: &str, kind: &str| -> Result<Group, Error> {
+        owner
+            .all("timing")
+            .find(|timing| timing.get("related_pin") == Some(related) && timing.get("timing_type") == Some(kind))
+            .cloned()
+            .ok_or_else(|| place(Error::new(format!("no {kind} timing from {related}"))))
+    };
+    let load = 4.0 * data.number("capacitance").map_err(place)? * units.cap;
+    let edge = timing(q, "CLK", "rising_edge")?;
+    let delay = |kind: &str| lib_table(library, &edge, kind, false).and_then(|table| table.at(FLIP_FLOP_SLEW, load)).map_err(place);
+    let worse = |kind: &str| -> Result<f64, Error> {
+        let group = timing(data, "CLK", kind)?;
+        let rise = constraint_table(library, &group, "rise_constraint").and_then(|table| table.at(FLIP_FLOP_SLEW, FLIP_FLOP_SLEW)).map_err(place)?;
+        let fall = constraint_table(library, &group, "fall_constraint").and_then(|table| table.at(FLIP_FLOP_SLEW, FLIP_FLOP_SLEW)).map_err(place)?;
+        Ok(rise.max(fall))
+    };
+    // the first internal power group of CLK: a scalar, or a table over the input's slew
+    let power = clock.all("internal_power").next().ok_or_else(|| place(Error::new("CLK has no internal_power")))?;
+    let energy = |kind: &str| -> Result<f64, Error> {
+        let table = power.all(kind).next().ok_or_else(|| place(Error::new(format!("CLK has no {kind}"))))?;
+        let values = table.numbers("values").map_err(place)?;
+        let value = if values.len() == 1 {
+            values[0]
+        } else {
+            let template = table.args.first().and_then(|name| library.groups.iter().find(|found| found.kind.ends_with("_template") && found.args.first() == Some(name)));
+            let index = table.numbers("index_1").or_else(|error| template.map_or(Err(error), |template| template.numbers("index_1"))).map_err(place)?;
+            let grid = Grid { slews: index.iter().map(|value| value * units.time).collect(), loads: vec![0.0, 1.0] };
+            Table(values.iter().map(|value| vec![*value, *value]).collect()).at(&grid, FLIP_FLOP_SLEW, 0.5).map_err(place)?
+        };
+        Ok(value * units.cap)
+    };
+    Ok(FlipFlopFigures {
+        name: name.to_string(),
+        clock_capacitance: clock.number("capacitance").map_err(place)? * units.cap,
+        rise: delay("cell_rise")?,
+        fall: delay("cell_fall")?,
+        setup: worse("setup_rising")?,
+        hold: worse("hold_rising")?,
+        clock_energy: energy("rise_power")? + energy("fall_power")?,
+        leakage: cell.number("cell_leakage_power").map_err(place)? * units.leakage,
+    })
+}
+
+/// The flip-flops' datasheet table: each at tt and ss beside the kit's flip-flop at its
+/// typical corner.
+pub fn flip_flop_datasheet(typical: &Group, slow: &Group, kit: &Group, pairs: &[(&str, &str)]) -> Result<String, Error> {
+    let header = ["cell", "corner", "CLK fF", "CLK to Q rise ps", "CLK to Q fall ps", "setup ps", "hold ps", "clock energy fJ", "leakage pW"];
+    let mut rows = vec![header.iter().map(|word| word.to_string()).collect::<Vec<_>>()];
+    let mut add = |figures: &FlipFlopFigures, corner: &str| {
+        rows.push(vec![
+            figures.name.clone(),
+            corner.to_string(),
+            cells_of(Some(figures.clock_capacitance), 1e15, 1),
+            cells_of(Some(figures.rise), 1e12, 0),
+            cells_of(Some(figures.fall), 1e12, 0),
+            cells_of(Some(figures.setup), 1e12, 0),
+            cells_of(Some(figures.hold), 1e12, 0),
+            cells_of(Some(figures.clock_energy), 1e15, 1),
+            cells_of(Some(figures.leakage), 1e12, 1),
+        ]);
+    };
+    for (own, theirs) in pairs {
+        add(&flip_flop_figures(typical, own)?, "tt");
+        add(&flip_flop_figures(slow, own)?, "ss");
+        add(&flip_flop_figures(kit, theirs)?, "kit typ");
+    }
+    Ok(rst_table(&rows))
+}
+
+/// A reStructuredText simple table of rows, the first the header.
+fn rst_table(rows: &[Vec<String>]) -> String {
+    let widths: Vec<usize> = (0..rows[0].len()).map(|at| rows.iter().map(|row| row[at].len()).max().unwrap_or(0)).collect();
+    let rule: String = widths.iter().map(|width| "=".repeat(*width)).collect::<Vec<_>>().join("  ");
+    let mut text = format!("{rule}\n");
+    for (at, row) in rows.iter().enumerate() {
+        let line: Vec<String> = row.iter().zip(&widths).map(|(cell, width)| format!("{cell:<width$}")).collect();
+        let _ = writeln!(text, "{}", line.join("  ").trim_end());
+        if at == 0 {
+            let _ = writeln!(text, "{rule}");
+        }
+    }
+    let _ = writeln!(text, "{rule}");
+    text
+}
+
 /// A figure with `decimals` decimals, or with three significant digits where it is below one.
 fn cells_of(value: Option<f64>, scale: f64, decimals: usize) -> String {
     match value {
@@ -230,18 +357,7 @@ pub fn datasheet(typical: &Group, slow: &Group, kit: &Group, pairs: &[(&str, &st
         add(&cell_figures(slow, own)?, "ss");
         add(&cell_figures(kit, theirs)?, "kit typ");
     }
-    let widths: Vec<usize> = (0..header.len()).map(|at| rows.iter().map(|row| row[at].len()).max().unwrap_or(0)).collect();
-    let rule: String = widths.iter().map(|width| "=".repeat(*width)).collect::<Vec<_>>().join("  ");
-    let mut text = format!(".. Generated by `elstak datasheet` from {source}; do not edit.\n\n{rule}\n");
-    for (at, row) in rows.iter().enumerate() {
-        let line: Vec<String> = row.iter().zip(&widths).map(|(cell, width)| format!("{cell:<width$}")).collect();
-        let _ = writeln!(text, "{}", line.join("  ").trim_end());
-        if at == 0 {
-            let _ = writeln!(text, "{rule}");
-        }
-    }
-    let _ = writeln!(text, "{rule}");
-    Ok(text)
+    Ok(format!(".. Generated by `elstak datasheet` from {source}; do not edit.\n\n{}", rst_table(&rows)))
 }
 
 #[cfg(test)]

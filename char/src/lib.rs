@@ -1,6 +1,7 @@
 // Elstak characteriser
 
 pub mod cells;
+pub mod constraint;
 pub mod corner;
 pub mod deck;
 pub mod figures;
@@ -10,6 +11,7 @@ pub mod logic;
 pub mod measure;
 pub mod pool;
 pub mod qcrit;
+pub mod sequential;
 pub mod specify;
 pub mod wave;
 
@@ -100,14 +102,7 @@ fn when(state: &[(String, bool)]) -> String {
 /// out/lib, each with its slowest output edge in words. The ngspice runs stay under
 /// out/char/CORNER/CELL.JOB.
 pub fn characterise(options: &Options) -> Result<Vec<(PathBuf, String)>, Error> {
-    let cells = cells::library(&options.extracted)?;
-    for (name, reason) in cells::LEFT_OUT {
-        println!("{name}: left out of the Liberty files: {reason}");
-    }
     let corners = corner::read_corners(&options.limits)?;
-    let kit = Kit::find(options.pdk_root.as_deref())?;
-    let grid = Grid::library();
-    let spiceinit = kit.spiceinit();
     // a failed run leaves no Liberty of an earlier one behind
     let folder = options.out.join("lib");
     for corner in &corners {
@@ -116,6 +111,11 @@ pub fn characterise(options: &Options) -> Result<Vec<(PathBuf, String)>, Error> 
             std::fs::remove_file(&path).map_err(|error| Error::new(format!("{}: {error}", path.display())))?;
         }
     }
+    let cells = cells::library(&options.extracted)?;
+    let flip_flops = cells::flip_flops(&options.extracted)?;
+    let kit = Kit::find(options.pdk_root.as_deref())?;
+    let grid = Grid::library();
+    let spiceinit = kit.spiceinit();
     let absolute = |path: &Path| std::fs::canonicalize(path).map_err(|error| Error::new(format!("{}: {error}", path.display())));
 
     let mut jobs = Vec::new();
@@ -142,11 +142,40 @@ pub fn characterise(options: &Options) -> Result<Vec<(PathBuf, String)>, Error> 
     }
     pool::run(&jobs, options.workers, &options.ngspice)?;
 
+    // the flip-flops: every task of every flip-flop at every corner, the constraint points first
+    let slews = sequential::constraint_slews(&grid);
+    let subckts = flip_flops
+        .iter()
+        .map(|flop| flipflop::read(&absolute(&flop.netlist)?, &flop.name))
+        .collect::<Result<Vec<_>, Error>>()?;
+    let headers: Vec<String> = corners.iter().map(|corner| corner.header(&kit)).collect();
+    let mut work = Vec::new();
+    for corner in 0..corners.len() {
+        for flop in 0..flip_flops.len() {
+            for task in sequential::tasks(&slews) {
+                work.push((corner, flop, task));
+            }
+        }
+    }
+    work.sort_by_key(|(_, flop, task)| (!matches!(task, sequential::Task::Point { .. }), *flop));
+    let done = pool::map(&work, options.workers, |(corner, flop, task)| {
+        let context = sequential::Context {
+            header: &headers[*corner],
+            spiceinit: &spiceinit,
+            ngspice: &options.ngspice,
+            vdd: corners[*corner].vdd,
+            folder: options.out.join("char").join(&corners[*corner].name).join(&flip_flops[*flop].name),
+            subckt: &subckts[*flop],
+        };
+        sequential::work(&context, task, &grid)
+    })?;
+
     let mut libraries: Vec<Library> = corners
         .iter()
         .map(|corner| Library {
             corner: corner.clone(),
             grid: grid.clone(),
+            constraint_slews: slews.clone(),
             cells: cells
                 .iter()
                 .map(|cell| LibCell {
@@ -160,6 +189,7 @@ pub fn characterise(options: &Options) -> Result<Vec<(PathBuf, String)>, Error> 
                         function: text.clone(),
                         timings: Vec::new(),
                     }),
+                    flip_flop: None,
                 })
                 .collect(),
         })
@@ -229,6 +259,24 @@ pub fn characterise(options: &Options) -> Result<Vec<(PathBuf, String)>, Error> 
         };
         if let Some(output) = libraries[*corner].cells[*cell].output.as_mut() {
             output.timings.push(timing);
+        }
+    }
+
+    for (corner, library) in libraries.iter_mut().enumerate() {
+        for (flop, def) in flip_flops.iter().enumerate() {
+            // a stable sort kept each kind of task in its order
+            let results: Vec<sequential::Done> =
+                work.iter().zip(&done).filter(|((c, f, _), _)| (*c, *f) == (corner, flop)).map(|(_, result)| result.clone()).collect();
+            let tables = sequential::assemble(results, &slews).map_err(|error| Error::new(format!("{} at {}: {error}", def.name, library.corner.name)))?;
+            library.cells.push(LibCell {
+                name: def.name.clone(),
+                kind: liberty::Kind::Logic,
+                area_um2: def.area_um2,
+                leakage: Vec::new(),
+                inputs: Vec::new(),
+                output: None,
+                flip_flop: Some(tables),
+            });
         }
     }
 
@@ -332,9 +380,10 @@ mod tests {
                         fall_energy: flat.clone(),
                     }],
                 }),
+                flip_flop: None,
             })
             .collect();
-        Library { corner, grid, cells }
+        Library { corner, grid, constraint_slews: vec![], cells }
     }
 
     #[test]

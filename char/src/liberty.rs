@@ -7,9 +7,11 @@ use elstak_layout::Error;
 use crate::corner::Corner;
 use crate::logic::Sense;
 use crate::measure::{Grid, Table};
+use crate::sequential::{Check, Tables, CONSTRAINTS};
 
 pub const DELAY_TEMPLATE: &str = "delay_7x7";
 pub const ENERGY_TEMPLATE: &str = "energy_7x7";
+pub const CONSTRAINT_TEMPLATE: &str = "constraint_3x3";
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct InputPin {
@@ -55,11 +57,15 @@ pub struct LibCell {
     pub leakage: Vec<(String, f64)>,
     pub inputs: Vec<InputPin>,
     pub output: Option<OutputPin>,
+    /// a flip-flop's tables, which take the place of `inputs` and `output`
+    pub flip_flop: Option<Tables>,
 }
 
 pub struct Library {
     pub corner: Corner,
     pub grid: Grid,
+    /// the data and clock slews of the constraint tables
+    pub constraint_slews: Vec<f64>,
     pub cells: Vec<LibCell>,
 }
 
@@ -143,11 +149,39 @@ pub fn write(library: &Library) -> String {
         let _ = writeln!(text, "    index_1 (\"{}\");", list(&grid.slews, 1e9));
         let _ = writeln!(text, "    index_2 (\"{}\");\n  }}", list(&grid.loads, 1e12));
     }
+    if library.cells.iter().any(|cell| cell.flip_flop.is_some()) {
+        let _ = writeln!(text, "  lu_table_template ({CONSTRAINT_TEMPLATE}) {{");
+        text += "    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n";
+        let _ = writeln!(text, "    index_1 (\"{}\");", list(&library.constraint_slews, 1e9));
+        let _ = writeln!(text, "    index_2 (\"{}\");\n  }}", list(&library.constraint_slews, 1e9));
+    }
     for cell in &library.cells {
-        write_cell(&mut text, cell, grid);
+        match &cell.flip_flop {
+            Some(tables) => write_flip_flop(&mut text, cell, tables, grid, &library.constraint_slews),
+            None => write_cell(&mut text, cell, grid),
+        }
     }
     text += "}\n";
     text
+}
+
+fn supply_pins(text: &mut String) {
+    text.push_str("    pg_pin (VDD) {\n      voltage_name : VDD;\n      pg_type : primary_power;\n    }\n");
+    text.push_str("    pg_pin (VSS) {\n      voltage_name : VSS;\n      pg_type : primary_ground;\n    }\n");
+}
+
+/// The opening of an input pin's group: direction, supplies, whether it is a clock,
+/// capacitance and max_transition.
+fn input_pin(text: &mut String, name: &str, clock: bool, rise: f64, fall: f64, grid: &Grid) {
+    let _ = writeln!(text, "    pin ({name}) {{");
+    text.push_str("      direction : input;\n      related_power_pin : VDD;\n      related_ground_pin : VSS;\n");
+    if clock {
+        text.push_str("      clock : true;\n");
+    }
+    let _ = writeln!(text, "      capacitance : {};", number(rise.max(fall) * 1e12));
+    let _ = writeln!(text, "      rise_capacitance : {};", number(rise * 1e12));
+    let _ = writeln!(text, "      fall_capacitance : {};", number(fall * 1e12));
+    let _ = writeln!(text, "      max_transition : {};", number(grid.max_transition() * 1e9));
 }
 
 fn write_cell(text: &mut String, cell: &LibCell, grid: &Grid) {
@@ -165,16 +199,9 @@ fn write_cell(text: &mut String, cell: &LibCell, grid: &Grid) {
             let _ = writeln!(text, "    leakage_power () {{\n      when : \"{when}\";\n      value : {};\n    }}", number(watts * 1e12));
         }
     }
-    text.push_str("    pg_pin (VDD) {\n      voltage_name : VDD;\n      pg_type : primary_power;\n    }\n");
-    text.push_str("    pg_pin (VSS) {\n      voltage_name : VSS;\n      pg_type : primary_ground;\n    }\n");
+    supply_pins(text);
     for pin in &cell.inputs {
-        let _ = writeln!(text, "    pin ({}) {{", pin.name);
-        text.push_str("      direction : input;\n      related_power_pin : VDD;\n      related_ground_pin : VSS;\n");
-        let most = pin.rise_capacitance.max(pin.fall_capacitance);
-        let _ = writeln!(text, "      capacitance : {};", number(most * 1e12));
-        let _ = writeln!(text, "      rise_capacitance : {};", number(pin.rise_capacitance * 1e12));
-        let _ = writeln!(text, "      fall_capacitance : {};", number(pin.fall_capacitance * 1e12));
-        let _ = writeln!(text, "      max_transition : {};", number(grid.max_transition() * 1e9));
+        input_pin(text, &pin.name, false, pin.rise_capacitance, pin.fall_capacitance, grid);
         text.push_str("    }\n");
     }
     if let Some(output) = &cell.output {
@@ -207,6 +234,77 @@ fn write_cell(text: &mut String, cell: &LibCell, grid: &Grid) {
         text.push_str("    }\n");
     }
     text.push_str("  }\n");
+}
+
+fn constraint_table(text: &mut String, kind: &str, slews: &[f64], values: &Table, indent: &str) {
+    let _ = writeln!(text, "{indent}{kind} ({CONSTRAINT_TEMPLATE}) {{");
+    let _ = writeln!(text, "{indent}  index_1 (\"{}\");", list(slews, 1e9));
+    let _ = writeln!(text, "{indent}  index_2 (\"{}\");", list(slews, 1e9));
+    let rows: Vec<String> = values.0.iter().map(|row| format!("{indent}    \"{}\"", list(row, 1e9))).collect();
+    let _ = writeln!(text, "{indent}  values ( \\\n{} \\\n{indent}  );", rows.join(", \\\n"));
+    let _ = writeln!(text, "{indent}}}");
+}
+
+/// The constraint table of a check and sense.
+fn constraint(tables: &Tables, check: Check, rises: bool) -> &Table {
+    let at = CONSTRAINTS.iter().position(|&(c, r)| c == check && r == rises).unwrap_or_else(|| unreachable!("every check and sense has a table"));
+    &tables.constraints[at]
+}
+
+/// A flip-flop with clear: CLK, D and RN, Q = IQ, its arcs, constraints, energies and the
+/// leakage of every state.
+fn write_flip_flop(text: &mut String, cell: &LibCell, tables: &Tables, grid: &Grid, slews: &[f64]) {
+    let _ = writeln!(text, "  cell ({}) {{", cell.name);
+    let _ = writeln!(text, "    area : {};", number(cell.area_um2));
+    if !tables.leakage.is_empty() {
+        let mean = tables.leakage.iter().map(|(_, watts)| watts).sum::<f64>() / tables.leakage.len() as f64;
+        let _ = writeln!(text, "    cell_leakage_power : {};", number(mean * 1e12));
+        for (when, watts) in &tables.leakage {
+            let _ = writeln!(text, "    leakage_power () {{\n      when : \"{when}\";\n      value : {};\n    }}", number(watts * 1e12));
+        }
+    }
+    text.push_str("    ff (IQ, IQN) {\n      clocked_on : \"CLK\";\n      next_state : \"D\";\n      clear : \"!RN\";\n    }\n");
+    supply_pins(text);
+    for pin in &tables.pins {
+        input_pin(text, &pin.name, pin.name == "CLK", pin.rise_capacitance, pin.fall_capacitance, grid);
+        let checks: &[(&str, Check)] = match pin.name.as_str() {
+            "D" => &[("setup_rising", Check::Setup), ("hold_rising", Check::Hold)],
+            "RN" => &[("recovery_rising", Check::Recovery), ("removal_rising", Check::Removal)],
+            _ => &[],
+        };
+        for (kind, check) in checks {
+            let _ = writeln!(text, "      timing () {{\n        related_pin : \"CLK\";\n        timing_type : {kind};");
+            constraint_table(text, "rise_constraint", slews, constraint(tables, *check, true), "        ");
+            if pin.name == "D" {
+                constraint_table(text, "fall_constraint", slews, constraint(tables, *check, false), "        ");
+            }
+            text.push_str("      }\n");
+        }
+        text.push_str("      internal_power () {\n");
+        let _ = writeln!(text, "        rise_power (scalar) {{\n          values (\"{}\");\n        }}", number(pin.rise_energy * 1e12));
+        let _ = writeln!(text, "        fall_power (scalar) {{\n          values (\"{}\");\n        }}", number(pin.fall_energy * 1e12));
+        text.push_str("      }\n    }\n");
+    }
+    text.push_str("    pin (Q) {\n      direction : output;\n      related_power_pin : VDD;\n      related_ground_pin : VSS;\n      function : \"IQ\";\n");
+    let _ = writeln!(text, "      max_capacitance : {};", number(grid.max_capacitance() * 1e12));
+    let _ = writeln!(text, "      max_transition : {};", number(grid.max_transition() * 1e9));
+    text.push_str("      timing () {\n        related_pin : \"CLK\";\n        timing_sense : non_unate;\n        timing_type : rising_edge;\n");
+    table(text, "cell_rise", DELAY_TEMPLATE, grid, &tables.clock_rise[0], 1e9, "        ");
+    table(text, "rise_transition", DELAY_TEMPLATE, grid, &tables.clock_rise[1], 1e9, "        ");
+    table(text, "cell_fall", DELAY_TEMPLATE, grid, &tables.clock_fall[0], 1e9, "        ");
+    table(text, "fall_transition", DELAY_TEMPLATE, grid, &tables.clock_fall[1], 1e9, "        ");
+    text.push_str("      }\n");
+    text.push_str("      timing () {\n        related_pin : \"RN\";\n        timing_sense : positive_unate;\n        timing_type : clear;\n");
+    table(text, "cell_fall", DELAY_TEMPLATE, grid, &tables.clear[0], 1e9, "        ");
+    table(text, "fall_transition", DELAY_TEMPLATE, grid, &tables.clear[1], 1e9, "        ");
+    text.push_str("      }\n");
+    text.push_str("      internal_power () {\n        related_pin : \"CLK\";\n");
+    table(text, "rise_power", ENERGY_TEMPLATE, grid, &tables.clock_rise[2], 1e12, "        ");
+    table(text, "fall_power", ENERGY_TEMPLATE, grid, &tables.clock_fall[2], 1e12, "        ");
+    text.push_str("      }\n");
+    text.push_str("      internal_power () {\n        related_pin : \"RN\";\n");
+    table(text, "fall_power", ENERGY_TEMPLATE, grid, &tables.clear[2], 1e12, "        ");
+    text.push_str("      }\n    }\n  }\n");
 }
 
 /// A group of a Liberty file as read: its kind, arguments, simple and complex attributes, and
@@ -447,8 +545,8 @@ mod tests {
 
     fn one_pin(rise: f64, fall: f64) -> String {
         let pin = InputPin { name: "A".into(), rise_capacitance: rise, fall_capacitance: fall };
-        let cell = LibCell { name: "X".into(), kind: Kind::Logic, area_um2: 1.0, leakage: vec![], inputs: vec![pin], output: None };
-        write(&Library { corner: crate::corner::typical(), grid: Grid::library(), cells: vec![cell] })
+        let cell = LibCell { name: "X".into(), kind: Kind::Logic, area_um2: 1.0, leakage: vec![], inputs: vec![pin], output: None, flip_flop: None };
+        write(&Library { corner: crate::corner::typical(), grid: Grid::library(), constraint_slews: vec![], cells: vec![cell] })
     }
 
     #[test]

@@ -234,6 +234,31 @@ pub fn run(jobs: &[Job], workers: usize, ngspice: &str) -> Result<(), Error> {
     Err(Error::new(format!("{} of {} ngspice jobs failed:\n{}", failed.len(), jobs.len(), lines.join("\n"))))
 }
 
+/// Applies `work` to every item over `workers` threads, one item a thread at a time, and
+/// returns the results in the items' order. Every item is worked; the error names each one
+/// that failed.
+pub fn map<I: Sync, T: Send>(items: &[I], workers: usize, work: impl Fn(&I) -> Result<T, Error> + Sync) -> Result<Vec<T>, Error> {
+    let next = AtomicUsize::new(0);
+    let done: Mutex<Vec<(usize, Result<T, Error>)>> = Mutex::new(Vec::new());
+    std::thread::scope(|scope| {
+        for _ in 0..workers.max(1).min(items.len().max(1)) {
+            scope.spawn(|| loop {
+                let at = next.fetch_add(1, Ordering::SeqCst);
+                let Some(item) = items.get(at) else { break };
+                let result = work(item);
+                done.lock().unwrap_or_else(|poison| poison.into_inner()).push((at, result));
+            });
+        }
+    });
+    let mut done = done.into_inner().unwrap_or_else(|poison| poison.into_inner());
+    done.sort_by_key(|(at, _)| *at);
+    let failed: Vec<String> = done.iter().filter_map(|(_, result)| result.as_ref().err().map(|error| error.to_string())).collect();
+    if !failed.is_empty() {
+        return Err(Error::new(format!("{} of {} tasks failed:\n{}", failed.len(), items.len(), failed.join("\n"))));
+    }
+    Ok(done.into_iter().filter_map(|(_, result)| result.ok()).collect())
+}
+
 /// The number of cores this process may use.
 pub fn cores() -> usize {
     std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1)
@@ -297,6 +322,15 @@ mod tests {
             assert_eq!(waiter.join().unwrap(), 0);
         });
         assert_eq!(cores.free(), 1);
+    }
+
+    #[test]
+    fn map_keeps_the_order_and_names_every_failure() {
+        let items: Vec<u32> = (0..20).collect();
+        assert_eq!(map(&items, 3, |item| Ok(item * 2)).unwrap(), items.iter().map(|item| item * 2).collect::<Vec<_>>());
+        let error = map(&items, 3, |item| if item % 7 == 3 { Err(Error::new(format!("item {item}"))) } else { Ok(*item) }).unwrap_err().to_string();
+        assert!(error.starts_with("3 of 20 tasks failed"), "{error}");
+        assert!(error.find("item 3").unwrap() < error.find("item 10").unwrap() && error.find("item 10").unwrap() < error.find("item 17").unwrap(), "{error}");
     }
 
     #[test]

@@ -24,6 +24,8 @@ const SLOW: &str = "lib/elstak_slow_3p30V_125C.lib";
 const KIT_TYPICAL: &str = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
 /// Each characterised cell beside the kit's thin-oxide cell of the same function.
 const KIT_TWINS: [(&str, &str); 3] = [("INV_S1", "sg13g2_inv_1"), ("NAND2_S1", "sg13g2_nand2_1"), ("TIEHI", "sg13g2_tiehi")];
+/// The flip-flops and the kit's flip-flop with clear that the datasheet sets beside them.
+const KIT_FLIP_FLOPS: [(&str, &str); 2] = [("DFFR_S1", "sg13g2_dfrbp_1"), ("DFFR_N1", "sg13g2_dfrbp_1")];
 
 /// Options of both commands, as given.
 #[derive(Debug, Default, PartialEq)]
@@ -179,7 +181,9 @@ fn write_datasheet(args: &[String]) -> Result<(), Error> {
     let slow = read_liberty(Path::new(&values[1]))?;
     let kit = read_liberty(&expand(&values[2])?)?;
     let source = format!("{}, {} and {}", values[0], values[1], values[2]);
-    let text = figures::datasheet(&typical, &slow, &kit, &KIT_TWINS, &source)?;
+    let mut text = figures::datasheet(&typical, &slow, &kit, &KIT_TWINS, &source)?;
+    text += "\n";
+    text += &figures::flip_flop_datasheet(&typical, &slow, &kit, &KIT_FLIP_FLOPS)?;
     write_text(Path::new(&values[3]), &text)?;
     println!("wrote {}", values[3]);
     Ok(())

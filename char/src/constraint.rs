@@ -1,0 +1,118 @@
+// Setup, hold, recovery and removal: the bisection and its judge
+
+use elstak_layout::Error;
+
+/// Each constraint is bisected to this width, in s.
+pub const RESOLUTION: f64 = 1e-12;
+/// A run meets a setup, hold or recovery time where CLK to Q has grown by at most this share
+/// over its value with ample margin.
+pub const PUSH_OUT: f64 = 0.10;
+/// A removal run passes where Q stays below this share of VDD until the clock edge plus
+/// REMOVAL_WAIT times the ample-margin CLK to Q.
+pub const REMOVAL_LEVEL: f64 = 0.10;
+pub const REMOVAL_WAIT: f64 = 1.5;
+/// How far two times may differ and still count as equal, as a share: it keeps a push-out of
+/// exactly 10% on the met side of floating point.
+const SAME: f64 = 1e-9;
+
+/// True where a CLK to Q of `delay` meets the push-out over `ample`; None, a Q that never
+/// crossed, misses.
+pub fn within_push_out(delay: Option<f64>, ample: f64) -> bool {
+    delay.is_some_and(|delay| delay <= ample * (1.0 + PUSH_OUT) * (1.0 + SAME))
+}
+
+/// Asks whether the cell meets its constraint with the data or reset edge at `offset` s from
+/// the clock edge, 50% to 50%. A larger offset leaves more margin.
+pub trait Trial {
+    fn meets(&mut self, offset: f64) -> Result<bool, Error>;
+}
+
+/// The least offset that meets the constraint, to RESOLUTION, between `missed`, which must
+/// miss, and `met`, which must meet. Both ends are run first, so a bracket that does not hold
+/// the constraint is an error, never a value at its end. Returns the met end of the last bracket.
+pub fn bisect(trial: &mut dyn Trial, missed: f64, met: f64) -> Result<f64, Error> {
+    if missed >= met {
+        return Err(Error::new(format!("the bracket {missed:e} to {met:e} s is empty")));
+    }
+    if !trial.meets(met)? {
+        return Err(Error::new(format!("the constraint is not met at the bracket's top, {:.1} ps", met * 1e12)));
+    }
+    if trial.meets(missed)? {
+        return Err(Error::new(format!("the constraint is met at the bracket's bottom, {:.1} ps", missed * 1e12)));
+    }
+    let (mut low, mut high) = (missed, met);
+    while high - low > RESOLUTION * (1.0 + SAME) {
+        let middle = (low + high) / 2.0;
+        if trial.meets(middle)? {
+            high = middle;
+        } else {
+            low = middle;
+        }
+    }
+    Ok(high)
+}
+
+/// The worse of two constraints: the larger, which asks more of the data's timing.
+pub fn worse(a: f64, b: f64) -> f64 {
+    a.max(b)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// Meets from `edge` s on, and counts its runs.
+    struct Step {
+        edge: f64,
+        runs: Vec<f64>,
+    }
+
+    impl Trial for Step {
+        fn meets(&mut self, offset: f64) -> Result<bool, Error> {
+            self.runs.push(offset);
+            Ok(offset >= self.edge)
+        }
+    }
+
+    #[test]
+    fn a_push_out_of_exactly_ten_percent_meets_and_one_of_ten_point_one_misses() {
+        let ample = 612.3e-12;
+        assert!(within_push_out(Some(ample * 1.10), ample));
+        assert!(within_push_out(Some(ample), ample));
+        assert!(!within_push_out(Some(ample * 1.101), ample));
+        assert!(!within_push_out(None, ample));
+    }
+
+    #[test]
+    fn bisects_to_one_ps_and_a_bracket_just_past_it_runs_once_more() {
+        let mut step = Step { edge: 437.25e-12, runs: Vec::new() };
+        let found = bisect(&mut step, -500e-12, 1500e-12).unwrap();
+        assert!(found >= 437.25e-12 && found - 437.25e-12 <= 1e-12, "{found:e}");
+        // 2 ns in halves down to 1 ps: 11 halvings, after the two ends
+        assert_eq!(step.runs.len(), 2 + 11);
+        // a bracket of exactly 1 ps is done after its ends, one of 1.001 ps halves once
+        let mut exact = Step { edge: 0.5e-12, runs: Vec::new() };
+        assert_eq!(bisect(&mut exact, 0.0, 1e-12).unwrap(), 1e-12);
+        assert_eq!(exact.runs.len(), 2);
+        let mut past = Step { edge: 0.6e-12, runs: Vec::new() };
+        bisect(&mut past, 0.0, 1.001e-12).unwrap();
+        assert_eq!(past.runs.len(), 3);
+    }
+
+    #[test]
+    fn a_bracket_that_does_not_hold_the_constraint_is_refused() {
+        let mut late = Step { edge: 2e-9, runs: Vec::new() };
+        assert!(bisect(&mut late, 0.0, 1e-9).unwrap_err().to_string().contains("not met at the bracket's top"));
+        let mut early = Step { edge: -1e-9, runs: Vec::new() };
+        assert!(bisect(&mut early, 0.0, 1e-9).unwrap_err().to_string().contains("met at the bracket's bottom"));
+        assert!(bisect(&mut early, 1e-9, 1e-9).is_err());
+    }
+
+    #[test]
+    fn the_worse_constraint_wins_in_either_order() {
+        assert_eq!(worse(-59.5e-12, 102.0e-12), 102.0e-12);
+        assert_eq!(worse(102.0e-12, -59.5e-12), 102.0e-12);
+        assert_eq!(worse(-93.8e-12, -59.5e-12), -59.5e-12);
+        assert_eq!(worse(-59.5e-12, -93.8e-12), -59.5e-12);
+    }
+}

@@ -14,7 +14,7 @@ which writes build/gds/CELL.gds, build/lef/CELL.lef and build/lef/site.lef. Run 
 
     make test
 
-which extracts the cells (`signoff extract`), characterises them at tt and ss (`elstak char`, 49 s on 2 cores in CI run 1dbaadb), regenerates the views made from the committed Liberty (`elstak specify`, `elstak datasheet`), extracts DFFR_S1 with its stack_short fault for the own test of that fault (`make stack-short`), runs the pin-access test (`make pin-access`: OpenROAD's pin access and detailed router on one instance of every row cell in each orientation, and the test's bad-input cases), and runs the own tests, the template probes (`signoff run signoff/probe.toml` on the drawn checks only) and then `signoff run signoff/elstak.toml`, and fails when any of them fails. The probes are two cells that are not in the library, CINV_S1 and TGMUX_S1, drawn to put the split gate contacts and the router's Metal2 jumpers through the kit's DRC and LVS before a library cell needs them.
+which extracts the cells (`signoff extract`), characterises them at tt and ss (`elstak char`; the flip-flops' constraint bisections make this the longest stage, see doc/budget.rst), regenerates the views made from the committed Liberty (`elstak specify`, `elstak datasheet`), extracts DFFR_S1 with its stack_short fault for the own test of that fault (`make stack-short`), runs the pin-access test (`make pin-access`: OpenROAD's pin access and detailed router on one instance of every row cell in each orientation, and the test's bad-input cases), and runs the own tests, the template probes (`signoff run signoff/probe.toml` on the drawn checks only) and then `signoff run signoff/elstak.toml`, and fails when any of them fails. The probes are two cells that are not in the library, CINV_S1 and TGMUX_S1, drawn to put the split gate contacts and the router's Metal2 jumpers through the kit's DRC and LVS before a library cell needs them.
 
 ## Sign-off
 
@@ -69,4 +69,4 @@ The critical-charge bench strikes every node of DFFR_N1 and DFFR_S1 in four stat
 
 It strikes no pair above 1 pC: a pair that holds at 1 pC reads "> 1 pC". It writes each pair's outcome to OUT/CORNER/qcrit.txt and every strike to OUT/CORNER/strikes.txt.
 
-`elstak char` runs as many ngspice processes as there are cores (or N), each with one thread, in run folders under build/char, and writes build/lib/*.lib only when every run has been measured. After a layout or characteriser change, `make lef` and `make lib` copy the rebuilt abstracts, Liberty, Verilog models and datasheet table over the committed ones, which `signoff`'s rebuilt check compares.
+`elstak char` runs as many ngspice processes as there are cores (or N), each with one thread, in run folders under build/char, and writes build/lib/*.lib only when every run has been measured. It measures DFFR_N1 and DFFR_S1 as sequential cells: CLK to Q and RN to Q tables, setup, hold, recovery and removal bisected to 1 ps from snapshots of a real clock cycle, pin capacitance, input energy and the leakage of every state (doc/cells.rst, "Flip-flop timing"). After a layout or characteriser change, `make lef` and `make lib` copy the rebuilt abstracts, Liberty, Verilog models and datasheet table over the committed ones, which `signoff`'s rebuilt check compares.
