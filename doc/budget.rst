@@ -28,25 +28,28 @@ CI run 45c1344     the same on commit 45c1344, 2026-12-21, with the critical-cha
                    held to 1 pC and the clock-node test
 CI run 5e61b19     the same on commit 5e61b19, 2026-12-21, with the pin-access test and the
                    flip-flops re-routed to keep every pin's access point
+CI run c2bb642     the same on commit c2bb642, 2026-12-21, with the flip-flops characterised
 =================  ==========================================================================
 
 Stage times
 -----------
 
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================
-Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb    CI run 4ae4a37    CI run d179223    CI run e0422a9    CI run 45c1344    CI run 5e61b19
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================
-install and engine build        5 min        68 s              82 s              89 s              109 s             76 s              105 s             119 s             96 s
-draw all cells                  10 s         below 1 s         below 1 s         below 1 s         below 1 s         6 s               7 s               8 s               4 s
-``signoff extract``             1 min        not built         not built         not timed         4 s               4 s               5 s               5 s               4 s
-characterisation, 2 corners     4 min        not built         not built         49 s              58 s              49 s              64 s              66 s              56 s
-stack-short extraction          none set     not built         not built         not built         not built         112 s             102 s             113 s             93 s
-pin-access test                 none set     not built         not built         not built         not built         not built         not built         not built         105 s
-own tests                       5 min        part of the next  7 s               25 s              102 s             198 s             227 s             281 s             217 s
-template probes                 none set     not built         24 s              34 s              40 s              31 s              35 s              33 s              35 s
-``signoff run``                 31 min       36 s              38 s              57 s              359 s             444 s             719 s             726 s             839 s
-total                           30 min       104 s             151 s             258 s             674 s             921 s             1294 s            1387 s            1553 s
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================
+Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb    CI run 4ae4a37    CI run d179223    CI run e0422a9    CI run 45c1344    CI run 5e61b19    CI run c2bb642
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================
+install and engine build        5 min        68 s              82 s              89 s              109 s             76 s              105 s             119 s             96 s              115 s
+draw all cells                  10 s         below 1 s         below 1 s         below 1 s         below 1 s         6 s               7 s               8 s               4 s               5 s
+``signoff extract``             1 min        not built         not built         not timed         4 s               4 s               5 s               5 s               4 s               5 s
+characterisation, 2 corners     12 min       not built         not built         49 s              58 s              49 s              64 s              66 s              56 s              1153 s
+stack-short extraction          none set     not built         not built         not built         not built         112 s             102 s             113 s             93 s              97 s
+pin-access test                 none set     not built         not built         not built         not built         not built         not built         not built         105 s             106 s
+own tests                       5 min        part of the next  7 s               25 s              102 s             198 s             227 s             281 s             217 s             268 s
+template probes                 none set     not built         24 s              34 s              40 s              31 s              35 s              33 s              35 s              31 s
+``signoff run``                 31 min       36 s              38 s              57 s              359 s             444 s             719 s             726 s             839 s             1071 s
+total                           45 min       104 s             151 s             258 s             674 s             921 s             1294 s            1387 s            1553 s            2955 s
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================
+
+CI run c2bb642 characterises the flip-flops. Its characterisation took 1153 s (19 minutes) against the 12 minutes of the budget, and the whole run 2955 s (49 minutes) against 45; both misses stand in ``signoff/pending`` (``plan:budget:char``). Its ``signoff run`` took 1071 s: arcs took 645 s, because it now simulates the flip-flops' tables and constraints, and logic 419 s, faults 425 s and spec 359 s ran beside it on the two cores. The machine ran nothing else during the run.
 
 CI run 5e61b19 adds the pin-access test (``make pin-access``: its bad-input cases, then OpenROAD's pin access and detailed router on one instance of every row cell in four orientations), which took 105 s. Its "draw all cells" stage took 4 s against 8 s, because the router now finds the shapes near a wire by their position instead of reading every shape of the cell, and draws the same cells: on the same engine, with and without that lookup, every GDS and LEF came out byte-identical. Drawn alone on one core (``taskset -c 5 target/release/elstak library``, three times on the machine of CI run 5e61b19 while that run held two other cores), the library took 3.25 to 3.60 s, against the budget's 10 s; the engine of commit 4e16192, timed once the same day with ``taskset -c 3``, took 7.56 s. Its ``signoff run`` took 839 s, against 726 s in CI run 45c1344: logic 449 s, arcs 436 s, spec 409 s and faults 388 s ran side by side on the two cores, and the machine ran other work on its other cores. The total of 1553 s (26 minutes) is within the 30 minutes.
 

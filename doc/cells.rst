@@ -217,6 +217,6 @@ The figures of the Elstak cells come from the Liberty files that CI run 1dbaadb 
 
 INV_S1's FO4 delay is 8.3 times the kit inverter's on the rising edge and 6.6 times on the falling edge. Its input takes 3.8 times the charge and its internal energy per transition is 18 times as large. Three things add up to this. The thick-oxide devices are 0.45 um long against 0.13 um, each stack halves the drive, and the energy scales with (3.3 / 1.2)\ :sup:`2` = 7.6. At ss the delays grow by 38% (rise) and 42% (fall), and the leakage grows by two orders. At both corners it stays below the kit inverter's 63 pW.
 
-The flip-flops are slower than sg13g2_dfrbp_1 by a larger factor than the inverter: DFFR_S1's CLK to Q is 6.7 times the kit's rising and 6.0 times falling at tt, and DFFR_N1's 2.2 and 1.8 times. Setup is 632 ps for DFFR_S1 and 140 ps for DFFR_N1 against the kit's 126 ps. The holds are not comparable: the kit's -41 ps comes from its own definition, and Elstak's are measured with D arriving at the setup value, which makes them long (696 and 242 ps). A clock cycle that switches no output costs DFFR_S1 856 fJ, 28 times the kit's, because its clocks drive about twice as many thick-oxide gates as DFFR_N1's (488 fJ), at 3.3 V. Leakage at tt is 2.3 pW for DFFR_S1 and 4.1 pW for DFFR_N1, against the kit's 567 pW. These figures come from the Liberty files committed with the flip-flops' characterisation (see the Budget page for the run).
+The flip-flops are slower than sg13g2_dfrbp_1 by a larger factor than the inverter: DFFR_S1's CLK to Q is 6.7 times the kit's rising and 6.0 times falling at tt, and DFFR_N1's 2.2 and 1.8 times. Setup is 632 ps for DFFR_S1 and 140 ps for DFFR_N1 against the kit's 126 ps. The holds are not comparable: the kit's -41 ps comes from its own definition, and Elstak's are measured with D arriving at the setup value, which makes them long (696 and 242 ps). A clock cycle that switches no output costs DFFR_S1 856 fJ, 28 times the kit's, because its clocks drive about twice as many thick-oxide gates as DFFR_N1's (488 fJ), at 3.3 V. Leakage at tt is 2.3 pW for DFFR_S1 and 4.1 pW for DFFR_N1, against the kit's 567 pW. These figures come from the Liberty files of commit c2bb642, which CI run c2bb642 characterised again and found within 1% of them.
 
 Two own tests check these figures against the transistors (``char/tests/second.rs``; the figures below are what they printed on a clean clone of commit 1dbaadb with ``cargo test -- --nocapture``). INV_S1's table delay into 200 fF from a 20 ps input, 1032 ps falling and 1646 ps rising at tt, lies within 4% of the load's charge from VDD to VDD/2 over the stack's measured on-current (332 uA NMOS, 206 uA PMOS). A chain of INV_S1 in ngspice, each stage driving four, gives FO4 delays of 558 ps rising and 401 ps falling, within 8% of the figures above. Both bounds are tight enough to catch a factor of two or a swapped edge, because the edges differ by 39%.

@@ -1,10 +1,9 @@
 // Flip-flop runs: the sources of a clock history, snapshots of every net, and runs from them
 
 use std::fmt::Write;
+use std::path::Path;
 
 use elstak_layout::Error;
-
-use std::path::Path;
 
 use crate::constraint::{self, within_push_out, Trial, PUSH_OUT, REMOVAL_LEVEL, REMOVAL_WAIT};
 use crate::flipflop::{self, Subckt};
@@ -110,7 +109,8 @@ impl History {
     }
 }
 
-/// The most a run may step, s: a 50 ps step moves a constraint by at most 0.4 ps against 10 ps.
+/// The most a run may step, s. The plan's sixth review measured a constraint at most 0.4 ps
+/// apart with this step and with 10 ps.
 pub const MAX_STEP: f64 = 50e-12;
 
 /// A deck of a flip-flop at the top level, with its nets as they are named in the netlist,
