@@ -498,22 +498,27 @@ pub fn constraint_point(context: &Context, data_slew: f64, clock_slew: f64) -> R
         let runs = &mut sessions[family_of(&point)];
         runs.point = point.clone();
         runs.setup = setup;
-        let (missed, mut met) = point.bracket(setup);
-        let value = loop {
-            match constraint::bisect(runs, missed, met) {
-                // a return that starts as the arriving edge ends, the earliest that the runs
-                // place, already holds: the hold is at most that
-                Err(error) if *check == Check::Hold && error.to_string().contains("met at the bracket's bottom") => break missed,
-                // a later return moves no edge before the snapshot, so the top can grow
-                Err(error) if *check == Check::Hold && error.to_string().contains("not met at the bracket's top") && met - missed < HOLD_MOST => {
-                    met = missed + 2.0 * (met - missed);
-                }
-                result => break result.map_err(|error| Error::new(format!("{place}: {name}: {error}")))?,
-            }
-        };
-        found.push(value);
+        found.push(bisect_check(runs, &point, setup).map_err(|error| Error::new(format!("{place}: {name}: {error}")))?);
     }
     Ok(found)
+}
+
+/// Bisects one constraint of a point with `trial`, which runs the point's history with
+/// `setup` placing a hold's arriving edge.
+pub fn bisect_check(trial: &mut dyn Trial, point: &Point, setup: f64) -> Result<f64, Error> {
+    let (missed, mut met) = point.bracket(setup);
+    loop {
+        match constraint::bisect(trial, missed, met) {
+            // a return that starts as the arriving edge ends, the earliest that the runs
+            // place, already holds: the hold is at most that
+            Err(error) if point.check == Check::Hold && error.to_string().contains("met at the bracket's bottom") => return Ok(missed),
+            // a later return moves no edge before the snapshot, so the top can grow
+            Err(error) if point.check == Check::Hold && error.to_string().contains("not met at the bracket's top") && met - missed < HOLD_MOST => {
+                met = missed + 2.0 * (met - missed);
+            }
+            result => return result,
+        }
+    }
 }
 
 /// The constraints of a point, in the order that `constraint_point` returns them: setup
