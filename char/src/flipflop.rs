@@ -230,21 +230,24 @@ fn pwl(changes: &[(f64, bool)], vdd: f64) -> String {
     format!("pwl({})", points.join(" "))
 }
 
+/// The solver's relative tolerance in the function and critical-charge benches.
+pub const TIGHT: f64 = 1e-4;
+
 /// The start of a deck: a title, the models, the flip-flop's body at the top level with its
-/// ports as nets, the supplies and the solver's options.
-pub fn top_level(title: &str, header: &str, subckt: &Subckt, vdd: f64) -> String {
+/// ports as nets, the supplies and the solver's options with `reltol`.
+pub fn top_level(title: &str, header: &str, subckt: &Subckt, vdd: f64, reltol: f64) -> String {
     let mut deck = format!("* {title}\n{header}\n");
     for line in &subckt.body {
         deck += line;
         deck.push('\n');
     }
-    let _ = writeln!(deck, "v_vdd VDD 0 {vdd}\nv_vss VSS 0 0\n.option method=gear reltol=1e-4");
+    let _ = writeln!(deck, "v_vdd VDD 0 {vdd}\nv_vss VSS 0 0\n.option method=gear reltol={reltol:e}");
     deck
 }
 
 /// The deck of the function bench: the inputs from sources, Q loaded with 10 fF.
 pub fn function_deck(header: &str, subckt: &Subckt, vdd: f64) -> String {
-    let mut deck = top_level(&format!("elstak function bench: {}", subckt.name), header, subckt, vdd);
+    let mut deck = top_level(&format!("elstak function bench: {}", subckt.name), header, subckt, vdd, TIGHT);
     deck += "c_q Q 0 10f\n";
     for (pin, changes) in stimulus() {
         let _ = writeln!(deck, "v_{} {pin} 0 {}", pin.to_lowercase(), pwl(&changes, vdd));

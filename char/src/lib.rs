@@ -10,6 +10,7 @@ pub mod liberty;
 pub mod logic;
 pub mod measure;
 pub mod pool;
+pub mod pulse;
 pub mod qcrit;
 pub mod sequential;
 pub mod specify;
@@ -167,7 +168,7 @@ pub fn characterise(options: &Options) -> Result<Vec<(PathBuf, String)>, Error> 
             folder: options.out.join("char").join(&corners[*corner].name).join(&flip_flops[*flop].name),
             subckt: &subckts[*flop],
         };
-        sequential::work(&context, task, &grid)
+        sequential::work(&context, task, &grid, &slews)
     })?;
 
     let mut libraries: Vec<Library> = corners

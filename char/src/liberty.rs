@@ -12,6 +12,7 @@ use crate::sequential::{Check, Tables, CONSTRAINTS};
 pub const DELAY_TEMPLATE: &str = "delay_7x7";
 pub const ENERGY_TEMPLATE: &str = "energy_7x7";
 pub const CONSTRAINT_TEMPLATE: &str = "constraint_3x3";
+pub const WIDTH_TEMPLATE: &str = "width_3";
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct InputPin {
@@ -154,6 +155,8 @@ pub fn write(library: &Library) -> String {
         text += "    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n";
         let _ = writeln!(text, "    index_1 (\"{}\");", list(&library.constraint_slews, 1e9));
         let _ = writeln!(text, "    index_2 (\"{}\");\n  }}", list(&library.constraint_slews, 1e9));
+        let _ = writeln!(text, "  lu_table_template ({WIDTH_TEMPLATE}) {{\n    variable_1 : constrained_pin_transition;");
+        let _ = writeln!(text, "    index_1 (\"{}\");\n  }}", list(&library.constraint_slews, 1e9));
     }
     for cell in &library.cells {
         match &cell.flip_flop {
@@ -272,6 +275,21 @@ fn write_flip_flop(text: &mut String, cell: &LibCell, tables: &Tables, grid: &Gr
             "RN" => &[("recovery_rising", Check::Recovery), ("removal_rising", Check::Removal)],
             _ => &[],
         };
+        // least pulse widths: rise_constraint for a high pulse, fall_constraint for a low one
+        let widths: &[(&str, &Vec<f64>)] = match pin.name.as_str() {
+            "CLK" => &[("rise_constraint", &tables.widths.clock_high), ("fall_constraint", &tables.widths.clock_low)],
+            "RN" => &[("fall_constraint", &tables.widths.clear_low)],
+            _ => &[],
+        };
+        if !widths.is_empty() {
+            let _ = writeln!(text, "      timing () {{\n        related_pin : \"{}\";\n        timing_type : min_pulse_width;", pin.name);
+            for (kind, values) in widths {
+                let _ = writeln!(text, "        {kind} ({WIDTH_TEMPLATE}) {{");
+                let _ = writeln!(text, "          index_1 (\"{}\");", list(slews, 1e9));
+                let _ = writeln!(text, "          values (\"{}\");\n        }}", list(values, 1e9));
+            }
+            text.push_str("      }\n");
+        }
         for (kind, check) in checks {
             let _ = writeln!(text, "      timing () {{\n        related_pin : \"CLK\";\n        timing_type : {kind};");
             constraint_table(text, "rise_constraint", slews, constraint(tables, *check, true), "        ");

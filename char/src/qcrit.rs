@@ -184,7 +184,7 @@ pub fn nets(subckt: &Subckt) -> Vec<String> {
 /// The deck that settles all four states: D stored and clocked in at 1 ns, CLK low again at
 /// 3 ns for the low states, D turned over at 2.5 ns, each net printed at 6 ns.
 pub fn settle_deck(header: &str, subckt: &Subckt, vdd: f64) -> String {
-    let mut deck = flipflop::top_level(&format!("elstak qcrit: {} settled in four states", subckt.name), header, subckt, vdd);
+    let mut deck = flipflop::top_level(&format!("elstak qcrit: {} settled in four states", subckt.name), header, subckt, vdd, flipflop::TIGHT);
     deck += "v_clk CLK 0 0\nv_d D 0 0\n";
     let _ = writeln!(deck, "v_rn RN 0 {vdd}\n.control");
     let nets = nets(subckt);
@@ -232,7 +232,7 @@ pub fn strike_deck(header: &str, subckt: &Subckt, vdd: f64, pair: &Pair, levels:
     }
     let state = STATES[pair.state];
     let title = format!("elstak qcrit: {} {} struck {}, {}", subckt.name, pair.node.name, if pair.down { "down" } else { "up" }, state.words());
-    let mut deck = flipflop::top_level(&title, header, subckt, vdd);
+    let mut deck = flipflop::top_level(&title, header, subckt, vdd, flipflop::TIGHT);
     let level = |high: bool| if high { vdd } else { 0.0 };
     let _ = writeln!(deck, "v_clk CLK 0 {}\nv_d D 0 {}\nv_rn RN 0 {vdd}", level(state.clock_high), level(!state.stored));
     let node = &pair.node.name;

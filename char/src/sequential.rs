@@ -9,6 +9,7 @@ use crate::constraint::{self, within_push_out, Trial, PUSH_OUT, REMOVAL_LEVEL, R
 use crate::flipflop::{self, Subckt};
 use crate::measure::{self, ramp, Edge, Grid, Probes, Table};
 use crate::pool::{self, Interactive};
+use crate::pulse::{self, Pulse, Widths, PULSES};
 use crate::qcrit::nets;
 use crate::wave::Wave;
 
@@ -79,7 +80,7 @@ impl Source {
     }
 
     /// The level at `at`, outside any edge.
-    fn level_before(&self, at: f64) -> bool {
+    pub fn level_before(&self, at: f64) -> bool {
         self.high ^ (self.spans().filter(|(_, end)| *end <= at).count() % 2 == 1)
     }
 }
@@ -109,6 +110,10 @@ impl History {
     }
 }
 
+/// The solver's relative tolerance in the characterisation runs, as `signoff` simulates them
+/// again. CLK to Q of DFFR_S1 moved by 0.02 ps against 1e-4, with a third fewer iterations.
+pub const RELTOL: f64 = 1e-3;
+
 /// The most a run may step, s. The plan's sixth review measured a constraint at most 0.4 ps
 /// apart with this step and with 10 ps.
 pub const MAX_STEP: f64 = 50e-12;
@@ -117,7 +122,7 @@ pub const MAX_STEP: f64 = 50e-12;
 /// the three input sources and Q's load, ready for `alter` and `tran` in its control block.
 /// `start` gives every net's level at the run's start, from a snapshot, as .ic.
 pub fn deck(title: &str, header: &str, subckt: &Subckt, vdd: f64, start: Option<&[f64]>) -> Result<String, Error> {
-    let mut deck = flipflop::top_level(title, header, subckt, vdd);
+    let mut deck = flipflop::top_level(title, header, subckt, vdd, RELTOL);
     deck += "v_clk CLK 0 pwl(0 0 1 0)\nv_d D 0 pwl(0 0 1 0)\n";
     let _ = writeln!(deck, "v_rn RN 0 pwl(0 {vdd} 1 {vdd})\nc_load Q 0 1f");
     if let Some(levels) = start {
@@ -844,7 +849,7 @@ pub const LEAK_HOLD: f64 = 10e-3;
 /// states of DFFR_S1 at ss; the run keeps the state.
 pub fn leakage_deck(header: &str, subckt: &Subckt, vdd: f64, state: &State, levels: &[f64]) -> Result<String, Error> {
     let title = format!("elstak char: {} leakage, {}", subckt.name, state.when());
-    let mut text = flipflop::top_level(&title, header, subckt, vdd);
+    let mut text = flipflop::top_level(&title, header, subckt, vdd, flipflop::TIGHT);
     let volts = |high: bool| if high { vdd } else { 0.0 };
     let _ = writeln!(text, "v_clk CLK 0 {}\nv_d D 0 {}\nv_rn RN 0 {}", volts(state.clk), volts(state.d), volts(state.rn));
     let names = nets(subckt);
@@ -901,6 +906,7 @@ pub enum Task {
     Arc(Arc),
     Pins,
     Point { data_slew: f64, clock_slew: f64 },
+    Pulse(Pulse),
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -908,6 +914,7 @@ pub enum Done {
     Arc([Table; 3]),
     Pins { pins: Vec<PinFigures>, leakage: Vec<(String, f64)> },
     Point(Vec<f64>),
+    Pulse(Pulse, Vec<f64>),
 }
 
 /// The tasks of one flip-flop at one corner, on the constraint slews `slews`.
@@ -919,11 +926,12 @@ pub fn tasks(slews: &[f64]) -> Vec<Task> {
             found.push(Task::Point { data_slew, clock_slew });
         }
     }
+    found.extend(PULSES.iter().map(|pulse| Task::Pulse(*pulse)));
     found
 }
 
-/// Runs one task.
-pub fn work(context: &Context, task: &Task, grid: &Grid) -> Result<Done, Error> {
+/// Runs one task; pulses are bisected at the constraint slews `slews`.
+pub fn work(context: &Context, task: &Task, grid: &Grid, slews: &[f64]) -> Result<Done, Error> {
     let job = |folder: &str, deck: String| pool::Job { folder: context.folder.join(folder), deck, spiceinit: context.spiceinit.to_string() };
     let name = &context.subckt.name;
     match task {
@@ -978,6 +986,7 @@ pub fn work(context: &Context, task: &Task, grid: &Grid) -> Result<Done, Error> 
             Ok(Done::Pins { pins: figures, leakage })
         }
         Task::Point { data_slew, clock_slew } => Ok(Done::Point(constraint_point(context, *data_slew, *clock_slew)?)),
+        Task::Pulse(pulse) => Ok(Done::Pulse(*pulse, pulse::widths(context, pulse, slews)?)),
     }
 }
 
@@ -992,6 +1001,8 @@ pub struct Tables {
     pub constraints: Vec<Table>,
     pub pins: Vec<PinFigures>,
     pub leakage: Vec<(String, f64)>,
+    /// least widths of CLK high, CLK low and RN low at the constraint slews
+    pub widths: Widths,
 }
 
 /// The clear at each point of the grid in its slowest side state: the delay, transition and
@@ -1020,12 +1031,18 @@ pub fn assemble(done: Vec<Done>, slews: &[f64]) -> Result<Tables, Error> {
     let mut arcs = Vec::new();
     let mut points = Vec::new();
     let mut pins = None;
+    let mut pulses = Vec::new();
     for item in done {
         match item {
             Done::Arc(tables) => arcs.push(tables),
             Done::Pins { pins: figures, leakage } => pins = Some((figures, leakage)),
             Done::Point(values) => points.push(values),
+            Done::Pulse(pulse, values) => pulses.push((pulse, values)),
         }
+    }
+    let widths = pulse::assemble(&pulses)?;
+    if widths.clock_high.len() != slews.len() {
+        return Err(Error::new(format!("pulse widths at {} slews, not {}", widths.clock_high.len(), slews.len())));
     }
     let (pins, leakage) = pins.ok_or_else(|| Error::new("no pins task"))?;
     if arcs.len() != Arc::ALL.len() || points.len() != slews.len() * slews.len() || points.iter().any(|values| values.len() != CONSTRAINTS.len()) {
@@ -1037,7 +1054,7 @@ pub fn assemble(done: Vec<Done>, slews: &[f64]) -> Result<Tables, Error> {
     let mut arcs = arcs.into_iter();
     let (Some(clock_rise), Some(clock_fall)) = (arcs.next(), arcs.next()) else { return Err(Error::new("the CLK to Q arcs are missing")) };
     let clear = slowest(&arcs.collect::<Vec<_>>())?;
-    Ok(Tables { clock_rise, clock_fall, clear, constraints, pins, leakage })
+    Ok(Tables { clock_rise, clock_fall, clear, constraints, pins, leakage, widths })
 }
 
 #[cfg(test)]

@@ -46,9 +46,20 @@ fn middle(group: &Group, kind: &str) -> Result<f64, Error> {
     Ok(values[(side / 2) * side + side / 2])
 }
 
+/// The value of a least-width table at the middle of its index, in the library's time unit.
+fn middle_width(group: &Group, kind: &str) -> Result<f64, Error> {
+    let table = group.all(kind).next().ok_or_else(|| Error::new(format!("no {kind} table")))?;
+    let values = table.numbers("values")?;
+    if values.len() != table.numbers("index_1")?.len() || values.is_empty() {
+        return Err(Error::new(format!("{kind}: {} values for its index", values.len())));
+    }
+    Ok(values[values.len() / 2])
+}
+
 /// The specify block of a flip-flop with clear: CLK to Q and RN to Q at the library's second
 /// slew into four D pins, then $setup and $hold of D against the rising CLK and $recovery and
-/// $removal of RN, each the worse of its tables at the middle of the constraint index.
+/// $removal of RN, each the worse of its tables at the middle of the constraint index, and
+/// $width of CLK high, CLK low and RN low at the middle of theirs.
 pub fn flip_flop_block(library: &Group, cell: &str, source: &str) -> Result<String, Error> {
     let place = |error: Error| Error::new(format!("{cell}: {error}"));
     let units = Units::of(library).map_err(place)?;
@@ -77,10 +88,15 @@ pub fn flip_flop_block(library: &Group, cell: &str, source: &str) -> Result<Stri
         }
         Ok(worst * units.time)
     };
+    let width = |owner: &Group, related: &str, kind: &str| -> Result<f64, Error> {
+        let group = timing(owner, related, "min_pulse_width").map_err(place)?;
+        Ok(middle_width(group, kind).map_err(place)? * units.time)
+    };
+    let clk = pin("CLK")?;
     let ns = |seconds: f64| format!("{:.3}", seconds * 1e9);
     let lines = [
         format!("  // Specify block {BEGIN} from {source}: CLK to Q and RN to Q in ns at a 0.1 ns edge into four D pins,"),
-        "  // and the worse of each constraint's tables at the middle of its index; do not edit.".to_string(),
+        "  // the worse of each constraint's tables and each least width at the middle of its index; do not edit.".to_string(),
         "  specify".to_string(),
         format!("    (posedge CLK => (Q +: D)) = ({}, {});", ns(rise), ns(fall)),
         format!("    (negedge RN => (Q +: 1'b0)) = ({}, {});", ns(cleared), ns(cleared)),
@@ -88,6 +104,9 @@ pub fn flip_flop_block(library: &Group, cell: &str, source: &str) -> Result<Stri
         format!("    $hold(posedge CLK, D, {});", ns(limit(d, "hold_rising")?)),
         format!("    $recovery(posedge RN, posedge CLK, {});", ns(limit(rn, "recovery_rising")?)),
         format!("    $removal(posedge RN, posedge CLK, {});", ns(limit(rn, "removal_rising")?)),
+        format!("    $width(posedge CLK, {});", ns(width(clk, "CLK", "rise_constraint")?)),
+        format!("    $width(negedge CLK, {});", ns(width(clk, "CLK", "fall_constraint")?)),
+        format!("    $width(negedge RN, {});", ns(width(rn, "RN", "fall_constraint")?)),
         "  endspecify".to_string(),
         format!("  // {END}"),
     ];

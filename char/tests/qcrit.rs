@@ -99,7 +99,7 @@ fn dffr_n1_slave_node_against_a_hand_calculation() {
     let level = |high: bool| if high { vdd } else { 0.0 };
     let held = STATES[state];
     let nodeset: Vec<String> = names.iter().zip(levels).map(|(net, volts)| format!("v({net})={volts:.6}")).collect();
-    let top = |title: &str| flipflop::top_level(title, &header, &subckt, vdd);
+    let top = |title: &str| flipflop::top_level(title, &header, &subckt, vdd, flipflop::TIGHT);
     let deck = top("hand calculation of SA") + &format!(
         "v_clk CLK 0 {}\nv_d D 0 {}\nv_rn RN 0 {vdd}\n\
          i_ac 0 SA dc 0 ac 1\n.nodeset {}\n.control\nac lin 1 1e9 1e9\nlet elstak_c_0 = imag(1/v(SA))/(2*pi*1e9)\nprint elstak_c_0\n.endc\n.end\n",
