@@ -40,7 +40,12 @@ pub fn bisect(trial: &mut dyn Trial, missed: f64, met: f64) -> Result<f64, Error
     if trial.meets(missed)? {
         return Err(Error::new(format!("the constraint is met at the bracket's bottom, {:.1} ps", missed * 1e12)));
     }
-    let (mut low, mut high) = (missed, met);
+    narrow(trial, missed, met)
+}
+
+/// Halves a bracket whose `low` end misses and whose `high` end meets down to RESOLUTION, and
+/// returns its met end.
+fn narrow(trial: &mut dyn Trial, mut low: f64, mut high: f64) -> Result<f64, Error> {
     while high - low > RESOLUTION * (1.0 + SAME) {
         let middle = (low + high) / 2.0;
         if trial.meets(middle)? {
@@ -50,6 +55,43 @@ pub fn bisect(trial: &mut dyn Trial, missed: f64, met: f64) -> Result<f64, Error
         }
     }
     Ok(high)
+}
+
+/// As `bisect`, from a bracket of `spread` on either side of `guess`. An end that does not hold
+/// moves out by a doubling step until it does, never past `missed` or `met`; an end of those
+/// that does not hold is the same error as in `bisect`.
+pub fn bisect_near(trial: &mut dyn Trial, guess: f64, spread: f64, missed: f64, met: f64) -> Result<f64, Error> {
+    if missed >= met || spread <= 0.0 {
+        return Err(Error::new(format!("the bracket {missed:e} to {met:e} s around {guess:e} s is empty")));
+    }
+    let mut high = (guess + spread).clamp(missed, met);
+    let mut low = (guess - spread).clamp(missed, met);
+    let mut step = spread;
+
+    // raise the top until it meets; a top that misses is a bottom
+    let mut low_missed = false;
+    while !trial.meets(high)? {
+        if high >= met {
+            return Err(Error::new(format!("the constraint is not met at the bracket's top, {:.1} ps", met * 1e12)));
+        }
+        (low, low_missed) = (high, true);
+        step *= 2.0;
+        high = (high + step).min(met);
+    }
+
+    // lower the bottom until it misses
+    while !low_missed {
+        if low < high && !trial.meets(low)? {
+            break;
+        }
+        if low <= missed {
+            return Err(Error::new(format!("the constraint is met at the bracket's bottom, {:.1} ps", missed * 1e12)));
+        }
+        high = high.min(low);
+        step *= 2.0;
+        low = (low - step).max(missed);
+    }
+    narrow(trial, low, high)
 }
 
 /// The worse of two constraints: the larger, which asks more of the data's timing.
@@ -106,6 +148,37 @@ mod tests {
         let mut early = Step { edge: -1e-9, runs: Vec::new() };
         assert!(bisect(&mut early, 0.0, 1e-9).unwrap_err().to_string().contains("met at the bracket's bottom"));
         assert!(bisect(&mut early, 1e-9, 1e-9).is_err());
+    }
+
+    #[test]
+    fn a_bracket_near_a_guess_ends_within_one_ps_of_the_edge_wherever_the_guess_stands() {
+        let edge = -612.37e-12;
+        for guess in [edge, edge + 3e-12, edge - 40e-12, edge + 400e-12, edge - 2e-9, 5e-9, -5e-9] {
+            let mut trial = Step { edge, runs: Vec::new() };
+            let found = bisect_near(&mut trial, guess, 16e-12, -3e-9, 2e-9).unwrap();
+            assert!(found >= edge && found - edge <= RESOLUTION * (1.0 + SAME), "guess {guess:e}: {found:e}");
+            let mut full = Step { edge, runs: Vec::new() };
+            let wide = bisect(&mut full, -3e-9, 2e-9).unwrap();
+            assert!((found - wide).abs() <= RESOLUTION, "guess {guess:e}: {found:e} against {wide:e}");
+        }
+        let mut near = Step { edge, runs: Vec::new() };
+        bisect_near(&mut near, edge + 3e-12, 16e-12, -3e-9, 2e-9).unwrap();
+        let mut full = Step { edge, runs: Vec::new() };
+        bisect(&mut full, -3e-9, 2e-9).unwrap();
+        assert!(near.runs.len() < full.runs.len() / 2 + 2, "{} runs near the guess against {}", near.runs.len(), full.runs.len());
+    }
+
+    #[test]
+    fn a_bracket_near_a_guess_that_cannot_hold_is_refused() {
+        let mut never = Step { edge: 3e-9, runs: Vec::new() };
+        let error = bisect_near(&mut never, 0.0, 16e-12, -3e-9, 2e-9).unwrap_err().to_string();
+        assert!(error.contains("not met at the bracket's top"), "{error}");
+        let mut always = Step { edge: -4e-9, runs: Vec::new() };
+        let error = bisect_near(&mut always, 0.0, 16e-12, -3e-9, 2e-9).unwrap_err().to_string();
+        assert!(error.contains("met at the bracket's bottom"), "{error}");
+        let mut any = Step { edge: 0.0, runs: Vec::new() };
+        assert!(bisect_near(&mut any, 0.0, 16e-12, 1e-9, 1e-9).is_err());
+        assert!(bisect_near(&mut any, 0.0, 0.0, -1e-9, 1e-9).is_err());
     }
 
     #[test]

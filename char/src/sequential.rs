@@ -110,9 +110,10 @@ impl History {
     }
 }
 
-/// The solver's relative tolerance in the characterisation runs, as `signoff` simulates them
-/// again. CLK to Q of DFFR_S1 moved by 0.02 ps against 1e-4, with a third fewer iterations.
-pub const RELTOL: f64 = 1e-3;
+/// The solver's relative tolerance in the runs of a bisection, which read only a 50% crossing.
+/// CLK to Q of DFFR_S1 moved by 0.02 ps against 1e-4, with a third fewer iterations; a
+/// table's transitions need 1e-4 (flipflop::TIGHT), because 20% to 80% of Q moved by 8%.
+pub const BISECTION_RELTOL: f64 = 1e-3;
 
 /// The most a run may step, s. The plan's sixth review measured a constraint at most 0.4 ps
 /// apart with this step and with 10 ps.
@@ -121,8 +122,8 @@ pub const MAX_STEP: f64 = 50e-12;
 /// A deck of a flip-flop at the top level, with its nets as they are named in the netlist,
 /// the three input sources and Q's load, ready for `alter` and `tran` in its control block.
 /// `start` gives every net's level at the run's start, from a snapshot, as .ic.
-pub fn deck(title: &str, header: &str, subckt: &Subckt, vdd: f64, start: Option<&[f64]>) -> Result<String, Error> {
-    let mut deck = flipflop::top_level(title, header, subckt, vdd, RELTOL);
+pub fn deck(title: &str, header: &str, subckt: &Subckt, vdd: f64, reltol: f64, start: Option<&[f64]>) -> Result<String, Error> {
+    let mut deck = flipflop::top_level(title, header, subckt, vdd, reltol);
     deck += "v_clk CLK 0 pwl(0 0 1 0)\nv_d D 0 pwl(0 0 1 0)\n";
     let _ = writeln!(deck, "v_rn RN 0 pwl(0 {vdd} 1 {vdd})\nc_load Q 0 1f");
     if let Some(levels) = start {
@@ -372,22 +373,28 @@ fn ample_point(point: &Point) -> Point {
     }
 }
 
-/// The batch deck of one family of points: the snapshot at `at` of the history that its
-/// points share up to there, then the ample run.
-pub fn settle_deck(header: &str, subckt: &Subckt, vdd: f64, point: &Point, at: f64) -> Result<String, Error> {
-    let title = format!("elstak char: {} {} settled", subckt.name, point.check.words());
-    let mut text = deck(&title, header, subckt, vdd, None)?;
+/// The batch deck of families of points, each a family's point and snapshot time: for the
+/// K-th, the snapshot of the history that its points share up to there, keyed sK, then its
+/// ample run into `ample_file(K)`.
+pub fn settle_deck(header: &str, subckt: &Subckt, vdd: f64, families: &[(Point, f64)]) -> Result<String, Error> {
+    let title = format!("elstak char: {} constraint families settled", subckt.name);
+    let mut text = deck(&title, header, subckt, vdd, BISECTION_RELTOL, None)?;
     text += ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=10\n";
-    let mut lines = snapshot_lines(subckt, &point.history(None, 0.0, CONSTRAINT_LOAD), vdd, at, "s")?;
-    let (_, _, edge) = point.clock_times();
-    lines.extend(wave_lines(&ample_history(point), vdd, 0.0, edge + 3e-9 + point.clock_ramp(), AMPLE)?);
-    text += &lines.join("\n");
-    text += "\n.endc\n.end\n";
+    for (at, (point, snapshot)) in families.iter().enumerate() {
+        let mut lines = snapshot_lines(subckt, &point.history(None, 0.0, CONSTRAINT_LOAD), vdd, *snapshot, &format!("s{at}"))?;
+        let (_, _, edge) = point.clock_times();
+        lines.extend(wave_lines(&ample_history(point), vdd, 0.0, edge + 3e-9 + point.clock_ramp(), &ample_file(at))?);
+        text += &lines.join("\n");
+        text.push('\n');
+    }
+    text += ".endc\n.end\n";
     Ok(text)
 }
 
-/// The ample run's waveform file.
-pub const AMPLE: &str = "ample.txt";
+/// The waveform file of a family's ample run.
+pub fn ample_file(family: usize) -> String {
+    format!("ample{family}.txt")
+}
 
 /// The ample-margin CLK to Q from a point's settle run; a Q that does not switch is an error.
 pub fn ample_clock_to_q(wave: &Wave, point: &Point, vdd: f64) -> Result<f64, Error> {
@@ -413,7 +420,7 @@ pub struct Runs {
 impl Runs {
     pub fn start(folder: &Path, header: &str, spiceinit: &str, ngspice: &str, subckt: &Subckt, levels: &[f64], point: &Point, shift: f64, setup: f64, ample: f64, vdd: f64) -> Result<Runs, Error> {
         let title = format!("elstak char: {} {} from a snapshot", subckt.name, point.check.words());
-        let text = deck(&title, header, subckt, vdd, Some(levels))? + ".end\n";
+        let text = deck(&title, header, subckt, vdd, BISECTION_RELTOL, Some(levels))? + ".end\n";
         let mut process = Interactive::start(folder, &text, spiceinit, ngspice)?;
         process.command(&["set wr_singlescale".to_string(), "set wr_vecnames".to_string(), "set numdgt=10".to_string()])?;
         Ok(Runs { process, point: point.clone(), shift, setup, ample, vdd, folder: folder.to_path_buf(), trials: Vec::new() })
@@ -474,19 +481,22 @@ pub fn constraint_point(context: &Context, data_slew: f64, clock_slew: f64) -> R
     let place = format!("{} at data slew {:.3} ns, clock slew {:.3} ns", context.subckt.name, data_slew * 1e9, clock_slew * 1e9);
     let here = |error: Error| Error::new(format!("{place}: {error}"));
     let folder = context.folder.join(format!("d{:.0}_c{:.0}", data_slew * 1e12, clock_slew * 1e12));
+    let families = families(data_slew, clock_slew);
+    let job = pool::Job { folder: folder.join("settle"), deck: settle_deck(context.header, context.subckt, context.vdd, &families)?, spiceinit: context.spiceinit.to_string() };
+    pool::run_one(&job, context.ngspice).map_err(here)?;
+    let log = pool::read(&job.folder, pool::LOG)?;
     let mut settled = Vec::new();
-    for (at, (point, shift)) in families(data_slew, clock_slew).iter().enumerate() {
-        let job = pool::Job { folder: folder.join(format!("settle{at}")), deck: settle_deck(context.header, context.subckt, context.vdd, point, *shift)?, spiceinit: context.spiceinit.to_string() };
-        pool::run_one(&job, context.ngspice).map_err(here)?;
-        let levels = measure::printed(&pool::read(&job.folder, pool::LOG)?, "s", nets(context.subckt).len()).map_err(here)?;
-        let place = job.folder.join(AMPLE).display().to_string();
-        let wave = Wave::parse(&pool::read(&job.folder, AMPLE)?, &place)?;
+    for (at, (point, shift)) in families.iter().enumerate() {
+        let levels = measure::printed(&log, &format!("s{at}"), nets(context.subckt).len()).map_err(here)?;
+        let file = ample_file(at);
+        let place = job.folder.join(&file).display().to_string();
+        let wave = Wave::parse(&pool::read(&job.folder, &file)?, &place)?;
         let ample = ample_clock_to_q(&wave, point, context.vdd).map_err(|error| Error::new(format!("{place}: {error}")))?;
         settled.push((levels, *shift, ample));
     }
     // one ngspice for each family, which its checks share
     let mut sessions = Vec::new();
-    for (at, ((point, _), (levels, shift, ample))) in families(data_slew, clock_slew).iter().zip(&settled).enumerate() {
+    for (at, ((point, _), (levels, shift, ample))) in families.iter().zip(&settled).enumerate() {
         let runs = Runs::start(&folder.join(format!("runs{at}")), context.header, context.spiceinit, context.ngspice, context.subckt, levels, point, *shift, 0.0, *ample, context.vdd)
             .map_err(here)?;
         sessions.push(runs);
@@ -503,22 +513,35 @@ pub fn constraint_point(context: &Context, data_slew: f64, clock_slew: f64) -> R
         let runs = &mut sessions[family_of(&point)];
         runs.point = point.clone();
         runs.setup = setup;
-        found.push(bisect_check(runs, &point, setup).map_err(|error| Error::new(format!("{place}: {name}: {error}")))?);
+        // removal mirrors recovery closely, which narrows its bracket
+        let guess = match check {
+            Check::Removal => Some(-found[2]),
+            _ => None,
+        };
+        found.push(bisect_check(runs, &point, setup, guess).map_err(|error| Error::new(format!("{place}: {name}: {error}")))?);
     }
     Ok(found)
 }
 
+/// How far on either side of a guess a bisection's first bracket reaches.
+pub const GUESS_SPREAD: f64 = 16e-12;
+
 /// Bisects one constraint of a point with `trial`, which runs the point's history with
-/// `setup` placing a hold's arriving edge.
-pub fn bisect_check(trial: &mut dyn Trial, point: &Point, setup: f64) -> Result<f64, Error> {
+/// `setup` placing a hold's arriving edge; a `guess` starts the bracket near it.
+pub fn bisect_check(trial: &mut dyn Trial, point: &Point, setup: f64, guess: Option<f64>) -> Result<f64, Error> {
+    let hold = point.check == Check::Hold;
     let (missed, mut met) = point.bracket(setup);
     loop {
-        match constraint::bisect(trial, missed, met) {
+        let result = match guess {
+            Some(guess) => constraint::bisect_near(trial, guess, GUESS_SPREAD, missed, if hold { missed + HOLD_MOST } else { met }),
+            None => constraint::bisect(trial, missed, met),
+        };
+        match result {
             // a return that starts as the arriving edge ends, the earliest that the runs
             // place, already holds: the hold is at most that
-            Err(error) if point.check == Check::Hold && error.to_string().contains("met at the bracket's bottom") => return Ok(missed),
+            Err(error) if hold && error.to_string().contains("met at the bracket's bottom") => return Ok(missed),
             // a later return moves no edge before the snapshot, so the top can grow
-            Err(error) if point.check == Check::Hold && error.to_string().contains("not met at the bracket's top") && met - missed < HOLD_MOST => {
+            Err(error) if hold && guess.is_none() && error.to_string().contains("not met at the bracket's top") && met - missed < HOLD_MOST => {
                 met = missed + 2.0 * (met - missed);
             }
             result => return result,
@@ -633,7 +656,7 @@ pub const EDGE_START: f64 = 20e-12;
 /// The deck that takes the snapshots of `arcs`, one after another, keyed by the arc.
 pub fn arc_settle_deck(header: &str, subckt: &Subckt, vdd: f64, arcs: &[Arc]) -> Result<String, Error> {
     let title = format!("elstak char: {} arcs settled", subckt.name);
-    let mut text = deck(&title, header, subckt, vdd, None)?;
+    let mut text = deck(&title, header, subckt, vdd, flipflop::TIGHT, None)?;
     text += ".control\n";
     for arc in arcs {
         let (history, at) = arc.settle();
@@ -648,7 +671,7 @@ pub fn arc_settle_deck(header: &str, subckt: &Subckt, vdd: f64, arcs: &[Arc]) ->
 /// written to s{slew}_l{load}.txt.
 pub fn arc_deck(header: &str, subckt: &Subckt, vdd: f64, arc: &Arc, levels: &[f64], grid: &Grid) -> Result<String, Error> {
     let title = format!("elstak char: {} {} to Q, {}", subckt.name, arc.input(), arc.key());
-    let mut text = deck(&title, header, subckt, vdd, Some(levels))?;
+    let mut text = deck(&title, header, subckt, vdd, flipflop::TIGHT, Some(levels))?;
     text += ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=10\n";
     for (slew_at, &slew) in grid.slews.iter().enumerate() {
         for (load_at, &load) in grid.loads.iter().enumerate() {
@@ -827,7 +850,7 @@ pub const LEAK_SETTLE: f64 = 10e-9;
 /// keyed l{K} in the order of State::all.
 pub fn leak_settle_deck(header: &str, subckt: &Subckt, vdd: f64) -> Result<String, Error> {
     let title = format!("elstak char: {} leakage states set", subckt.name);
-    let mut text = deck(&title, header, subckt, vdd, None)?;
+    let mut text = deck(&title, header, subckt, vdd, flipflop::TIGHT, None)?;
     text += ".control\n";
     for (at, state) in State::all().iter().enumerate() {
         text += &snapshot_lines(subckt, &state.history(), vdd, LEAK_SETTLE, &format!("l{at}"))?.join("\n");
@@ -878,7 +901,7 @@ pub fn read_leakage(log: &str, state: &State, vdd: f64) -> Result<f64, Error> {
 /// The batch deck of a flip-flop's pins at one corner: the pin runs, written to pin{K}.txt.
 pub fn pins_deck(header: &str, subckt: &Subckt, vdd: f64) -> Result<String, Error> {
     let title = format!("elstak char: {} pins", subckt.name);
-    let mut text = deck(&title, header, subckt, vdd, None)?;
+    let mut text = deck(&title, header, subckt, vdd, flipflop::TIGHT, None)?;
     text += ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=10\n";
     for (at, run) in pin_runs().iter().enumerate() {
         text += &wave_lines(&run.history, vdd, 0.0, run.end, &format!("pin{at}.txt"))?.join("\n");
@@ -904,6 +927,7 @@ pub struct PinFigures {
 #[derive(Clone, Debug, PartialEq)]
 pub enum Task {
     Arc(Arc),
+    Clear,
     Pins,
     Point { data_slew: f64, clock_slew: f64 },
     Pulse(Pulse),
@@ -912,6 +936,7 @@ pub enum Task {
 #[derive(Clone, Debug, PartialEq)]
 pub enum Done {
     Arc([Table; 3]),
+    Clear([Table; 3]),
     Pins { pins: Vec<PinFigures>, leakage: Vec<(String, f64)> },
     Point(Vec<f64>),
     Pulse(Pulse, Vec<f64>),
@@ -919,7 +944,8 @@ pub enum Done {
 
 /// The tasks of one flip-flop at one corner, on the constraint slews `slews`.
 pub fn tasks(slews: &[f64]) -> Vec<Task> {
-    let mut found: Vec<Task> = Arc::ALL.iter().map(|arc| Task::Arc(*arc)).collect();
+    let mut found: Vec<Task> = Arc::ALL.iter().filter(|arc| matches!(arc, Arc::Clock { .. })).map(|arc| Task::Arc(*arc)).collect();
+    found.push(Task::Clear);
     found.push(Task::Pins);
     for &data_slew in slews {
         for &clock_slew in slews {
@@ -944,6 +970,7 @@ pub fn work(context: &Context, task: &Task, grid: &Grid, slews: &[f64]) -> Resul
             pool::run_one(&runs, context.ngspice)?;
             Ok(Done::Arc(measure_arc(&runs.folder, arc, grid, context.vdd, name)?))
         }
+        Task::Clear => Ok(Done::Clear(clear_tables(context, grid)?)),
         Task::Pins => {
             let pins = job("pins", pins_deck(context.header, context.subckt, context.vdd)?);
             pool::run_one(&pins, context.ngspice)?;
@@ -990,6 +1017,63 @@ pub fn work(context: &Context, task: &Task, grid: &Grid, slews: &[f64]) -> Resul
     }
 }
 
+/// Share by which one side state of the clear must be the slowest at every corner of the grid
+/// for its table alone to stand for the clear.
+pub const SIDE_MARGIN: f64 = 0.05;
+
+/// The side state whose delay is the greatest by SIDE_MARGIN at every point of the tables of
+/// `delays`, one table a side state, or None where no one is.
+pub fn slowest_side(delays: &[Table]) -> Option<usize> {
+    let first = delays.first()?;
+    let points: Vec<(usize, usize)> = (0..first.0.len()).flat_map(|row| (0..first.0[row].len()).map(move |column| (row, column))).collect();
+    let at = |side: usize, (row, column): (usize, usize)| delays[side].0.get(row).and_then(|values| values.get(column)).copied();
+    (0..delays.len()).find(|&side| {
+        points.iter().all(|&point| {
+            let Some(own) = at(side, point) else { return false };
+            (0..delays.len()).filter(|&other| other != side).all(|other| at(other, point).is_some_and(|delay| own >= delay * (1.0 + SIDE_MARGIN)))
+        })
+    })
+}
+
+/// The clear's tables: each side state runs at the four corners of the grid, and the one that
+/// is slowest there by SIDE_MARGIN runs the whole grid; where none is, every side state runs
+/// it and each point takes its slowest.
+pub fn clear_tables(context: &Context, grid: &Grid) -> Result<[Table; 3], Error> {
+    let job = |folder: &str, deck: String| pool::Job { folder: context.folder.join(folder), deck, spiceinit: context.spiceinit.to_string() };
+    let (header, subckt, vdd, name) = (context.header, context.subckt, context.vdd, &context.subckt.name);
+    let sides: Vec<Arc> = Arc::ALL.iter().copied().filter(|arc| matches!(arc, Arc::Clear { .. })).collect();
+
+    // settle every side state
+    let settle = job("clear.settle", arc_settle_deck(header, subckt, vdd, &sides)?);
+    pool::run_one(&settle, context.ngspice)?;
+    let log = pool::read(&settle.folder, pool::LOG)?;
+    let mut levels = Vec::new();
+    for arc in &sides {
+        levels.push(measure::printed(&log, &arc.key(), nets(subckt).len()).map_err(|error| Error::new(format!("{}: {error}", settle.folder.display())))?);
+    }
+
+    // run each at the corners of the grid
+    let (slews, loads) = (&grid.slews, &grid.loads);
+    let corners = Grid { slews: vec![slews[0], slews[slews.len() - 1]], loads: vec![loads[0], loads[loads.len() - 1]] };
+    let mut delays = Vec::new();
+    for (arc, levels) in sides.iter().zip(&levels) {
+        let probe = job(&format!("{}.corners", arc.key()), arc_deck(header, subckt, vdd, arc, levels, &corners)?);
+        pool::run_one(&probe, context.ngspice)?;
+        let [delay, _, _] = measure_arc(&probe.folder, arc, &corners, vdd, name)?;
+        delays.push(delay);
+    }
+
+    // tabulate the slowest, or every side state
+    let chosen: Vec<usize> = slowest_side(&delays).map_or_else(|| (0..sides.len()).collect(), |side| vec![side]);
+    let mut tables = Vec::new();
+    for &side in &chosen {
+        let runs = job(&sides[side].key(), arc_deck(header, subckt, vdd, &sides[side], &levels[side], grid)?);
+        pool::run_one(&runs, context.ngspice)?;
+        tables.push(measure_arc(&runs.folder, &sides[side], grid, vdd, name)?);
+    }
+    slowest(&tables)
+}
+
 /// A flip-flop's tables at one corner, from its tasks' results in the order of `tasks`.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Tables {
@@ -1031,10 +1115,12 @@ pub fn assemble(done: Vec<Done>, slews: &[f64]) -> Result<Tables, Error> {
     let mut arcs = Vec::new();
     let mut points = Vec::new();
     let mut pins = None;
+    let mut clear = None;
     let mut pulses = Vec::new();
     for item in done {
         match item {
             Done::Arc(tables) => arcs.push(tables),
+            Done::Clear(tables) => clear = Some(tables),
             Done::Pins { pins: figures, leakage } => pins = Some((figures, leakage)),
             Done::Point(values) => points.push(values),
             Done::Pulse(pulse, values) => pulses.push((pulse, values)),
@@ -1045,15 +1131,15 @@ pub fn assemble(done: Vec<Done>, slews: &[f64]) -> Result<Tables, Error> {
         return Err(Error::new(format!("pulse widths at {} slews, not {}", widths.clock_high.len(), slews.len())));
     }
     let (pins, leakage) = pins.ok_or_else(|| Error::new("no pins task"))?;
-    if arcs.len() != Arc::ALL.len() || points.len() != slews.len() * slews.len() || points.iter().any(|values| values.len() != CONSTRAINTS.len()) {
-        return Err(Error::new(format!("{} arcs and {} constraint points, not {} and {}", arcs.len(), points.len(), Arc::ALL.len(), slews.len() * slews.len())));
+    let clear = clear.ok_or_else(|| Error::new("the clear arc is missing"))?;
+    if arcs.len() != 2 || points.len() != slews.len() * slews.len() || points.iter().any(|values| values.len() != CONSTRAINTS.len()) {
+        return Err(Error::new(format!("{} CLK to Q arcs and {} constraint points, not 2 and {}", arcs.len(), points.len(), slews.len() * slews.len())));
     }
     let constraints = (0..CONSTRAINTS.len())
         .map(|at| Table(points.chunks(slews.len()).map(|row| row.iter().map(|values| values[at]).collect()).collect()))
         .collect();
     let mut arcs = arcs.into_iter();
     let (Some(clock_rise), Some(clock_fall)) = (arcs.next(), arcs.next()) else { return Err(Error::new("the CLK to Q arcs are missing")) };
-    let clear = slowest(&arcs.collect::<Vec<_>>())?;
     Ok(Tables { clock_rise, clock_fall, clear, constraints, pins, leakage, widths })
 }
 
@@ -1170,6 +1256,22 @@ mod tests {
             assert!(before(&held.history(Some(held.bracket(setup).1), setup, 1e-15)), "{check:?} {rises}");
             assert!(held.history(Some(held.bracket(setup).1), setup, 1e-15).alters(3.3, *at).is_ok(), "{check:?} {rises}: an edge before the snapshot");
         }
+    }
+
+    #[test]
+    fn one_side_state_stands_for_the_clear_only_where_it_is_slowest_by_the_margin_at_every_corner() {
+        let table = |scale: f64| Table(vec![vec![1.0e-9 * scale, 1.5e-9 * scale], vec![2.0e-9 * scale, 3.0e-9 * scale]]);
+        let fast = table(1.0);
+        assert_eq!(slowest_side(&[fast.clone(), table(1.0501), fast.clone()]), Some(1));
+        assert_eq!(slowest_side(&[table(1.0501), fast.clone(), fast.clone()]), Some(0));
+        assert_eq!(slowest_side(&[fast.clone(), fast.clone(), table(1.0499)]), None);
+        let mut mixed = table(1.2);
+        mixed.0[1][0] = 2.0e-9 * 1.04;
+        assert_eq!(slowest_side(&[fast.clone(), mixed, fast.clone()]), None);
+        let mut short = table(1.2);
+        short.0[1].pop();
+        assert_eq!(slowest_side(&[fast.clone(), short]), None);
+        assert_eq!(slowest_side(&[]), None);
     }
 
     #[test]
