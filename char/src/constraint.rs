@@ -45,7 +45,7 @@ pub fn bisect(trial: &mut dyn Trial, missed: f64, met: f64) -> Result<f64, Error
 
 /// Halves a bracket whose `low` end misses and whose `high` end meets down to RESOLUTION, and
 /// returns its met end.
-fn narrow(trial: &mut dyn Trial, mut low: f64, mut high: f64) -> Result<f64, Error> {
+pub fn narrow(trial: &mut dyn Trial, mut low: f64, mut high: f64) -> Result<f64, Error> {
     while high - low > RESOLUTION * (1.0 + SAME) {
         let middle = (low + high) / 2.0;
         if trial.meets(middle)? {

@@ -213,19 +213,21 @@ impl Trial for PulseRuns {
 }
 
 /// Bisects a pulse's least width at one slew. The narrowest pulse that the runs place has
-/// its two ramps touching; where that one already meets, the width is that.
+/// its two ramps touching, and it runs first: where it meets, the width is that. The top
+/// doubles from PULSE_TOP until it meets, up to PULSE_MOST.
 pub fn bisect_width(trial: &mut dyn Trial, slew: f64) -> Result<f64, Error> {
-    let missed = ramp(slew);
-    let mut met = missed + PULSE_TOP;
-    loop {
-        match constraint::bisect(trial, missed, met) {
-            Err(error) if error.to_string().contains("met at the bracket's bottom") => return Ok(missed),
-            Err(error) if error.to_string().contains("not met at the bracket's top") && met - missed < PULSE_MOST => {
-                met = missed + 2.0 * (met - missed);
-            }
-            result => return result,
-        }
+    let narrowest = ramp(slew);
+    if trial.meets(narrowest)? {
+        return Ok(narrowest);
     }
+    let mut met = narrowest + PULSE_TOP;
+    while !trial.meets(met)? {
+        if met - narrowest >= PULSE_MOST {
+            return Err(Error::new(format!("the pulse is not met at {:.1} ps", met * 1e12)));
+        }
+        met = narrowest + 2.0 * (met - narrowest);
+    }
+    constraint::narrow(trial, narrowest, met)
 }
 
 /// The deck that takes a pulse's snapshot.
@@ -375,6 +377,9 @@ mod tests {
         assert!(found >= 700.4e-12 && found - 700.4e-12 <= constraint::RESOLUTION * 1.000001, "{found:e}");
         let mut trial = Step { edge: 0.0, runs: 0 };
         assert_eq!(bisect_width(&mut trial, slew).unwrap(), ramp(slew));
+        assert_eq!(trial.runs, 1);
+        let mut trial = Step { edge: ramp(slew) + PULSE_MOST, runs: 0 };
+        assert_eq!(bisect_width(&mut trial, slew).unwrap(), ramp(slew) + PULSE_MOST);
         let mut trial = Step { edge: ramp(slew) + 5e-9, runs: 0 };
         let found = bisect_width(&mut trial, slew).unwrap();
         assert!((found - trial.edge).abs() <= constraint::RESOLUTION * 1.000001, "{found:e}");

@@ -337,13 +337,16 @@ pub fn judge(wave: &Wave, point: &Point, shift: f64, vdd: f64, ample: f64) -> Re
     }
 }
 
-/// Where a point's runs end: past the push-out for a run that meets, at REMOVAL_WAIT times
-/// the ample CLK to Q for removal.
+/// Time that a run lasts past the latest Q crossing that meets.
+pub const RUN_GUARD: f64 = 10e-12;
+
+/// Where a point's runs end: just past the push-out, which is all that the judge reads, or at
+/// REMOVAL_WAIT times the ample CLK to Q for removal.
 pub fn run_end(point: &Point, ample: f64) -> f64 {
     let (_, _, edge) = point.clock_times();
     match point.check {
         Check::Removal => edge + REMOVAL_WAIT * ample,
-        _ => edge + point.clock_ramp() / 2.0 + (1.0 + 2.0 * PUSH_OUT) * ample,
+        _ => edge + (1.0 + PUSH_OUT) * ample + RUN_GUARD,
     }
 }
 
@@ -383,13 +386,17 @@ pub fn settle_deck(header: &str, subckt: &Subckt, vdd: f64, families: &[(Point, 
     for (at, (point, snapshot)) in families.iter().enumerate() {
         let mut lines = snapshot_lines(subckt, &point.history(None, 0.0, CONSTRAINT_LOAD), vdd, *snapshot, &format!("s{at}"))?;
         let (_, _, edge) = point.clock_times();
-        lines.extend(wave_lines(&ample_history(point), vdd, 0.0, edge + 3e-9 + point.clock_ramp(), &ample_file(at))?);
+        lines.extend(wave_lines(&ample_history(point), vdd, 0.0, edge + AMPLE_WAIT, &ample_file(at))?);
         text += &lines.join("\n");
         text.push('\n');
     }
     text += ".endc\n.end\n";
     Ok(text)
 }
+
+/// How long an ample run lasts past its clock edge's 50% point: CLK to Q of DFFR_S1 with ample
+/// margin is at most 2.6 ns at ss and 10 fF, and a Q that has not crossed by then is an error.
+pub const AMPLE_WAIT: f64 = 4e-9;
 
 /// The waveform file of a family's ample run.
 pub fn ample_file(family: usize) -> String {
@@ -1225,6 +1232,26 @@ mod tests {
         let no_q = Wave::parse(" time v(clk)\n 0 0\n 1e-8 3.3\n", "no q").unwrap();
         assert!(judge(&no_q, &point, 0.0, 3.3, 1e-9).is_err());
         assert!(Wave::parse(" time v(q) v(clk)\n 0 0 0\n 1e-9 0\n", "garbled").is_err());
+    }
+
+    #[test]
+    fn a_run_lasts_past_a_q_that_meets_at_exactly_the_push_out() {
+        let point = Point { check: Check::Setup, rises: true, data_slew: 0.02e-9, clock_slew: 4e-9 };
+        let (_, _, edge) = point.clock_times();
+        let ample = 1.3e-9;
+        let end = run_end(&point, ample);
+        assert!(end >= edge + 1.1 * ample + RUN_GUARD * 0.999 && end <= edge + 1.1 * ample + 2.0 * RUN_GUARD, "{end:e}");
+        // Q reaches 50% at exactly 10% over the ample CLK to Q, and the run stops at its end
+        let shift = edge - 1e-9;
+        let (clock, stop) = (edge - shift, end - shift);
+        let crossing = clock + 1.1 * ample;
+        let text = format!(
+            " time v(q) v(clk)\n 0 0 0\n {:e} 0 0\n {:e} 0 3.3\n {crossing:e} 1.65 3.3\n {stop:e} 1.8 3.3\n",
+            clock - 5e-12,
+            clock + 5e-12
+        );
+        let wave = Wave::parse(&text, "run").unwrap();
+        assert!(judge(&wave, &point, shift, 3.3, ample).unwrap());
     }
 
     #[test]
