@@ -174,7 +174,7 @@ Timing and power
 
 How each figure is measured:
 
-- **Delay and transition.** Every input edge is a straight rail-to-rail ramp whose 20% to 80% time is the table's input slew. A delay runs from 50% of the input to 50% of the output, and a transition from 20% to 80% of VDD, as the Liberty header states. Each table is 7 by 7 over input slew and output load. Where several states of the other inputs let an edge through, each entry is the worst of them.
+- **Delay and transition.** Every input edge is a straight rail-to-rail ramp whose 20% to 80% time is the table's input slew. A delay runs from 50% of the input to 50% of the output, and a transition from 20% to 80% of VDD, as the Liberty header states. Each table is 7 by 7 over input slew (0.02, 0.08, 0.2, 0.5, 1.2, 2.4 and 4 ns) and output load (1, 3, 7, 14, 30, 70 and 200 fF). Where several states of the other inputs let an edge through, each entry is the worst of them.
 - **Input capacitance.** The charge that the input's source gives over the whole edge, over the swing, at 100 ps and the lightest load, in every state of the other inputs. Liberty gives the greatest for each sense and their greater as ``capacitance``.
 - **Internal energy.** The energy that VDD gives over the run, less its static current over the same time, and, on a rising output, less the load's C V\ :sup:`2`. On a falling output of INV_S1 and NAND2_S1 it is negative at sharp inputs: the rising input's charge through the PMOS gates to their well returns to VDD. Rise plus fall is what a full cycle costs.
 - **Leakage.** The current from VDD at the operating point of every input state, times VDD; ``cell_leakage_power`` is their mean. The NWell-to-substrate junction is not part of the extracted netlist, so its reverse leakage is not included (``plan:bench:well_junction``).
@@ -182,6 +182,13 @@ How each figure is measured:
 Index ranges. The input slews are 0.02, 0.1, 0.25, 0.5, 1, 2 and 4 ns, and the loads 1, 10, 20, 40, 80, 140 and 200 fF. The largest load, 200 fF, is about 18 inputs of INV_S1, or eight inputs and 110 fF of wire, which is more than any net of the release 1 block drives. It is ``max_capacitance`` of every output. The largest slew, 4 ns, is ``max_transition``, and it covers every output edge that a load up to 200 fF gives: at ss the slowest is NAND2_S1's falling output from A, 3.79 ns at 4 ns and 200 fF (at tt, 2.79 ns). ``elstak char`` refuses a table whose measured transition passes the largest slew, so a cell that drives another can never be read off the end of its tables.
 
 ``elstak char`` runs each arc (cell, input, output edge, corner) as one ngspice process that sweeps its 49 points in a control loop, and each cell's pins and leakage as one more. The pool runs as many processes as there are cores, each with one thread and in a run folder of its own under build/char/CORNER/. A run that ends with an error, stops short of its end time, passes 20,000 time points or writes a line that does not parse fails the whole characterisation, and no Liberty file is written.
+
+Tables between their points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A timing tool reads a table between its points by bilinear interpolation, so the index is chosen for that, not only for its range. Delay and transition bend most at light loads, where the output already moves while the input still ramps, and with a slow input the delay of INV_S1's falling edge passes through zero. The earlier index (0.02, 0.1, 0.25, 0.5, 1, 2 and 4 ns by 1, 10, 20, 40, 80, 140 and 200 fF) read up to 38 ps early between its first two loads. The points now in use came from a scan of INV_S1 and NAND2_S1 at tt and ss on a fine grid of 28 slews by 36 loads, run with the characteriser's decks outside the project's tests and not kept, as the 7 by 7 choice with the fewest points of the scan over the bar of max(5%, 2 ps): 124 of them, against 1129 for the earlier index. No 7 by 7 index met the bar at every point of the scan; the best by its worst point was still 1.6 times over. A finer scan of 55 slews by 71 loads put 8 by 8 points at 1.37 times the bar and 9 by 9 at 1.09, and 11 slews by 9 loads (0.02, 0.065, 0.1125, 0.175, 0.25, 0.35, 0.75, 1.4, 2.2, 3.0 and 4 ns by 1, 2, 3.25, 5, 7, 13, 30, 75 and 200 fF) met it everywhere, with a worst of 0.82. That index doubles the runs of every table, the flip-flops' included, which the budget of the characterisation does not allow, so the library keeps 7 by 7 and lists its misses.
+
+The own test ``char/tests/between.rs`` simulates INV_S1 at tt a quarter and half of the way between every pair of neighbouring index points on both axes (12 slews by 12 loads, 576 points over both edges' delay and transition), with the characteriser's own decks and measurements, and interpolates the Liberty file that ``make char`` wrote. Each table with points over the bar stands in ``signoff/pending`` under ``plan:char:between:``, with every such point named.
 
 Flip-flop timing
 ~~~~~~~~~~~~~~~~
@@ -191,7 +198,7 @@ Flip-flop timing
 Every run starts from the state that a real clock cycle leaves, not from a DC operating point. A run of the cycle (CLK rises, captures the old value, falls, and D takes its new value) saves the level of every net of the extracted netlist at a fixed time in the clock's low phase, and the runs that follow load that snapshot with ``.ic``. Each snapshot is taken before the first edge that any run from it moves.
 
 - **CLK to Q, rising and falling**: 7 by 7 tables over CLK slew and Q's load, on the same index as the combinational cells; D has held its new value since just after the falling clock edge, 3 ns before the measured edge. The ``timing_type`` is ``rising_edge``. The energy of these runs, less the load's C V\ :sup:`2` on a rising Q, is Q's ``internal_power`` from CLK. A run from a snapshot starts while currents that the last cycle left still flow, so no standing current is taken off; the leakage over a run is a few pW.
-- **RN to Q**: the clear arc, Q falling from 1, as a 7 by 7 table over RN slew and load (``timing_type : clear``), in three side states: CLK low with D at 1 and at 0, and CLK high, where the clear must pass through the master first. Each side state is first run at the four corners of the grid. Where one of them is the slowest at all four by at least 5%, its table alone is run; otherwise all three are, and each point takes the side state with the longest delay, with its transition and energy, as ``signoff`` judges a delay by its slowest side state. CLK high is the slowest at every corner of both flip-flops, by 50% to 80%.
+- **RN to Q**: the clear arc, Q falling from 1, as a 7 by 7 table over RN slew and load (``timing_type : clear``), in three side states: CLK low with D at 1 and at 0, and CLK high, where the clear must pass through the master first. Each side state is first run at the four corners of the grid. Where one of them is the slowest at all four by at least 5%, its table alone is run; otherwise all three are, and each point takes the side state with the longest delay, with its transition and energy, as ``signoff`` judges a delay by its slowest side state. CLK high is the slowest at every corner of both flip-flops at both corners of the specification, by 13% to 94%.
 - **Setup and hold of D, recovery and removal of RN**: 3 by 3 tables over the data (or RN) slew and the CLK slew, at 0.02, 0.5 and 4 ns of the library's index. Each is bisected on the data or reset edge to 1 ps. Setup, hold and recovery are met where CLK to Q has grown by at most 10% over its value with ample margin (D or RN changed just after the falling clock edge): a bisection that only asks whether Q settles would find the capture cliff instead. Hold is measured with D's arriving edge at that point's setup value, the worst lead that a timed path allows; with D arriving earlier the hold is shorter. A removal run passes where Q stays below 10% of VDD until the clock edge plus 1.5 times the ample-margin CLK to Q, and it ends there: RN released after the edge leaves Q low for the whole cycle, so there is no push-out to measure. Each point has one settling run that takes a snapshot and an ample-margin run for each of its three families (D rising first, D falling first, RN released), and one ngspice for each family keeps the models loaded between the bisection's runs. Removal lies close to minus the recovery of the same point, so its bracket starts 16 ps either side of that value and widens by doubling steps until its ends hold, which halves its runs and ends on the same 1 ps as a bracket over the whole range.
 - **Hold at the slowest data edges**: the earliest return that the runs place starts as the arriving edge ends. Where even that return meets the hold, the table holds that bound, the arriving edge's ramp less the setup. At 4 ns data slew the hold tables of DFFR_S1 read 5.5 to 6.0 ns at tt (D returning rising), most of it the 6.7 ns ramp of the arriving edge, which asks more of a hold path than the cell may need.
 - **Minimum pulse width** of CLK high, CLK low and RN low, as ``min_pulse_width`` groups over the constrained pin's slew at 0.02, 0.5 and 4 ns (``rise_constraint`` for a high pulse, ``fall_constraint`` for a low one). Each pulse starts from a snapshot of its state, taken after a clock cycle stored the value that the pulse must change: CLK high with D at 1 and at 0 (Q takes D and the slave must keep it once CLK falls), CLK low with D changed while CLK was high (the master must take D before CLK rises again), and RN low with 1 stored, with CLK low and D at 1 and with CLK high and D at 0. A pulse meets where the delay of Q from its measured edge is within 10% of that of a pulse 4 ns longer and Q ends within 10% of VDD of its new level, one ample delay after the pulse. The width, from 50% to 50% of the pulse, is bisected to 1 ps. The narrowest pulse has its two ramps touching, so at 0.5 and 4 ns of slew, where that pulse already meets, the width is the full ramp (0.833 and 6.667 ns), as in the kit's tables. Each figure is the greatest over its states.
@@ -215,25 +222,25 @@ The constraints and widths come from ``signoff``'s re-simulation only at one gri
      - Result at tt (0.5 ns slews, 10 fF)
      - Bar
    * - CLK to Q with D rising at its Liberty setup, and with RN released at its recovery
-     - +9.78% and +9.66% over the table; the falling edge's table would fail both
+     - +9.91% and +9.79% over the table; the falling edge's table would fail both
      - within 10% of the table
    * - CLK to Q with D falling at its Liberty setup
-     - +10.03%: a listed miss (``plan:char:second_sim:tt:setup_fall``); the rising edge's table would also pass it
+     - +10.21%: a listed miss (``plan:char:second_sim:tt:setup_fall``); the rising edge's table would also pass it
      - within 10% of the table
    * - RN to Q in each side state, the slowest against the clear table
-     - +0.09% (CLK high, 1840 ps)
+     - +0.20% (CLK high, 1840 ps)
      - within 10%
    * - Growth of CLK to Q from 80 to 200 fF against the load's charge to VDD/2 over the output stack's current (NMOS 331.5 uA, PMOS 205.8 uA)
-     - falling +4.7%, rising -1.0%; the other stack's current would miss by 35% and 59%
+     - falling +5.6%, rising -0.9%; the other stack's current would miss by 34% and 60%
      - within 25%
    * - A D pulse at the Liberty setup and hold together, at tt and ss
-     - high pulse +10.03% (tt) and +9.97% (ss), low pulse +10.04% (tt) and +10.02% (ss): three listed misses (``plan:char:d_pulse:*``)
+     - high pulse +10.16% (tt) and +10.09% (ss), low pulse +10.23% (tt) and +10.21% (ss): four listed misses (``plan:char:d_pulse:*``)
      - within 10% of the table
    * - Each constraint at the four corner points of DFFR_S1's tables, bisected again with long runs from time 0
-     - 22 of 24 agree; the hold of a rising return at 0.02 ns data slew differs by 40 ps and 8 ps (``plan:char:short_long:*``)
+     - 23 of 24 agree; the hold of a rising return at 0.02 ns data and clock slew differs by 36 ps (``plan:char:short_long:*``)
      - within 1 ps
 
-Setup and recovery pass, and the clear agrees within 0.1%. The checks at the Liberty setup sit on their own bar: the setup is bisected to a push-out of exactly 10% over the ample-margin run's CLK to Q, which lies about 0.4 ps above the table's, so CLK to Q at that setup lands within a few hundredths of a percent of 10% over the table either way. A D pulse adds the hold's return to that, which may push CLK to Q out no further, so the hold is where the return's effect has fallen below the setup's leftover margin of under 1 ps. Across returns between 0.5 and 1.5 ns CLK to Q wanders by about 2 ps, so that judge is not monotonic, and the short and long bisections of that hold can stop at different places. Setups, recoveries and removals agree between short and long runs at every corner point, which is the check that the snapshots carry the state of a real clock cycle. The long bisection starts its bracket at the short value and widens it until both ends hold, so it ends on the same 1 ps grid and costs 7 runs instead of 16.
+Setup and recovery pass, and the clear agrees within 0.2%. The checks at the Liberty setup sit on their own bar: the setup is bisected to a push-out of exactly 10% over the ample-margin run's CLK to Q, and the table, read at the constraint runs' 10 fF between its 7 and 14 fF points, lies about 2 ps under that run, so CLK to Q at that setup lands within a few tenths of a percent of 10% over the table either way. A D pulse adds the hold's return to that, which may push CLK to Q out no further, so the hold is where the return's effect has fallen below the setup's leftover margin of under 1 ps. Across returns between 0.5 and 1.5 ns CLK to Q wanders by about 2 ps, so that judge is not monotonic, and the short and long bisections of that hold can stop at different places. Setups, recoveries and removals agree between short and long runs at every corner point, which is the check that the snapshots carry the state of a real clock cycle. The long bisection starts its bracket at the short value and widens it until both ends hold, so it ends on the same 1 ps grid and costs 7 runs instead of 16.
 
 ``elstak specify`` gives each flip-flop a specify block: CLK to Q and RN to Q at a 0.1 ns edge into four D pins, ``$setup``, ``$hold``, ``$recovery`` and ``$removal``, each the worse of its Liberty tables at the middle of their index, and ``$width`` of CLK high, CLK low and RN low at the middle of theirs. The datasheet table below sets both flip-flops beside sg13g2_dfrbp_1 at the kit's typical corner: CLK's capacitance, CLK to Q at a 0.1 ns clock edge into four D pins, setup and hold at 0.1 ns on both edges (the worse of rising and falling D, interpolated in each library's own index), the energy of a clock cycle that switches no output, and ``cell_leakage_power``.
 

@@ -274,7 +274,7 @@ One reviewer ran about 180 single-thread ngspice runs on the extracted flip-flop
      - serious
      - A check of CLK to Q within 1% at one point cannot fail on these errors: near the 10% point CLK to Q climbs 4 to 10 ps per ps of offset.
      - Compare the constraints themselves: short against long bisection within 1 ps at tt, at the four corner points of each of DFFR_S1's tables.
-     - ``char/tests/short_long.rs``; two holds of a rising return differ, because the hold's judge has under 1 ps of room (listed misses ``plan:char:short_long:*``)
+     - ``char/tests/short_long.rs``; one hold of a rising return differs, because the hold's judge has under 1 ps of room (listed miss ``plan:char:short_long:*``)
    * - 38
      - serious
      - Hold depends on how early D arrived: +100 to +125 ps with D 0.8 ns ahead, -59.5 ps with D 10 ns ahead, so a pair of 625 ps setup and -94 ps hold would pass a D pulse that the cell loses.

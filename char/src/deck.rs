@@ -11,6 +11,8 @@ use crate::measure::{ramp, Grid};
 pub const MAX_STEPS: usize = 20000;
 /// Start of the measured input edge.
 pub const EDGE_START: f64 = 20e-12;
+/// The input edge of the pin-capacitance runs.
+pub const PIN_SLEW: f64 = 0.1e-9;
 
 /// What a deck needs of a cell: its name, netlist and ports.
 pub struct Dut<'a> {
@@ -131,7 +133,7 @@ pub fn pins_deck(corner: &Corner, kit: &Kit, dut: &Dut, grid: &Grid) -> (String,
                     file: format!("p{pin_at}_s{side_at}_{}.txt", if rises { "r" } else { "f" }),
                     input: Some((pin.clone(), rises)),
                     levels: side.clone(),
-                    slew: grid.slews[1],
+                    slew: PIN_SLEW,
                     load: grid.loads[0],
                 };
                 transient(&mut deck, &run, corner.vdd, dut);

@@ -6,7 +6,9 @@ use crate::wave::Wave;
 
 /// Input slews (s) and loads (F) of every table, the same at every corner. The last slew is
 /// max_transition and the last load max_capacitance; together they cover the slowest output
-/// edge at ss that a load up to max_capacitance gives.
+/// edge at ss that a load up to max_capacitance gives. The points are dense where delay and
+/// transition bend, at light loads and sharp inputs, where the output moves while the input
+/// still ramps.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Grid {
     pub slews: Vec<f64>,
@@ -16,8 +18,8 @@ pub struct Grid {
 impl Grid {
     pub fn library() -> Grid {
         Grid {
-            slews: [0.02, 0.1, 0.25, 0.5, 1.0, 2.0, 4.0].iter().map(|ns| ns * 1e-9).collect(),
-            loads: [0.001, 0.01, 0.02, 0.04, 0.08, 0.14, 0.2].iter().map(|pf| pf * 1e-12).collect(),
+            slews: [0.02, 0.08, 0.2, 0.5, 1.2, 2.4, 4.0].iter().map(|ns| ns * 1e-9).collect(),
+            loads: [0.001, 0.003, 0.007, 0.014, 0.03, 0.07, 0.2].iter().map(|pf| pf * 1e-12).collect(),
         }
     }
 

@@ -56,8 +56,8 @@ fn middle_width(group: &Group, kind: &str) -> Result<f64, Error> {
     Ok(values[values.len() / 2])
 }
 
-/// The specify block of a flip-flop with clear: CLK to Q and RN to Q at the library's second
-/// slew into four D pins, then $setup and $hold of D against the rising CLK and $recovery and
+/// The specify block of a flip-flop with clear: CLK to Q and RN to Q at a 0.1 ns edge into
+/// four D pins, then $setup and $hold of D against the rising CLK and $recovery and
 /// $removal of RN, each the worse of its tables at the middle of the constraint index, and
 /// $width of CLK high, CLK low and RN low at the middle of theirs.
 pub fn flip_flop_block(library: &Group, cell: &str, source: &str) -> Result<String, Error> {
@@ -77,7 +77,7 @@ pub fn flip_flop_block(library: &Group, cell: &str, source: &str) -> Result<Stri
     let clear = timing(q, "RN", "clear").map_err(place)?;
     let delay = |owner: &Group, kind: &str| -> Result<f64, Error> {
         let table = lib_table(library, owner, kind, false).map_err(place)?;
-        table.at(table.grid.slews[1.min(table.grid.slews.len() - 1)], load).map_err(place)
+        table.at(crate::figures::FLIP_FLOP_SLEW, load).map_err(place)
     };
     let (rise, fall, cleared) = (delay(clock, "cell_rise")?, delay(clock, "cell_fall")?, delay(clear, "cell_fall")?);
     let limit = |owner: &Group, kind: &str| -> Result<f64, Error> {

@@ -3,7 +3,11 @@
 // The runs need the netlists of `make extract`, build/lib of `make char` and the kit under
 // PDK_ROOT; a missing one fails the test.
 
+mod common;
+
 use std::path::{Path, PathBuf};
+
+use common::{root, settle_misses};
 
 use elstak_char::cells::{self, CellDef};
 use elstak_char::corner::{read_corners, Corner, Kit};
@@ -19,10 +23,6 @@ const CELL: &str = "INV_S1";
 /// Where between two index points each checked point lies, on either axis. A quarter of the
 /// way finds the worst error of the steep low end of a step, where the middle misses it.
 const FRACTIONS: [f64; 2] = [0.25, 0.5];
-
-fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).parent().unwrap().to_path_buf()
-}
 
 /// The largest error a point may have: 5% of the simulated value, or 2 ps where that is larger.
 fn bar(simulated: f64) -> f64 {
@@ -187,6 +187,7 @@ fn inv_tables_hold_between_their_points() {
 
     // compare every point with both tables of its edge
     let mut over = Vec::new();
+    let mut misses: Vec<(String, String, String)> = Vec::new();
     let mut checked = 0;
     let mut worst = (0.0, String::new());
     for (arc_at, slew_at, folder, runs) in &plan {
@@ -207,12 +208,12 @@ fn inv_tables_hold_between_their_points() {
                     worst = (share, line.clone());
                 }
                 if !within(simulated, table) {
-                    over.push(line);
+                    misses.push((format!("{MISSES}{}_{edge}_{kind}", arc.input), token(slew, load), line));
                 }
             }
         }
     }
-    println!("{} of {checked} points over the bar; the worst at {:.2} of its bar:\n{}", over.len(), worst.0, worst.1);
+    println!("{} of {checked} points over the bar; the worst at {:.2} of its bar:\n{}", misses.len(), worst.0, worst.1);
 
     // refuse tables of another index than the characteriser's
     if !same_index(&index, &Grid::library()) {
@@ -223,7 +224,44 @@ fn inv_tables_hold_between_their_points() {
             index.loads.iter().map(|l| l * 1e15).collect::<Vec<_>>()
         ));
     }
-    assert!(over.is_empty(), "{} failures of {checked} points:\n{}", over.len(), over.join("\n"));
+    assert!(over.is_empty(), "{}", over.join("\n"));
+
+    // a table that misses stays in as a listed row of signoff/pending, which names each point
+    let pending = std::fs::read_to_string(root().join("signoff/pending")).unwrap_or_else(|error| panic!("signoff/pending: {error}"));
+    let unnamed = unnamed_points(&pending, &misses);
+    assert!(unnamed.is_empty(), "{}", unnamed.join("\n"));
+    let mut tables: Vec<(String, String)> = Vec::new();
+    for (key, _, line) in &misses {
+        match tables.iter_mut().find(|(known, _)| known == key) {
+            Some((_, lines)) => *lines += &format!("\n{line}"),
+            None => tables.push((key.clone(), line.clone())),
+        }
+    }
+    settle_misses(MISSES, &tables);
+}
+
+/// Where signoff/pending lists the tables that miss between their points.
+const MISSES: &str = "plan:char:between:";
+
+/// How a row of signoff/pending names a point: its slew and load.
+fn token(slew: f64, load: f64) -> String {
+    format!("{:.4}ns/{:.3}fF", slew * 1e9, load * 1e15)
+}
+
+/// The misses, each its table's key, its point's token and its line, whose row in `pending`
+/// does not name the point.
+fn unnamed_points(pending: &str, misses: &[(String, String, String)]) -> Vec<String> {
+    let reason = |key: &str| pending.lines().find(|line| line.split_whitespace().next() == Some(key)).unwrap_or("");
+    misses.iter().filter(|(key, token, _)| !reason(key).split_whitespace().any(|word| word.trim_end_matches([',', '.', ';']) == token)).map(|(key, token, line)| format!("{line}: the row {key} does not name {token}")).collect()
+}
+
+#[test]
+fn a_row_must_name_every_point_of_its_table_that_misses() {
+    let pending = "plan:char:between:A_fall_delay  listed miss: 3.2000ns/4.500fF, 3.6000ns/4.500fF.\n";
+    let miss = |key: &str, slew: f64, load: f64| (format!("plan:char:between:{key}"), token(slew, load), format!("{key} {slew} {load}"));
+    assert!(unnamed_points(pending, &[miss("A_fall_delay", 3.2e-9, 4.5e-15), miss("A_fall_delay", 3.6e-9, 4.5e-15)]).is_empty());
+    assert_eq!(unnamed_points(pending, &[miss("A_fall_delay", 2.8e-9, 4.5e-15)]).len(), 1);
+    assert_eq!(unnamed_points(pending, &[miss("A_rise_delay", 3.2e-9, 4.5e-15)]).len(), 1);
 }
 
 #[test]
