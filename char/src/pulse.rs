@@ -8,7 +8,7 @@ use crate::constraint::{self, within_push_out, Trial, PUSH_OUT};
 use crate::measure::{self, ramp};
 use crate::pool::{self, Interactive};
 use crate::qcrit::nets;
-use crate::sequential::{deck, snapshot_lines, wave_lines, Context, History, Source, BEFORE, BISECTION_RELTOL, CONSTRAINT_LOAD, FIRST, HIGH, LOW, SETTLE_SLEW};
+use crate::sequential::{deck, session, snapshot_lines, wave_lines, Context, History, Source, BEFORE, BISECTION_RELTOL, CONSTRAINT_LOAD, FIRST, HIGH, LOW, SETTLE_SLEW};
 use crate::wave::Wave;
 use crate::flipflop::Subckt;
 
@@ -176,9 +176,7 @@ pub struct PulseRuns {
 impl PulseRuns {
     pub fn start(context: &Context, folder: &Path, pulse: Pulse, levels: &[f64]) -> Result<PulseRuns, Error> {
         let title = format!("elstak char: {} {} pulse from a snapshot", context.subckt.name, pulse.key());
-        let text = deck(&title, context.header, context.subckt, context.vdd, BISECTION_RELTOL, Some(levels))? + ".end\n";
-        let mut process = Interactive::start(folder, &text, context.spiceinit, context.ngspice)?;
-        process.command(&["set wr_singlescale".to_string(), "set wr_vecnames".to_string(), "set numdgt=10".to_string()])?;
+        let process = session(folder, &title, context.header, context.spiceinit, context.ngspice, context.subckt, context.vdd, Some(levels))?;
         Ok(PulseRuns { process, pulse, slew: 0.0, ample: 0.0, vdd: context.vdd, folder: folder.to_path_buf(), count: 0 })
     }
 

@@ -424,12 +424,19 @@ pub struct Runs {
     pub trials: Vec<(f64, bool)>,
 }
 
+/// An ngspice for the runs of a bisection, with the circuit loaded from `start` (.ic) or from a
+/// DC start where that is None, which writes waveforms as `wave_lines` asks.
+pub fn session(folder: &Path, title: &str, header: &str, spiceinit: &str, ngspice: &str, subckt: &Subckt, vdd: f64, start: Option<&[f64]>) -> Result<Interactive, Error> {
+    let text = deck(title, header, subckt, vdd, BISECTION_RELTOL, start)? + ".end\n";
+    let mut process = Interactive::start(folder, &text, spiceinit, ngspice)?;
+    process.command(&["set wr_singlescale".to_string(), "set wr_vecnames".to_string(), "set numdgt=10".to_string()])?;
+    Ok(process)
+}
+
 impl Runs {
     pub fn start(folder: &Path, header: &str, spiceinit: &str, ngspice: &str, subckt: &Subckt, levels: &[f64], point: &Point, shift: f64, setup: f64, ample: f64, vdd: f64) -> Result<Runs, Error> {
         let title = format!("elstak char: {} {} from a snapshot", subckt.name, point.check.words());
-        let text = deck(&title, header, subckt, vdd, BISECTION_RELTOL, Some(levels))? + ".end\n";
-        let mut process = Interactive::start(folder, &text, spiceinit, ngspice)?;
-        process.command(&["set wr_singlescale".to_string(), "set wr_vecnames".to_string(), "set numdgt=10".to_string()])?;
+        let process = session(folder, &title, header, spiceinit, ngspice, subckt, vdd, Some(levels))?;
         Ok(Runs { process, point: point.clone(), shift, setup, ample, vdd, folder: folder.to_path_buf(), trials: Vec::new() })
     }
 }

@@ -12,7 +12,7 @@ use elstak_char::corner::{read_corners, Corner, Kit};
 use elstak_char::flipflop::{self, Subckt};
 use elstak_char::liberty::{self, Group, Kind, LibCell, Library};
 use elstak_char::measure::{Grid, Table};
-use elstak_char::pool::{self, Interactive, Job};
+use elstak_char::pool::{self, Job};
 use elstak_char::pulse::Widths;
 use elstak_char::sequential::{self, Check, PinFigures, Point, Runs, Tables, CONSTRAINTS};
 use elstak_char::wave::Wave;
@@ -155,10 +155,7 @@ fn bisect_long(bench: &Bench, item: &Item, ample: f64) -> Result<Found, Error> {
     let point = &item.point;
     let folder = pair_folder(point.data_slew, point.clock_slew).join(title(point).replace(' ', "_"));
     let deck_title = format!("elstak char test: {CELL} {} from time 0", point.check.words());
-    let deck = sequential::deck(&deck_title, &bench.header, &bench.subckt, bench.vdd, sequential::BISECTION_RELTOL, None)? + ".end\n";
-    let mut process = Interactive::start(&folder, &deck, &bench.spiceinit, "ngspice")?;
-    // write waveforms as the short runs write theirs
-    process.command(&["set wr_singlescale".to_string(), "set wr_vecnames".to_string(), "set numdgt=10".to_string()])?;
+    let process = sequential::session(&folder, &deck_title, &bench.header, &bench.spiceinit, "ngspice", &bench.subckt, bench.vdd, None)?;
     let load = started.elapsed().as_secs_f64();
     let mut runs = Runs { process, point: point.clone(), shift: 0.0, setup: item.setup, ample, vdd: bench.vdd, folder, trials: Vec::new() };
     // start near the short value: a wrong start only widens the bracket until both ends hold
