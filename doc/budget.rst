@@ -29,6 +29,11 @@ CI run 45c1344     the same on commit 45c1344, 2026-12-21, with the critical-cha
 CI run 5e61b19     the same on commit 5e61b19, 2026-12-21, with the pin-access test and the
                    flip-flops re-routed to keep every pin's access point
 CI run c2bb642     the same on commit c2bb642, 2026-12-21, with the flip-flops characterised
+CI run c8a79d0     the same on commit c8a79d0, 2026-12-21, with the pulse widths and the own
+                   checks of the flip-flops; it stopped in the own tests, at the test between
+                   grid points, which the index of the next run answers
+CI run 391fee7     the same on commit 391fee7, 2026-12-21, with the index chosen for
+                   interpolation
 =================  ==========================================================================
 
 Stage times
@@ -66,7 +71,16 @@ In CI run dbd4725 the own tests include compiling them. The slowest ``signoff`` 
 Flip-flop characterisation
 --------------------------
 
-``elstak char`` with the flip-flops was run on this project's machine with ``taskset -c 2-7`` and ``--jobs 6``, on the netlists that ``signoff extract`` wrote from the layouts of commit 5e61b19, while other work ran on its other cores. It took 8.3 minutes and 42.4 CPU minutes, so about 21 minutes on 2 cores, against the budget's 12 (``plan:budget:char``). The combinational cells take about 2 of those CPU minutes. Each constraint point of DFFR_S1 took 60 to 114 s of one core, and of DFFR_N1 19 to 46 s: 60 to 97 short runs a point. The points at 4 ns of clock slew are the longest, because every short run holds the clock's 6.7 ns ramp. The first ``signoff`` arcs check of the flip-flops took 227 s on the same machine.
+``elstak char`` with the flip-flops was first run on this project's machine with ``taskset -c 2-7`` and ``--jobs 6``, on the netlists that ``signoff extract`` wrote from the layouts of commit 5e61b19, while other work ran on its other cores. It took 8.3 minutes and 42.4 CPU minutes, so about 21 minutes on 2 cores. Each constraint point of DFFR_S1 took 60 to 114 s of one core, and of DFFR_N1 19 to 46 s: 60 to 97 short runs a point.
+
+The characteriser of commit c8a79d0, which adds the pulse widths, was then held to two cores (``taskset -c 0,1``) on an otherwise idle machine and took 621 s (10.4 minutes, 20.1 CPU minutes). Summed over the flip-flops' tasks, in seconds of one core: constraint points 702 (their settling runs 133), pulse widths 125, CLK to Q tables 134, the clear 97, pins and leakage 64; the combinational cells took about 75. Against the first run, four changes took most of the time out:
+
+- A bisection's runs end 10 ps past the latest Q crossing that meets, instead of half the clock's ramp and 20% of CLK to Q later, which takes 3.4 ns off every run at 4 ns of clock slew.
+- Every run of a bisection, which reads only a 50% crossing, uses the solver's relative tolerance of 1e-3, as ``signoff`` does.
+- The clear's table is run in its slowest side state only, once that state is the slowest at all four corners of the grid by 5%.
+- Removal starts its bracket at minus the recovery, and one settling run serves the three families of a point.
+
+The same code took 838 s (14 minutes, 27.2 CPU minutes) in CI run c8a79d0, on the same two cores of the same machine a few minutes later, with 35% more CPU time for the same runs. The index of commit 391fee7 has as many points, and CI run 391fee7 took 1021 s (17 minutes, 32.7 CPU minutes) for it, with its constraint points alone 20% slower than in CI run c8a79d0 although their runs did not change. The machine's speed varies from hour to hour: one short run of DFFR_S1 from a snapshot, timed alone on one core, took 0.35 s and 0.53 s of ngspice analysis in two runs at 09:30 and 0.53 to 0.55 s in three runs during CI run 391fee7 (see also CI runs e0422a9 and d179223). The characterisation met the 12 minutes in the run at 10:32 and missed them by 2 and 5 minutes in the two CI runs after it; the miss stands in ``signoff/pending`` (``plan:budget:char``).
 
 Critical-charge bench
 ---------------------

@@ -201,7 +201,7 @@ Every run starts from the state that a real clock cycle leaves, not from a DC op
 - **RN to Q**: the clear arc, Q falling from 1, as a 7 by 7 table over RN slew and load (``timing_type : clear``), in three side states: CLK low with D at 1 and at 0, and CLK high, where the clear must pass through the master first. Each side state is first run at the four corners of the grid. Where one of them is the slowest at all four by at least 5%, its table alone is run; otherwise all three are, and each point takes the side state with the longest delay, with its transition and energy, as ``signoff`` judges a delay by its slowest side state. CLK high is the slowest at every corner of both flip-flops at both corners of the specification, by 13% to 94%.
 - **Setup and hold of D, recovery and removal of RN**: 3 by 3 tables over the data (or RN) slew and the CLK slew, at 0.02, 0.5 and 4 ns of the library's index. Each is bisected on the data or reset edge to 1 ps. Setup, hold and recovery are met where CLK to Q has grown by at most 10% over its value with ample margin (D or RN changed just after the falling clock edge): a bisection that only asks whether Q settles would find the capture cliff instead. Hold is measured with D's arriving edge at that point's setup value, the worst lead that a timed path allows; with D arriving earlier the hold is shorter. A removal run passes where Q stays below 10% of VDD until the clock edge plus 1.5 times the ample-margin CLK to Q, and it ends there: RN released after the edge leaves Q low for the whole cycle, so there is no push-out to measure. Each point has one settling run that takes a snapshot and an ample-margin run for each of its three families (D rising first, D falling first, RN released), and one ngspice for each family keeps the models loaded between the bisection's runs. Removal lies close to minus the recovery of the same point, so its bracket starts 16 ps either side of that value and widens by doubling steps until its ends hold, which halves its runs and ends on the same 1 ps as a bracket over the whole range.
 - **Hold at the slowest data edges**: the earliest return that the runs place starts as the arriving edge ends. Where even that return meets the hold, the table holds that bound, the arriving edge's ramp less the setup. At 4 ns data slew the hold tables of DFFR_S1 read 5.5 to 6.0 ns at tt (D returning rising), most of it the 6.7 ns ramp of the arriving edge, which asks more of a hold path than the cell may need.
-- **Minimum pulse width** of CLK high, CLK low and RN low, as ``min_pulse_width`` groups over the constrained pin's slew at 0.02, 0.5 and 4 ns (``rise_constraint`` for a high pulse, ``fall_constraint`` for a low one). Each pulse starts from a snapshot of its state, taken after a clock cycle stored the value that the pulse must change: CLK high with D at 1 and at 0 (Q takes D and the slave must keep it once CLK falls), CLK low with D changed while CLK was high (the master must take D before CLK rises again), and RN low with 1 stored, with CLK low and D at 1 and with CLK high and D at 0. A pulse meets where the delay of Q from its measured edge is within 10% of that of a pulse 4 ns longer and Q ends within 10% of VDD of its new level, one ample delay after the pulse. The width, from 50% to 50% of the pulse, is bisected to 1 ps. The narrowest pulse has its two ramps touching, so at 0.5 and 4 ns of slew, where that pulse already meets, the width is the full ramp (0.833 and 6.667 ns), as in the kit's tables. Each figure is the greatest over its states.
+- **Minimum pulse width** of CLK high, CLK low and RN low, as ``min_pulse_width`` groups over the constrained pin's slew at 0.02, 0.5 and 4 ns (``rise_constraint`` for a high pulse, ``fall_constraint`` for a low one). Each pulse starts from a snapshot of its state, taken after a clock cycle stored the value that the pulse must change: CLK high with D at 1 and at 0 (Q takes D and the slave must keep it once CLK falls), CLK low with D changed while CLK was high (the master must take D before CLK rises again), and RN low with 1 stored, with CLK low and D at 1 and with CLK high and D at 0. A pulse meets where the delay of Q from its measured edge is within 10% of that of a pulse 4 ns longer and Q ends within 10% of VDD of its new level, one ample delay after the pulse. The width, from 50% to 50% of the pulse, is bisected to 1 ps. The narrowest pulse has its two ramps touching, and where that pulse already meets, as at 4 ns of slew for every pulse, the width is the full ramp (6.667 ns), as in the kit's tables. Each figure is the greatest over its states. At tt and a 0.02 ns edge DFFR_S1 needs 722 ps of CLK high, 1152 ps of CLK low and 785 ps of RN low, and DFFR_N1 232, 347 and 236 ps.
 - **Pin capacitance and the energy of an input edge that switches no output**: CLK pulsed with D equal to Q (0 and 1), D moved with CLK low and high, and RN pulsed low with Q at 0, each edge at 0.1 ns. The charge of the pin's source and the supply's energy less its standing current are read in a window from just before the edge to 2 ns after it; each is the greatest over the pin's runs. These energies are the scalar ``internal_power`` of each input pin; the energy of a clock edge that switches Q is in Q's ``internal_power`` from CLK, from the CLK to Q runs, and that of the clear in Q's from RN.
 - **Leakage**: every state that can hold, twelve in all (RN low leaves Q at 0), each set by a clock cycle and then held for 10 ms from its snapshot, because the floating middles of the stacks settle over milliseconds (after 100 us some states still leaked four times their settled current). The supply current at the end is the state's leakage. A DC operating point could not serve: a flip-flop has two in most states, and one started from the state's levels with ``.nodeset`` came out in the other state in two states of DFFR_S1 at ss.
 
@@ -212,7 +212,7 @@ The runs of a bisection are judged only by a 50% crossing of Q, and they use the
 Own checks
 ~~~~~~~~~~
 
-The constraints and widths come from ``signoff``'s re-simulation only at one grid point, so the characteriser's figures are also checked by its own tests on the extracted DFFR_S1 (``char/tests/flip_flop_points.rs`` and ``char/tests/short_long.rs``). Every run of these tests starts at time 0 and passes a real clock cycle, never a snapshot. The figures below come from CI run FINAL_RUN.
+The constraints and widths come from ``signoff``'s re-simulation only at one grid point, so the characteriser's figures are also checked by its own tests on the extracted DFFR_S1 (``char/tests/flip_flop_points.rs`` and ``char/tests/short_long.rs``). Every run of these tests starts at time 0 and passes a real clock cycle, never a snapshot. The figures below come from CI run 391fee7.
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +242,7 @@ The constraints and widths come from ``signoff``'s re-simulation only at one gri
 
 Setup and recovery pass, and the clear agrees within 0.2%. The checks at the Liberty setup sit on their own bar: the setup is bisected to a push-out of exactly 10% over the ample-margin run's CLK to Q, and the table, read at the constraint runs' 10 fF between its 7 and 14 fF points, lies about 2 ps under that run, so CLK to Q at that setup lands within a few tenths of a percent of 10% over the table either way. A D pulse adds the hold's return to that, which may push CLK to Q out no further, so the hold is where the return's effect has fallen below the setup's leftover margin of under 1 ps. Across returns between 0.5 and 1.5 ns CLK to Q wanders by about 2 ps, so that judge is not monotonic, and the short and long bisections of that hold can stop at different places. Setups, recoveries and removals agree between short and long runs at every corner point, which is the check that the snapshots carry the state of a real clock cycle. The long bisection starts its bracket at the short value and widens it until both ends hold, so it ends on the same 1 ps grid and costs 7 runs instead of 16.
 
-``elstak specify`` gives each flip-flop a specify block: CLK to Q and RN to Q at a 0.1 ns edge into four D pins, ``$setup``, ``$hold``, ``$recovery`` and ``$removal``, each the worse of its Liberty tables at the middle of their index, and ``$width`` of CLK high, CLK low and RN low at the middle of theirs. The datasheet table below sets both flip-flops beside sg13g2_dfrbp_1 at the kit's typical corner: CLK's capacitance, CLK to Q at a 0.1 ns clock edge into four D pins, setup and hold at 0.1 ns on both edges (the worse of rising and falling D, interpolated in each library's own index), the energy of a clock cycle that switches no output, and ``cell_leakage_power``.
+``elstak specify`` gives each flip-flop a specify block: CLK to Q and RN to Q at a 0.1 ns edge into four D pins, ``$setup``, ``$hold``, ``$recovery`` and ``$removal``, each the worse of its Liberty tables at the middle of their index, and ``$width`` of CLK high, CLK low and RN low at the middle of theirs. The datasheet table below sets both flip-flops beside sg13g2_dfrbp_1 at the kit's typical corner: CLK's capacitance, CLK to Q at a 0.1 ns clock edge into four D pins, setup and hold at 0.1 ns on both edges (the worse of rising and falling D, interpolated in each library's own index), the energy of a clock cycle that switches no output, and ``cell_leakage_power``. The Liberty files behind both tables are those of commit 391fee7, which CI run 391fee7 characterised again and ``signoff``'s rebuilt check found within 1% of them.
 
 FO4 figures
 ~~~~~~~~~~~

@@ -279,7 +279,7 @@ One reviewer ran about 180 single-thread ngspice runs on the extracted flip-flop
      - serious
      - Hold depends on how early D arrived: +100 to +125 ps with D 0.8 ns ahead, -59.5 ps with D 10 ns ahead, so a pair of 625 ps setup and -94 ps hold would pass a D pulse that the cell loses.
      - Hold is measured with D's arriving edge at that point's setup value (``Check::Hold``), and an own test drives a D pulse that just meets setup and hold.
-     - the hold runs of ``constraint_point`` and the D-pulse test in ``char/tests/flip_flop_points.rs``, whose pulses land within 0.04% of the 10% bar on either side (listed misses ``plan:char:d_pulse:*``); ``signoff`` judges hold by a definition of its own, so it is declared as differing
+     - the hold runs of ``constraint_point`` and the D-pulse test in ``char/tests/flip_flop_points.rs``, whose pulses land 0.09% to 0.23% past the 10% bar (listed misses ``plan:char:d_pulse:*``); ``signoff`` judges hold by a definition of its own, so it is declared as differing
    * - 39
      - minor
      - Removal has no push-out: RN released up to 1 ns after the clock leaves Q at or below 12 mV, and a run that ends once Q settles cannot see a capture 1.4 ns later.
