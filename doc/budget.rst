@@ -39,20 +39,22 @@ CI run 391fee7     the same on commit 391fee7, 2026-12-21, with the index chosen
 Stage times
 -----------
 
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================
-Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb    CI run 4ae4a37    CI run d179223    CI run e0422a9    CI run 45c1344    CI run 5e61b19    CI run c2bb642
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================
-install and engine build        5 min        68 s              82 s              89 s              109 s             76 s              105 s             119 s             96 s              115 s
-draw all cells                  10 s         below 1 s         below 1 s         below 1 s         below 1 s         6 s               7 s               8 s               4 s               5 s
-``signoff extract``             1 min        not built         not built         not timed         4 s               4 s               5 s               5 s               4 s               5 s
-characterisation, 2 corners     12 min       not built         not built         49 s              58 s              49 s              64 s              66 s              56 s              1153 s
-stack-short extraction          none set     not built         not built         not built         not built         112 s             102 s             113 s             93 s              97 s
-pin-access test                 none set     not built         not built         not built         not built         not built         not built         not built         105 s             106 s
-own tests                       5 min        part of the next  7 s               25 s              102 s             198 s             227 s             281 s             217 s             268 s
-template probes                 none set     not built         24 s              34 s              40 s              31 s              35 s              33 s              35 s              31 s
-``signoff run``                 31 min       36 s              38 s              57 s              359 s             444 s             719 s             726 s             839 s             1071 s
-total                           45 min       104 s             151 s             258 s             674 s             921 s             1294 s            1387 s            1553 s            2955 s
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
+Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb    CI run 4ae4a37    CI run d179223    CI run e0422a9    CI run 45c1344    CI run 5e61b19    CI run c2bb642    CI run 391fee7
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
+install and engine build        5 min        68 s              82 s              89 s              109 s             76 s              105 s             119 s             96 s              115 s             120 s
+draw all cells                  10 s         below 1 s         below 1 s         below 1 s         below 1 s         6 s               7 s               8 s               4 s               5 s               5 s
+``signoff extract``             1 min        not built         not built         not timed         4 s               4 s               5 s               5 s               4 s               5 s               5 s
+characterisation, 2 corners     12 min       not built         not built         49 s              58 s              49 s              64 s              66 s              56 s              1153 s            1021 s
+stack-short extraction          none set     not built         not built         not built         not built         112 s             102 s             113 s             93 s              97 s              116 s
+pin-access test                 none set     not built         not built         not built         not built         not built         not built         not built         105 s             106 s             132 s
+own tests                       5 min        part of the next  7 s               25 s              102 s             198 s             227 s             281 s             217 s             268 s             592 s
+template probes                 none set     not built         24 s              34 s              40 s              31 s              35 s              33 s              35 s              31 s              46 s
+``signoff run``                 31 min       36 s              38 s              57 s              359 s             444 s             719 s             726 s             839 s             1071 s            1008 s
+total                           45 min       104 s             151 s             258 s             674 s             921 s             1294 s            1387 s            1553 s            2955 s            3182 s
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
+
+CI run 391fee7 adds the pulse widths, the own checks of the flip-flops (the runs at the Liberty values, the D pulse, the hand calculation, 24 long bisections and the test between grid points) and the index chosen for interpolation. Its characterisation took 1021 s (17 minutes) against the 12 minutes of the budget, the own tests 592 s against 5 minutes (the long bisections 225 s of them, the stack-short test 76 s and the function bench 58 s), and the whole run 3182 s (53 minutes) against 45, within the 60 minutes that CI must keep. Its ``signoff run`` took 1008 s: arcs 608 s, spec 484 s, logic 386 s and faults 357 s ran beside each other on the two cores. A second CI run of the next commit ran on two other cores of the machine from 12:42, during its own tests and ``signoff run``. The misses stand in ``signoff/pending`` (``plan:budget:char``).
 
 CI run c2bb642 characterises the flip-flops. Its characterisation took 1153 s (19 minutes) against the 12 minutes of the budget, and the whole run 2955 s (49 minutes) against 45; both misses stand in ``signoff/pending`` (``plan:budget:char``). Its ``signoff run`` took 1071 s: arcs took 645 s, because it now simulates the flip-flops' tables and constraints, and logic 419 s, faults 425 s and spec 359 s ran beside it on the two cores. The machine ran nothing else during the run.
 

@@ -179,7 +179,7 @@ How each figure is measured:
 - **Internal energy.** The energy that VDD gives over the run, less its static current over the same time, and, on a rising output, less the load's C V\ :sup:`2`. On a falling output of INV_S1 and NAND2_S1 it is negative at sharp inputs: the rising input's charge through the PMOS gates to their well returns to VDD. Rise plus fall is what a full cycle costs.
 - **Leakage.** The current from VDD at the operating point of every input state, times VDD; ``cell_leakage_power`` is their mean. The NWell-to-substrate junction is not part of the extracted netlist, so its reverse leakage is not included (``plan:bench:well_junction``).
 
-Index ranges. The input slews are 0.02, 0.1, 0.25, 0.5, 1, 2 and 4 ns, and the loads 1, 10, 20, 40, 80, 140 and 200 fF. The largest load, 200 fF, is about 18 inputs of INV_S1, or eight inputs and 110 fF of wire, which is more than any net of the release 1 block drives. It is ``max_capacitance`` of every output. The largest slew, 4 ns, is ``max_transition``, and it covers every output edge that a load up to 200 fF gives: at ss the slowest is NAND2_S1's falling output from A, 3.79 ns at 4 ns and 200 fF (at tt, 2.79 ns). ``elstak char`` refuses a table whose measured transition passes the largest slew, so a cell that drives another can never be read off the end of its tables.
+Index ranges. The input slews are 0.02, 0.08, 0.2, 0.5, 1.2, 2.4 and 4 ns, and the loads 1, 3, 7, 14, 30, 70 and 200 fF (see `Tables between their points`_ below). The largest load, 200 fF, is about 18 inputs of INV_S1, or eight inputs and 110 fF of wire, which is more than any net of the release 1 block drives. It is ``max_capacitance`` of every output. The largest slew, 4 ns, is ``max_transition``, and it covers every output edge that a load up to 200 fF gives: at ss the slowest is NAND2_S1's falling output from A, 3.79 ns at 4 ns and 200 fF (at tt, 2.79 ns). ``elstak char`` refuses a table whose measured transition passes the largest slew, so a cell that drives another can never be read off the end of its tables.
 
 ``elstak char`` runs each arc (cell, input, output edge, corner) as one ngspice process that sweeps its 49 points in a control loop, and each cell's pins and leakage as one more. The pool runs as many processes as there are cores, each with one thread and in a run folder of its own under build/char/CORNER/. A run that ends with an error, stops short of its end time, passes 20,000 time points or writes a line that does not parse fails the whole characterisation, and no Liberty file is written.
 
