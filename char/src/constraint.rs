@@ -57,6 +57,22 @@ pub fn narrow(trial: &mut dyn Trial, mut low: f64, mut high: f64) -> Result<f64,
     Ok(high)
 }
 
+/// Raises a bracket's top from `top` until the constraint is met there: a top that misses
+/// moves up by `step`, and the step doubles, never past `most`, where a miss is an error.
+/// Returns the top that meets and the last top that missed, if any.
+pub fn raise_top(trial: &mut dyn Trial, mut top: f64, mut step: f64, most: f64) -> Result<(f64, Option<f64>), Error> {
+    let mut missed = None;
+    while !trial.meets(top)? {
+        if top >= most {
+            return Err(Error::new(format!("the constraint is not met at the bracket's top, {:.1} ps", most * 1e12)));
+        }
+        missed = Some(top);
+        top = (top + step).min(most);
+        step *= 2.0;
+    }
+    Ok((top, missed))
+}
+
 /// As `bisect`, from a bracket of `spread` on either side of `guess`. An end that does not hold
 /// moves out by a doubling step until it does, never past `missed` or `met`; an end of those
 /// that does not hold is the same error as in `bisect`.
@@ -64,23 +80,16 @@ pub fn bisect_near(trial: &mut dyn Trial, guess: f64, spread: f64, missed: f64, 
     if missed >= met || spread <= 0.0 {
         return Err(Error::new(format!("the bracket {missed:e} to {met:e} s around {guess:e} s is empty")));
     }
-    let mut high = (guess + spread).clamp(missed, met);
-    let mut low = (guess - spread).clamp(missed, met);
-    let mut step = spread;
-
-    // raise the top until it meets; a top that misses is a bottom
-    let mut low_missed = false;
-    while !trial.meets(high)? {
-        if high >= met {
-            return Err(Error::new(format!("the constraint is not met at the bracket's top, {:.1} ps", met * 1e12)));
-        }
-        (low, low_missed) = (high, true);
-        step *= 2.0;
-        high = (high + step).min(met);
+    // raise the top until it meets; a top that misses is the bottom
+    let (mut high, below) = raise_top(trial, (guess + spread).clamp(missed, met), 2.0 * spread, met)?;
+    if let Some(below) = below {
+        return narrow(trial, below, high);
     }
 
     // lower the bottom until it misses
-    while !low_missed {
+    let mut low = (guess - spread).clamp(missed, met);
+    let mut step = spread;
+    loop {
         if low < high && !trial.meets(low)? {
             break;
         }
@@ -179,6 +188,21 @@ mod tests {
         let mut any = Step { edge: 0.0, runs: Vec::new() };
         assert!(bisect_near(&mut any, 0.0, 16e-12, 1e-9, 1e-9).is_err());
         assert!(bisect_near(&mut any, 0.0, 0.0, -1e-9, 1e-9).is_err());
+    }
+
+    #[test]
+    fn a_top_rises_by_doubling_steps_to_its_limit_and_a_miss_there_is_refused() {
+        // tops at 2, 4, 8 and 16 ns: an edge at the limit meets there, one past it is refused
+        let mut trial = Step { edge: 16e-9, runs: Vec::new() };
+        assert_eq!(raise_top(&mut trial, 2e-9, 2e-9, 16e-9).unwrap(), (16e-9, Some(8e-9)));
+        assert_eq!(trial.runs, vec![2e-9, 4e-9, 8e-9, 16e-9]);
+        let mut trial = Step { edge: 16.001e-9, runs: Vec::new() };
+        assert!(raise_top(&mut trial, 2e-9, 2e-9, 16e-9).unwrap_err().to_string().contains("not met at the bracket's top"));
+        // a top that meets at once has no missed top, and a step past the limit stops there
+        let mut trial = Step { edge: 1e-9, runs: Vec::new() };
+        assert_eq!(raise_top(&mut trial, 2e-9, 2e-9, 16e-9).unwrap(), (2e-9, None));
+        let mut trial = Step { edge: 9e-9, runs: Vec::new() };
+        assert_eq!(raise_top(&mut trial, 6e-9, 5e-9, 10e-9).unwrap(), (10e-9, Some(6e-9)));
     }
 
     #[test]

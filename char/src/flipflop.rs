@@ -170,6 +170,20 @@ pub fn nodes(subckt: &Subckt) -> Vec<Node> {
     found.into_values().filter(|node| !DRIVEN.contains(&node.name.as_str())).collect()
 }
 
+/// The nets whose levels a run starts from: every device terminal that no source drives.
+pub fn nets(subckt: &Subckt) -> Vec<String> {
+    let mut found: Vec<String> = subckt
+        .devices
+        .iter()
+        .flat_map(|device| [&device.drain, &device.gate, &device.source])
+        .filter(|net| !DRIVEN.contains(&net.as_str()))
+        .cloned()
+        .collect();
+    found.sort();
+    found.dedup();
+    found
+}
+
 /// One sample of the function bench: at `at` s, Q must be `high`, for the reason given.
 pub struct Sample {
     pub at: f64,

@@ -6,6 +6,7 @@ pub mod corner;
 pub mod deck;
 pub mod figures;
 pub mod flipflop;
+pub mod history;
 pub mod liberty;
 pub mod logic;
 pub mod measure;
@@ -160,7 +161,7 @@ pub fn characterise(options: &Options) -> Result<Vec<(PathBuf, String)>, Error> 
     }
     work.sort_by_key(|(_, flop, task)| (!matches!(task, sequential::Task::Point { .. }), *flop));
     let done = pool::map(&work, options.workers, |(corner, flop, task)| {
-        let context = sequential::Context {
+        let context = history::Context {
             header: &headers[*corner],
             spiceinit: &spiceinit,
             ngspice: &options.ngspice,

@@ -7,10 +7,9 @@ use elstak_layout::Error;
 use crate::constraint::{self, within_push_out, Trial, PUSH_OUT};
 use crate::measure::{self, ramp};
 use crate::pool::{self, Interactive};
-use crate::qcrit::nets;
-use crate::sequential::{deck, session, snapshot_lines, wave_lines, Context, History, Source, BEFORE, BISECTION_RELTOL, CONSTRAINT_LOAD, FIRST, HIGH, LOW, SETTLE_SLEW};
+use crate::flipflop::{nets, Subckt};
+use crate::history::{session, snapshot_deck, wave_lines, Context, History, Source, BEFORE, BISECTION_RELTOL, CONSTRAINT_LOAD, FIRST, HIGH, LOW, SETTLE_SLEW};
 use crate::wave::Wave;
-use crate::flipflop::Subckt;
 
 /// A pulse whose least width is bisected, in the state that it must change.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -218,25 +217,15 @@ pub fn bisect_width(trial: &mut dyn Trial, slew: f64) -> Result<f64, Error> {
     if trial.meets(narrowest)? {
         return Ok(narrowest);
     }
-    let mut met = narrowest + PULSE_TOP;
-    while !trial.meets(met)? {
-        if met - narrowest >= PULSE_MOST {
-            return Err(Error::new(format!("the pulse is not met at {:.1} ps", met * 1e12)));
-        }
-        met = narrowest + 2.0 * (met - narrowest);
-    }
+    let (met, _) = constraint::raise_top(trial, narrowest + PULSE_TOP, PULSE_TOP, narrowest + PULSE_MOST)?;
     constraint::narrow(trial, narrowest, met)
 }
 
 /// The deck that takes a pulse's snapshot.
 pub fn settle_deck(header: &str, subckt: &Subckt, vdd: f64, pulse: &Pulse) -> Result<String, Error> {
     let title = format!("elstak char: {} {} pulse settled", subckt.name, pulse.key());
-    let mut text = deck(&title, header, subckt, vdd, BISECTION_RELTOL, None)?;
     let (history, at) = pulse.settle();
-    text += ".control\n";
-    text += &snapshot_lines(subckt, &history, vdd, at, &pulse.key())?.join("\n");
-    text += "\n.endc\n.end\n";
-    Ok(text)
+    snapshot_deck(&title, header, subckt, vdd, BISECTION_RELTOL, &[(history, at, pulse.key())])
 }
 
 /// Bisects one pulse's least width at every slew, from its snapshot.

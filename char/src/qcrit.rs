@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 
 use elstak_layout::Error;
 
-use crate::flipflop::{self, Node, Subckt, DRIVEN};
+use crate::flipflop::{self, nets, Node, Subckt};
 use crate::measure;
 use crate::pool::{self, Cores, Interactive, Job};
 
@@ -164,20 +164,6 @@ pub fn pairs(nodes: &[Node], settled: &[Vec<f64>], vdd: f64) -> Vec<Pair> {
     found.sort_by(|a, b| {
         a.node.capacitance.total_cmp(&b.node.capacitance).then_with(|| a.node.name.cmp(&b.node.name)).then(a.state.cmp(&b.state))
     });
-    found
-}
-
-/// The nets whose levels a run starts from: every device terminal that no source drives.
-pub fn nets(subckt: &Subckt) -> Vec<String> {
-    let mut found: Vec<String> = subckt
-        .devices
-        .iter()
-        .flat_map(|device| [&device.drain, &device.gate, &device.source])
-        .filter(|net| !DRIVEN.contains(&net.as_str()))
-        .cloned()
-        .collect();
-    found.sort();
-    found.dedup();
     found
 }
 

@@ -1,4 +1,4 @@
-// Flip-flop runs: the sources of a clock history, snapshots of every net, and runs from them
+// Flip-flop characterisation: the constraints, the arcs, the pins and the leakage
 
 use std::fmt::Write;
 use std::path::Path;
@@ -6,162 +6,15 @@ use std::path::Path;
 use elstak_layout::Error;
 
 use crate::constraint::{self, within_push_out, Trial, PUSH_OUT, REMOVAL_LEVEL, REMOVAL_WAIT};
-use crate::flipflop::{self, Subckt};
+use crate::flipflop::{self, nets, Subckt};
+use crate::history::{deck, session, snapshot_deck, snapshot_lines, wave_lines, Context, History, Source, BEFORE, BISECTION_RELTOL, CONSTRAINT_LOAD, FIRST, HIGH, LOW, SETTLE_SLEW};
 use crate::measure::{self, ramp, Edge, Grid, Probes, Table};
 use crate::pool::{self, Interactive};
 use crate::pulse::{self, Pulse, Widths, PULSES};
-use crate::qcrit::nets;
 use crate::wave::Wave;
 
-/// A time as ngspice reads it, in ps to 1 fs.
-fn picoseconds(seconds: f64) -> String {
-    format!("{:.3}p", seconds * 1e12)
-}
 
-/// One input of a flip-flop over a run: its level at the start and its edges, each as the time
-/// of its 50% point and its 20% to 80% slew, in s. Each edge turns the level over.
-#[derive(Clone, Debug, PartialEq)]
-pub struct Source {
-    pub high: bool,
-    pub edges: Vec<(f64, f64)>,
-}
 
-impl Source {
-    pub fn steady(high: bool) -> Source {
-        Source { high, edges: Vec::new() }
-    }
-
-    /// Adds an edge, which must start after the last one ends.
-    pub fn then(mut self, at: f64, slew: f64) -> Source {
-        self.edges.push((at, slew));
-        self
-    }
-
-    /// The level after all edges.
-    pub fn last(&self) -> bool {
-        self.high ^ (self.edges.len() % 2 == 1)
-    }
-
-    /// Where each edge starts and ends.
-    fn spans(&self) -> impl Iterator<Item = (f64, f64)> + '_ {
-        self.edges.iter().map(|&(at, slew)| (at - ramp(slew) / 2.0, at + ramp(slew) / 2.0))
-    }
-
-    /// The time at which the earliest edge starts, or None for a steady source.
-    pub fn first_start(&self) -> Option<f64> {
-        self.spans().next().map(|(start, _)| start)
-    }
-
-    /// The source as ngspice PWL points from `shift` on, in a run that starts at `shift`. An
-    /// edge that overlaps the one before, or one under way at `shift`, is an error.
-    pub fn pwl(&self, vdd: f64, shift: f64) -> Result<String, Error> {
-        let volts = |high: bool| if high { vdd } else { 0.0 };
-        let mut level = self.high;
-        let mut points = Vec::new();
-        let mut last_end = f64::NEG_INFINITY;
-        for (start, end) in self.spans() {
-            if start < last_end {
-                return Err(Error::new(format!("an edge starting at {start:e} s overlaps the one before")));
-            }
-            last_end = end;
-            if end <= shift {
-                level = !level;
-                continue;
-            }
-            if start < shift {
-                return Err(Error::new(format!("the run starts at {shift:e} s, inside an edge from {start:e} to {end:e} s")));
-            }
-            points.push(format!("{} {}", picoseconds(start - shift), volts(level)));
-            level = !level;
-            points.push(format!("{} {}", picoseconds(end - shift), volts(level)));
-        }
-        points.insert(0, format!("0 {}", volts(if points.is_empty() { level } else { self.level_before(shift) })));
-        Ok(points.join(" "))
-    }
-
-    /// The level at `at`, outside any edge.
-    pub fn level_before(&self, at: f64) -> bool {
-        self.high ^ (self.spans().filter(|(_, end)| *end <= at).count() % 2 == 1)
-    }
-}
-
-/// The inputs of a flip-flop over a run, and the load on Q.
-#[derive(Clone, Debug, PartialEq)]
-pub struct History {
-    pub clk: Source,
-    pub d: Source,
-    pub rn: Source,
-    pub load: f64,
-}
-
-impl History {
-    fn sources(&self) -> [(&'static str, &Source); 3] {
-        [("clk", &self.clk), ("d", &self.d), ("rn", &self.rn)]
-    }
-
-    /// `alter` lines that set every source from `shift` on.
-    pub fn alters(&self, vdd: f64, shift: f64) -> Result<Vec<String>, Error> {
-        let mut lines = Vec::new();
-        for (name, source) in self.sources() {
-            lines.push(format!("alter @v_{name}[pwl] = [ {} ]", source.pwl(vdd, shift)?));
-        }
-        lines.push(format!("alter c_load = {:e}", self.load));
-        Ok(lines)
-    }
-}
-
-/// The solver's relative tolerance in the runs of a bisection, which read only a 50% crossing.
-/// CLK to Q of DFFR_S1 moved by 0.02 ps against 1e-4, with a third fewer iterations; a
-/// table's transitions need 1e-4 (flipflop::TIGHT), because 20% to 80% of Q moved by 8%.
-pub const BISECTION_RELTOL: f64 = 1e-3;
-
-/// The most a run may step, s. The plan's sixth review measured a constraint at most 0.4 ps
-/// apart with this step and with 10 ps.
-pub const MAX_STEP: f64 = 50e-12;
-
-/// A deck of a flip-flop at the top level, with its nets as they are named in the netlist,
-/// the three input sources and Q's load, ready for `alter` and `tran` in its control block.
-/// `start` gives every net's level at the run's start, from a snapshot, as .ic.
-pub fn deck(title: &str, header: &str, subckt: &Subckt, vdd: f64, reltol: f64, start: Option<&[f64]>) -> Result<String, Error> {
-    let mut deck = flipflop::top_level(title, header, subckt, vdd, reltol);
-    deck += "v_clk CLK 0 pwl(0 0 1 0)\nv_d D 0 pwl(0 0 1 0)\n";
-    let _ = writeln!(deck, "v_rn RN 0 pwl(0 {vdd} 1 {vdd})\nc_load Q 0 1f");
-    if let Some(levels) = start {
-        let names = nets(subckt);
-        if levels.len() != names.len() {
-            return Err(Error::new(format!("{}: {} levels for {} nets", subckt.name, levels.len(), names.len())));
-        }
-        let ics: Vec<String> = names.iter().zip(levels).map(|(net, volts)| format!("v({net})={volts:.6}")).collect();
-        let _ = writeln!(deck, ".ic {}", ics.join(" "));
-    }
-    Ok(deck)
-}
-
-/// Control lines that run `history` up to `at` and print every net's level there as
-/// elstak_KEY_K, in the order of `nets`.
-pub fn snapshot_lines(subckt: &Subckt, history: &History, vdd: f64, at: f64, key: &str) -> Result<Vec<String>, Error> {
-    let mut lines = history.alters(vdd, 0.0)?;
-    lines.push(format!("tran 5p {at:e} 0 {MAX_STEP:e}"));
-    for (k, net) in nets(subckt).iter().enumerate() {
-        lines.push(format!("let elstak_{key}_{k} = v({net})[length(time)-1]"));
-        lines.push(format!("print elstak_{key}_{k}"));
-    }
-    lines.push("destroy all".to_string());
-    Ok(lines)
-}
-
-/// Control lines that run `history` from `shift` to `end` and write Q, the inputs and the
-/// supply current to `file`, with times counted from `shift`.
-pub fn wave_lines(history: &History, vdd: f64, shift: f64, end: f64, file: &str) -> Result<Vec<String>, Error> {
-    if end <= shift {
-        return Err(Error::new(format!("a run from {shift:e} to {end:e} s is empty")));
-    }
-    let mut lines = history.alters(vdd, shift)?;
-    lines.push(format!("tran 5p {:e} 0 {MAX_STEP:e}", end - shift));
-    lines.push(format!("wrdata {file} v(Q) v(CLK) v(D) v(RN) i(v_vdd) i(v_clk) i(v_d) i(v_rn)"));
-    lines.push("destroy all".to_string());
-    Ok(lines)
-}
 
 /// What a constraint run measures.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -187,15 +40,8 @@ impl Check {
     }
 }
 
-/// A clock cycle before the measured edge: CLK rises at FIRST (plus half its ramp) and
-/// stays high for HIGH, then low for LOW, each plus the ramps of the edges in them.
-pub const FIRST: f64 = 1e-9;
-pub const HIGH: f64 = 2e-9;
-pub const LOW: f64 = 3e-9;
-/// Margin of a bracket's top beyond the ramps, and of a snapshot before the first edge it
-/// must precede.
+/// Margin of a bracket's top beyond the ramps.
 pub const TOP: f64 = 1.5e-9;
-pub const BEFORE: f64 = 0.1e-9;
 /// Margin of a bracket's bottom beyond the ramps, on the side that must miss.
 pub const BOTTOM: f64 = 0.3e-9;
 /// A hold bracket that does not meet at its top doubles, up to this width.
@@ -307,8 +153,6 @@ impl Point {
     }
 }
 
-/// Q's load in every constraint run.
-pub const CONSTRAINT_LOAD: f64 = 10e-15;
 
 /// CLK to Q of the measured edge in a run whose times count from `shift`: from CLK's 50%
 /// point to Q's first 50% crossing in the sense asked, or None where Q never crosses. A run
@@ -424,14 +268,6 @@ pub struct Runs {
     pub trials: Vec<(f64, bool)>,
 }
 
-/// An ngspice for the runs of a bisection, with the circuit loaded from `start` (.ic) or from a
-/// DC start where that is None, which writes waveforms as `wave_lines` asks.
-pub fn session(folder: &Path, title: &str, header: &str, spiceinit: &str, ngspice: &str, subckt: &Subckt, vdd: f64, start: Option<&[f64]>) -> Result<Interactive, Error> {
-    let text = deck(title, header, subckt, vdd, BISECTION_RELTOL, start)? + ".end\n";
-    let mut process = Interactive::start(folder, &text, spiceinit, ngspice)?;
-    process.command(&["set wr_singlescale".to_string(), "set wr_vecnames".to_string(), "set numdgt=10".to_string()])?;
-    Ok(process)
-}
 
 impl Runs {
     pub fn start(folder: &Path, header: &str, spiceinit: &str, ngspice: &str, subckt: &Subckt, levels: &[f64], point: &Point, shift: f64, setup: f64, ample: f64, vdd: f64) -> Result<Runs, Error> {
@@ -478,15 +314,6 @@ pub fn family_of(point: &Point) -> usize {
     }
 }
 
-/// Where a flip-flop's runs go and how they run, at one corner.
-pub struct Context<'a> {
-    pub header: &'a str,
-    pub spiceinit: &'a str,
-    pub ngspice: &'a str,
-    pub vdd: f64,
-    pub folder: std::path::PathBuf,
-    pub subckt: &'a Subckt,
-}
 
 /// The constraints at one slew pair: setup of D rising and falling, recovery, removal, then
 /// hold of D returning rising and falling, each bisected from its family's snapshot. Returns
@@ -544,22 +371,24 @@ pub const GUESS_SPREAD: f64 = 16e-12;
 /// `setup` placing a hold's arriving edge; a `guess` starts the bracket near it.
 pub fn bisect_check(trial: &mut dyn Trial, point: &Point, setup: f64, guess: Option<f64>) -> Result<f64, Error> {
     let hold = point.check == Check::Hold;
-    let (missed, mut met) = point.bracket(setup);
-    loop {
-        let result = match guess {
-            Some(guess) => constraint::bisect_near(trial, guess, GUESS_SPREAD, missed, if hold { missed + HOLD_MOST } else { met }),
-            None => constraint::bisect(trial, missed, met),
-        };
-        match result {
-            // a return that starts as the arriving edge ends, the earliest that the runs
-            // place, already holds: the hold is at most that
-            Err(error) if hold && error.to_string().contains("met at the bracket's bottom") => return Ok(missed),
-            // a later return moves no edge before the snapshot, so the top can grow
-            Err(error) if hold && guess.is_none() && error.to_string().contains("not met at the bracket's top") && met - missed < HOLD_MOST => {
-                met = missed + 2.0 * (met - missed);
+    let (missed, met) = point.bracket(setup);
+    match (hold, guess) {
+        (false, None) => constraint::bisect(trial, missed, met),
+        (false, Some(guess)) => constraint::bisect_near(trial, guess, GUESS_SPREAD, missed, met),
+        // a later return moves no edge before the snapshot, so a hold's top can grow; a return
+        // that starts as the arriving edge ends, the earliest that the runs place, and already
+        // holds gives the hold
+        (true, None) => {
+            let (met, _) = constraint::raise_top(trial, met, met - missed, missed + HOLD_MOST)?;
+            if trial.meets(missed)? {
+                return Ok(missed);
             }
-            result => return result,
+            constraint::narrow(trial, missed, met)
         }
+        (true, Some(guess)) => match constraint::bisect_near(trial, guess, GUESS_SPREAD, missed, missed + HOLD_MOST) {
+            Err(error) if error.to_string().contains("met at the bracket's bottom") => Ok(missed),
+            found => found,
+        },
     }
 }
 
@@ -662,23 +491,20 @@ impl Arc {
     }
 }
 
-/// Edges of the cycles that set a flip-flop's state before its arcs, pins and leakage.
-pub const SETTLE_SLEW: f64 = 0.1e-9;
 /// Start of a run's measured edge after its snapshot.
 pub const EDGE_START: f64 = 20e-12;
 
 /// The deck that takes the snapshots of `arcs`, one after another, keyed by the arc.
 pub fn arc_settle_deck(header: &str, subckt: &Subckt, vdd: f64, arcs: &[Arc]) -> Result<String, Error> {
     let title = format!("elstak char: {} arcs settled", subckt.name);
-    let mut text = deck(&title, header, subckt, vdd, flipflop::TIGHT, None)?;
-    text += ".control\n";
-    for arc in arcs {
-        let (history, at) = arc.settle();
-        text += &snapshot_lines(subckt, &history, vdd, at, &arc.key())?.join("\n");
-        text.push('\n');
-    }
-    text += ".endc\n.end\n";
-    Ok(text)
+    let snapshots: Vec<(History, f64, String)> = arcs
+        .iter()
+        .map(|arc| {
+            let (history, at) = arc.settle();
+            (history, at, arc.key())
+        })
+        .collect();
+    snapshot_deck(&title, header, subckt, vdd, flipflop::TIGHT, &snapshots)
 }
 
 /// The deck of one arc: every slew and load of the grid, each run from the arc's snapshot,
@@ -864,14 +690,8 @@ pub const LEAK_SETTLE: f64 = 10e-9;
 /// keyed l{K} in the order of State::all.
 pub fn leak_settle_deck(header: &str, subckt: &Subckt, vdd: f64) -> Result<String, Error> {
     let title = format!("elstak char: {} leakage states set", subckt.name);
-    let mut text = deck(&title, header, subckt, vdd, flipflop::TIGHT, None)?;
-    text += ".control\n";
-    for (at, state) in State::all().iter().enumerate() {
-        text += &snapshot_lines(subckt, &state.history(), vdd, LEAK_SETTLE, &format!("l{at}"))?.join("\n");
-        text.push('\n');
-    }
-    text += ".endc\n.end\n";
-    Ok(text)
+    let snapshots: Vec<(History, f64, String)> = State::all().iter().enumerate().map(|(at, state)| (state.history(), LEAK_SETTLE, format!("l{at}"))).collect();
+    snapshot_deck(&title, header, subckt, vdd, flipflop::TIGHT, &snapshots)
 }
 
 /// How long a leakage run holds its state. The floating middles of the stacks settle over
@@ -1162,19 +982,6 @@ mod tests {
     use super::*;
 
     #[test]
-    fn a_source_writes_its_edges_as_ramps_from_the_run_start() {
-        // 0.5 ns slew: a ramp of 0.8333 ns around each 50% point
-        let clock = Source::steady(false).then(2e-9, 0.5e-9).then(5e-9, 0.5e-9);
-        let full = clock.pwl(3.3, 0.0).unwrap();
-        assert_eq!(full, "0 0 1583.333p 0 2416.667p 3.3 4583.333p 3.3 5416.667p 0");
-        // from 3 ns on, the first edge is past and the level is high
-        assert_eq!(clock.pwl(3.3, 3e-9).unwrap(), "0 3.3 1583.333p 3.3 2416.667p 0");
-        assert_eq!(clock.pwl(3.3, 6e-9).unwrap(), "0 0");
-        assert!(!clock.last());
-        assert_eq!(Source::steady(true).pwl(3.3, 1e-9).unwrap(), "0 3.3");
-    }
-
-    #[test]
     fn every_point_starts_its_short_runs_after_the_falling_clock_edge_and_before_its_edges() {
         for check in [Check::Setup, Check::Hold, Check::Recovery, Check::Removal] {
             for (data_slew, clock_slew) in [(0.02e-9, 4e-9), (4e-9, 0.02e-9), (4e-9, 4e-9)] {
@@ -1319,13 +1126,5 @@ mod tests {
         }
         assert!(slowest(&[]).is_err());
         assert!(slowest(&[side(1.0, 1.0), [Table(vec![vec![1.0, 2.0]]), Table(vec![vec![1.0]]), Table(vec![vec![1.0]])]]).is_err());
-    }
-
-    #[test]
-    fn a_start_inside_an_edge_or_overlapping_edges_are_refused() {
-        let clock = Source::steady(false).then(2e-9, 0.5e-9);
-        assert!(clock.pwl(3.3, 2e-9).unwrap_err().to_string().contains("inside an edge"));
-        let crowded = Source::steady(false).then(2e-9, 0.5e-9).then(2.5e-9, 0.5e-9);
-        assert!(crowded.pwl(3.3, 0.0).unwrap_err().to_string().contains("overlaps"));
     }
 }

@@ -11,7 +11,8 @@ use elstak_char::flipflop::{self, Subckt};
 use elstak_char::liberty::{self, Group};
 use elstak_char::measure::{ramp, Grid, Table};
 use elstak_char::pool::{self, Job};
-use elstak_char::sequential::{self, Arc, Check, History, Point, Source, CONSTRAINT_LOAD, EDGE_START};
+use elstak_char::history::{self, History, Source, CONSTRAINT_LOAD};
+use elstak_char::sequential::{self, Arc, Check, Point, EDGE_START};
 use elstak_char::wave::Wave;
 
 const CELL: &str = "DFFR_S1";
@@ -194,9 +195,9 @@ fn hand_growth(light: f64, heavy: f64, vdd: f64, current: f64) -> f64 {
 fn transient(bench: &Bench, name: &str, history: &History, end: f64) -> Job {
     let vdd = bench.corner.vdd;
     let title = format!("elstak char test: {CELL} {name} at {}", bench.corner.name);
-    let mut deck = sequential::deck(&title, &bench.header, &bench.subckt, vdd, sequential::BISECTION_RELTOL, None).unwrap();
+    let mut deck = history::deck(&title, &bench.header, &bench.subckt, vdd, history::BISECTION_RELTOL, None).unwrap();
     deck += ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=10\n";
-    deck += &sequential::wave_lines(history, vdd, 0.0, end, WAVE).unwrap().join("\n");
+    deck += &history::wave_lines(history, vdd, 0.0, end, WAVE).unwrap().join("\n");
     deck += "\n.endc\n.end\n";
     Job { folder: folder(bench, name), deck, spiceinit: bench.spiceinit.clone() }
 }

@@ -5,10 +5,10 @@
 use std::path::{Path, PathBuf};
 
 use elstak_char::corner::{read_corners, Corner, Kit};
-use elstak_char::flipflop::{self, Node, Subckt};
+use elstak_char::flipflop::{self, nets, Node, Subckt};
 use elstak_char::measure::printed;
 use elstak_char::pool::{self, Job};
-use elstak_char::qcrit::{self, bisect, examine, nets, Outcome, Pair, Session, FALL, MOST, RISE, STATES};
+use elstak_char::qcrit::{self, bisect, examine, Outcome, Pair, Session, FALL, MOST, RISE, STATES};
 
 fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).parent().unwrap().to_path_buf()

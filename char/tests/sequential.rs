@@ -4,7 +4,8 @@ use std::path::{Path, PathBuf};
 
 use elstak_char::corner::{read_corners, Kit};
 use elstak_char::flipflop;
-use elstak_char::sequential::{constraint_point, Context};
+use elstak_char::history::Context;
+use elstak_char::sequential::constraint_point;
 use elstak_char::{characterise, Options};
 
 fn root() -> PathBuf {

@@ -14,6 +14,7 @@ use elstak_char::liberty::{self, Group, Kind, LibCell, Library};
 use elstak_char::measure::{Grid, Table};
 use elstak_char::pool::{self, Job};
 use elstak_char::pulse::Widths;
+use elstak_char::history;
 use elstak_char::sequential::{self, Check, PinFigures, Point, Runs, Tables, CONSTRAINTS};
 use elstak_char::wave::Wave;
 use elstak_layout::Error;
@@ -155,7 +156,7 @@ fn bisect_long(bench: &Bench, item: &Item, ample: f64) -> Result<Found, Error> {
     let point = &item.point;
     let folder = pair_folder(point.data_slew, point.clock_slew).join(title(point).replace(' ', "_"));
     let deck_title = format!("elstak char test: {CELL} {} from time 0", point.check.words());
-    let process = sequential::session(&folder, &deck_title, &bench.header, &bench.spiceinit, "ngspice", &bench.subckt, bench.vdd, None)?;
+    let process = history::session(&folder, &deck_title, &bench.header, &bench.spiceinit, "ngspice", &bench.subckt, bench.vdd, None)?;
     let load = started.elapsed().as_secs_f64();
     let mut runs = Runs { process, point: point.clone(), shift: 0.0, setup: item.setup, ample, vdd: bench.vdd, folder, trials: Vec::new() };
     // start near the short value: a wrong start only widens the bracket until both ends hold

@@ -6,9 +6,9 @@
 use std::path::{Path, PathBuf};
 
 use elstak_char::corner::{read_corners, Kit};
-use elstak_char::flipflop::{self, Subckt};
+use elstak_char::flipflop::{self, nets, Subckt};
 use elstak_char::pool::{self, Job};
-use elstak_char::qcrit::{self, examine, nets, Outcome, Pair, Session, MOST, STATES};
+use elstak_char::qcrit::{self, examine, Outcome, Pair, Session, MOST, STATES};
 
 fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).parent().unwrap().to_path_buf()
