@@ -17,10 +17,10 @@ module DFFR_N1 (CLK, D, RN, Q);
   specify
     (posedge CLK => (Q +: D)) = (0.525, 0.406);
     (negedge RN => (Q +: 1'b0)) = (0.607, 0.607);
-    $setup(D, posedge CLK, 0.158);
-    $hold(posedge CLK, D, 0.708);
-    $recovery(posedge RN, posedge CLK, 0.135);
-    $removal(posedge RN, posedge CLK, -0.133);
+    $setup(D, posedge CLK, 0.179);
+    $hold(posedge CLK, D, 0.679);
+    $recovery(posedge RN, posedge CLK, 0.131);
+    $removal(posedge RN, posedge CLK, -0.129);
     $width(posedge CLK, 0.833);
     $width(negedge CLK, 0.833);
     $width(negedge RN, 0.833);

@@ -17,13 +17,13 @@ module DFFR_S1 (CLK, D, RN, Q);
   specify
     (posedge CLK => (Q +: D)) = (1.616, 1.333);
     (negedge RN => (Q +: 1'b0)) = (2.040, 2.040);
-    $setup(D, posedge CLK, 0.571);
-    $hold(posedge CLK, D, 0.506);
+    $setup(D, posedge CLK, 0.592);
+    $hold(posedge CLK, D, 0.424);
     $recovery(posedge RN, posedge CLK, 0.559);
-    $removal(posedge RN, posedge CLK, -0.546);
+    $removal(posedge RN, posedge CLK, -0.547);
     $width(posedge CLK, 0.833);
     $width(negedge CLK, 1.175);
-    $width(negedge RN, 0.956);
+    $width(negedge RN, 0.955);
   endspecify
   // end of the generated specify block
 endmodule

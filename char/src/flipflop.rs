@@ -244,7 +244,9 @@ fn pwl(changes: &[(f64, bool)], vdd: f64) -> String {
     format!("pwl({})", points.join(" "))
 }
 
-/// The solver's relative tolerance in the function and critical-charge benches.
+/// The solver's relative tolerance in every flip-flop run. At 1e-3 the ample-margin CLK to Q
+/// of DFFR_N1 came out 6.5 ps (1.5%) long at tt, as much as the setup's share of push-out can
+/// bear, and the 20% to 80% transition of its Q 8% long.
 pub const TIGHT: f64 = 1e-4;
 
 /// The start of a deck: a title, the models, the flip-flop's body at the top level with its

@@ -106,10 +106,6 @@ impl History {
     }
 }
 
-/// The solver's relative tolerance in the runs of a bisection, which read only a 50% crossing.
-/// CLK to Q of DFFR_S1 moved by 0.02 ps against 1e-4, with a third fewer iterations; a
-/// table's transitions need 1e-4 (flipflop::TIGHT), because 20% to 80% of Q moved by 8%.
-pub const BISECTION_RELTOL: f64 = 1e-3;
 
 /// The most a run may step, s. The plan's sixth review measured a constraint at most 0.4 ps
 /// apart with this step and with 10 ps.
@@ -173,7 +169,7 @@ pub const CONSTRAINT_LOAD: f64 = 10e-15;
 /// An ngspice for the runs of a bisection, with the circuit loaded from `start` (.ic) or from a
 /// DC start where that is None, which writes waveforms as `wave_lines` asks.
 pub fn session(folder: &Path, title: &str, header: &str, spiceinit: &str, ngspice: &str, subckt: &Subckt, vdd: f64, start: Option<&[f64]>) -> Result<Interactive, Error> {
-    let text = deck(title, header, subckt, vdd, BISECTION_RELTOL, start)? + ".end\n";
+    let text = deck(title, header, subckt, vdd, flipflop::TIGHT, start)? + ".end\n";
     let mut process = Interactive::start(folder, &text, spiceinit, ngspice)?;
     process.command(&["set wr_singlescale".to_string(), "set wr_vecnames".to_string(), "set numdgt=10".to_string()])?;
     Ok(process)

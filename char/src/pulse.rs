@@ -7,8 +7,8 @@ use elstak_layout::Error;
 use crate::constraint::{self, within_push_out, Trial, PUSH_OUT};
 use crate::measure::{self, ramp};
 use crate::pool::{self, Interactive};
-use crate::flipflop::{nets, Subckt};
-use crate::history::{session, snapshot_deck, wave_lines, Context, History, Source, BEFORE, BISECTION_RELTOL, CONSTRAINT_LOAD, FIRST, HIGH, LOW, SETTLE_SLEW};
+use crate::flipflop::{self, nets, Subckt};
+use crate::history::{session, snapshot_deck, wave_lines, Context, History, Source, BEFORE, CONSTRAINT_LOAD, FIRST, HIGH, LOW, SETTLE_SLEW};
 use crate::wave::Wave;
 
 /// A pulse whose least width is bisected, in the state that it must change.
@@ -157,7 +157,7 @@ impl Pulse {
         let delay = self.delay(wave, slew, width, vdd)?;
         let last = wave.last("v(q)")?;
         let target = if self.q_rises() { vdd } else { 0.0 };
-        Ok(within_push_out(delay, ample) && (last - target).abs() <= PULSE_LEVEL * vdd)
+        Ok(within_push_out(delay, ample, PUSH_OUT) && (last - target).abs() <= PULSE_LEVEL * vdd)
     }
 }
 
@@ -225,7 +225,7 @@ pub fn bisect_width(trial: &mut dyn Trial, slew: f64) -> Result<f64, Error> {
 pub fn settle_deck(header: &str, subckt: &Subckt, vdd: f64, pulse: &Pulse) -> Result<String, Error> {
     let title = format!("elstak char: {} {} pulse settled", subckt.name, pulse.key());
     let (history, at) = pulse.settle();
-    snapshot_deck(&title, header, subckt, vdd, BISECTION_RELTOL, &[(history, at, pulse.key())])
+    snapshot_deck(&title, header, subckt, vdd, flipflop::TIGHT, &[(history, at, pulse.key())])
 }
 
 /// Bisects one pulse's least width at every slew, from its snapshot.
@@ -281,19 +281,7 @@ pub fn assemble(found: &[(Pulse, Vec<f64>)]) -> Result<Widths, Error> {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    /// Meets from `edge` s on.
-    struct Step {
-        edge: f64,
-        runs: usize,
-    }
-
-    impl Trial for Step {
-        fn meets(&mut self, width: f64) -> Result<bool, Error> {
-            self.runs += 1;
-            Ok(width >= self.edge)
-        }
-    }
+    use crate::constraint::tests::Step;
 
     /// A run of a high clock pulse: CLK rises at its 50% time `clock`, Q rises after `delay`
     /// and ends at `last` volts.
@@ -359,18 +347,18 @@ mod tests {
     #[test]
     fn a_width_bisects_to_one_ps_and_one_met_at_touching_ramps_is_the_ramp() {
         let slew = 0.02e-9;
-        let mut trial = Step { edge: 700.4e-12, runs: 0 };
+        let mut trial = Step::at(700.4e-12);
         let found = bisect_width(&mut trial, slew).unwrap();
         assert!(found >= 700.4e-12 && found - 700.4e-12 <= constraint::RESOLUTION * 1.000001, "{found:e}");
-        let mut trial = Step { edge: 0.0, runs: 0 };
+        let mut trial = Step::at(0.0);
         assert_eq!(bisect_width(&mut trial, slew).unwrap(), ramp(slew));
-        assert_eq!(trial.runs, 1);
-        let mut trial = Step { edge: ramp(slew) + PULSE_MOST, runs: 0 };
+        assert_eq!(trial.runs.len(), 1);
+        let mut trial = Step::at(ramp(slew) + PULSE_MOST);
         assert_eq!(bisect_width(&mut trial, slew).unwrap(), ramp(slew) + PULSE_MOST);
-        let mut trial = Step { edge: ramp(slew) + 5e-9, runs: 0 };
+        let mut trial = Step::at(ramp(slew) + 5e-9);
         let found = bisect_width(&mut trial, slew).unwrap();
         assert!((found - trial.edge).abs() <= constraint::RESOLUTION * 1.000001, "{found:e}");
-        let mut trial = Step { edge: ramp(slew) + PULSE_MOST + 1e-9, runs: 0 };
+        let mut trial = Step::at(ramp(slew) + PULSE_MOST + 1e-9);
         assert!(bisect_width(&mut trial, slew).is_err());
     }
 

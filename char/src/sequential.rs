@@ -5,9 +5,9 @@ use std::path::Path;
 
 use elstak_layout::Error;
 
-use crate::constraint::{self, within_push_out, Trial, PUSH_OUT, REMOVAL_LEVEL, REMOVAL_WAIT};
+use crate::constraint::{self, within_push_out, Trial, PUSH_OUT, REMOVAL_LEVEL, REMOVAL_WAIT, SETUP_PUSH_OUT};
 use crate::flipflop::{self, nets, Subckt};
-use crate::history::{deck, session, snapshot_deck, snapshot_lines, wave_lines, Context, History, Source, BEFORE, BISECTION_RELTOL, CONSTRAINT_LOAD, FIRST, HIGH, LOW, SETTLE_SLEW};
+use crate::history::{deck, session, snapshot_deck, snapshot_lines, wave_lines, Context, History, Source, BEFORE, CONSTRAINT_LOAD, FIRST, HIGH, LOW, SETTLE_SLEW};
 use crate::measure::{self, ramp, Edge, Grid, Probes, Table};
 use crate::pool::{self, Interactive};
 use crate::pulse::{self, Pulse, Widths, PULSES};
@@ -30,6 +30,16 @@ pub enum Check {
 }
 
 impl Check {
+    /// How much CLK to Q may grow over its ample-margin value where the constraint is met:
+    /// setup and hold share one 10% contour, setup taking 5% with D staying and the hold, with
+    /// D arriving at that setup, the rest. Removal reads no push-out.
+    pub fn push_out(&self) -> f64 {
+        match self {
+            Check::Setup => SETUP_PUSH_OUT,
+            Check::Hold | Check::Recovery | Check::Removal => PUSH_OUT,
+        }
+    }
+
     pub fn words(&self) -> &'static str {
         match self {
             Check::Setup => "setup",
@@ -177,7 +187,7 @@ pub fn judge(wave: &Wave, point: &Point, shift: f64, vdd: f64, ample: f64) -> Re
             }
             Ok(wave.column("v(q)")?.iter().all(|&q| q < REMOVAL_LEVEL * vdd))
         }
-        _ => Ok(within_push_out(clock_to_q(wave, point, shift, vdd)?, ample)),
+        _ => Ok(within_push_out(clock_to_q(wave, point, shift, vdd)?, ample, point.check.push_out())),
     }
 }
 
@@ -190,7 +200,7 @@ pub fn run_end(point: &Point, ample: f64) -> f64 {
     let (_, _, edge) = point.clock_times();
     match point.check {
         Check::Removal => edge + REMOVAL_WAIT * ample,
-        _ => edge + (1.0 + PUSH_OUT) * ample + RUN_GUARD,
+        _ => edge + (1.0 + point.check.push_out()) * ample + RUN_GUARD,
     }
 }
 
@@ -225,7 +235,7 @@ fn ample_point(point: &Point) -> Point {
 /// ample run into `ample_file(K)`.
 pub fn settle_deck(header: &str, subckt: &Subckt, vdd: f64, families: &[(Point, f64)]) -> Result<String, Error> {
     let title = format!("elstak char: {} constraint families settled", subckt.name);
-    let mut text = deck(&title, header, subckt, vdd, BISECTION_RELTOL, None)?;
+    let mut text = deck(&title, header, subckt, vdd, flipflop::TIGHT, None)?;
     text += ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=10\n";
     for (at, (point, snapshot)) in families.iter().enumerate() {
         let mut lines = snapshot_lines(subckt, &point.history(None, 0.0, CONSTRAINT_LOAD), vdd, *snapshot, &format!("s{at}"))?;
@@ -264,10 +274,18 @@ pub struct Runs {
     pub ample: f64,
     pub vdd: f64,
     pub folder: std::path::PathBuf,
-    /// every offset run and whether it met
-    pub trials: Vec<(f64, bool)>,
+    /// every run in order
+    pub trials: Vec<Ran>,
 }
 
+/// One run of a bisection: its offset, CLK to Q where Q crossed before the run ended (never
+/// for removal), and whether it met.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Ran {
+    pub offset: f64,
+    pub clock_to_q: Option<f64>,
+    pub met: bool,
+}
 
 impl Runs {
     pub fn start(folder: &Path, header: &str, spiceinit: &str, ngspice: &str, subckt: &Subckt, levels: &[f64], point: &Point, shift: f64, setup: f64, ample: f64, vdd: f64) -> Result<Runs, Error> {
@@ -285,8 +303,13 @@ impl Trial for Runs {
         self.process.command(&wave_lines(&history, self.vdd, shift, run_end(&self.point, self.ample), &file)?)?;
         let place = self.folder.join(&file).display().to_string();
         let wave = Wave::parse(&pool::read(&self.folder, &file)?, &place)?;
-        let met = judge(&wave, &self.point, shift, self.vdd, self.ample).map_err(|error| Error::new(format!("{place}: {error}")))?;
-        self.trials.push((offset, met));
+        let here = |error: Error| Error::new(format!("{place}: {error}"));
+        let met = judge(&wave, &self.point, shift, self.vdd, self.ample).map_err(here)?;
+        let clock_to_q = match self.point.check {
+            Check::Removal => None,
+            _ => clock_to_q(&wave, &self.point, shift, self.vdd).map_err(here)?,
+        };
+        self.trials.push(Ran { offset, clock_to_q, met });
         Ok(met)
     }
 }
@@ -359,7 +382,11 @@ pub fn constraint_point(context: &Context, data_slew: f64, clock_slew: f64) -> R
             Check::Removal => Some(-found[2]),
             _ => None,
         };
-        found.push(bisect_check(runs, &point, setup, guess).map_err(|error| Error::new(format!("{place}: {name}: {error}")))?);
+        let value = bisect_check(runs, &point, setup, guess).map_err(|error| Error::new(format!("{place}: {name}: {error}")))?;
+        if *check == Check::Hold {
+            constraint::full_window(setup, value, ramp(data_slew)).map_err(|error| Error::new(format!("{place}: {name}: {error}")))?;
+        }
+        found.push(value);
     }
     Ok(found)
 }
@@ -980,6 +1007,7 @@ pub fn assemble(done: Vec<Done>, slews: &[f64]) -> Result<Tables, Error> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::constraint::tests::Step;
 
     #[test]
     fn every_point_starts_its_short_runs_after_the_falling_clock_edge_and_before_its_edges() {
@@ -1033,9 +1061,23 @@ mod tests {
         let found = clock_to_q(&run(&point, shift, Some(1.2e-9), 3.3), &point, shift, 3.3).unwrap().unwrap();
         assert!((found - 1.2e-9).abs() < 2e-12, "{found:e}");
         assert_eq!(clock_to_q(&run(&point, shift, None, 1.0), &point, shift, 3.3).unwrap(), None);
-        // 1.32 ns is 10% over an ample 1.2 ns and meets; 1.33 ns misses
-        assert!(judge(&run(&point, shift, Some(1.32e-9), 3.3), &point, shift, 3.3, 1.2e-9).unwrap());
-        assert!(!judge(&run(&point, shift, Some(1.33e-9), 3.3), &point, shift, 3.3, 1.2e-9).unwrap());
+    }
+
+    #[test]
+    fn setup_meets_at_five_percent_and_hold_and_recovery_at_ten_percent_in_all() {
+        let (shift, ample) = (1e-9, 1.2e-9);
+        let point = |check, rises| Point { check, rises, data_slew: 0.02e-9, clock_slew: 0.02e-9 };
+        // each share of push-out meets exactly, and a tenth of a percent past it misses
+        for (point, share) in [(point(Check::Setup, true), 0.05), (point(Check::Hold, false), 0.10), (point(Check::Recovery, true), 0.10)] {
+            assert!(point.q_rises());
+            let meets = |grown: f64| judge(&run(&point, shift, Some(ample * (1.0 + grown)), 3.3), &point, shift, 3.3, ample).unwrap();
+            assert!(meets(0.0) && meets(share), "{:?} at {share}", point.check);
+            assert!(!meets(share + 0.001), "{:?} past {share}", point.check);
+        }
+        // a setup at 10% over its ample value misses; a hold there meets
+        let grown = |check, rises| judge(&run(&point(check, rises), shift, Some(1.1 * ample), 3.3), &point(check, rises), shift, 3.3, ample).unwrap();
+        assert!(!grown(Check::Setup, true));
+        assert!(grown(Check::Hold, false));
     }
 
     #[test]
@@ -1050,22 +1092,24 @@ mod tests {
 
     #[test]
     fn a_run_lasts_past_a_q_that_meets_at_exactly_the_push_out() {
-        let point = Point { check: Check::Setup, rises: true, data_slew: 0.02e-9, clock_slew: 4e-9 };
-        let (_, _, edge) = point.clock_times();
-        let ample = 1.3e-9;
-        let end = run_end(&point, ample);
-        assert!(end >= edge + 1.1 * ample + RUN_GUARD * 0.999 && end <= edge + 1.1 * ample + 2.0 * RUN_GUARD, "{end:e}");
-        // Q reaches 50% at exactly 10% over the ample CLK to Q, and the run stops at its end
-        let shift = edge - 1e-9;
-        let (clock, stop) = (edge - shift, end - shift);
-        let crossing = clock + 1.1 * ample;
-        let text = format!(
-            " time v(q) v(clk)\n 0 0 0\n {:e} 0 0\n {:e} 0 3.3\n {crossing:e} 1.65 3.3\n {stop:e} 1.8 3.3\n",
-            clock - 5e-12,
-            clock + 5e-12
-        );
-        let wave = Wave::parse(&text, "run").unwrap();
-        assert!(judge(&wave, &point, shift, 3.3, ample).unwrap());
+        for (check, rises, share) in [(Check::Setup, true, 0.05), (Check::Hold, false, 0.10)] {
+            let point = Point { check, rises, data_slew: 0.02e-9, clock_slew: 4e-9 };
+            let (_, _, edge) = point.clock_times();
+            let ample = 1.3e-9;
+            let end = run_end(&point, ample);
+            let last = edge + (1.0 + share) * ample;
+            assert!(end >= last + RUN_GUARD * 0.999 && end <= last + 2.0 * RUN_GUARD, "{check:?}: {end:e}");
+            // Q reaches 50% at exactly the push-out over the ample CLK to Q, and the run stops at its end
+            let shift = edge - 1e-9;
+            let (clock, stop, crossing) = (edge - shift, end - shift, last - shift);
+            let text = format!(
+                " time v(q) v(clk)\n 0 0 0\n {:e} 0 0\n {:e} 0 3.3\n {crossing:e} 1.65 3.3\n {stop:e} 1.8 3.3\n",
+                clock - 5e-12,
+                clock + 5e-12
+            );
+            let wave = Wave::parse(&text, "run").unwrap();
+            assert!(judge(&wave, &point, shift, 3.3, ample).unwrap(), "{check:?}");
+        }
     }
 
     #[test]
@@ -1077,6 +1121,41 @@ mod tests {
         assert!(judge(&wave(0.329, end), &point, 0.0, 3.3, ample).unwrap());
         assert!(!judge(&wave(0.33, end), &point, 0.0, 3.3, ample).unwrap());
         assert!(judge(&wave(0.1, end * 0.9), &point, 0.0, 3.3, ample).unwrap_err().to_string().contains("short of"));
+    }
+
+    #[test]
+    fn a_hold_is_the_ramp_bound_only_where_the_earliest_return_already_meets() {
+        // at 0.5 ns slews the ramp is 833.3 ps; with a setup of 591.4 ps the earliest return
+        // that a full-swing pulse allows stands at 833.3 - 591.4 + 1 ps
+        let point = Point { check: Check::Hold, rises: true, data_slew: 0.5e-9, clock_slew: 0.5e-9 };
+        let setup = 591.4e-12;
+        let bound = ramp(0.5e-9) - setup + 1e-12;
+        assert_eq!(point.bracket(setup).0, bound);
+        for guess in [None, Some(bound + 40e-12)] {
+            // met at the bound: the hold is the bound, and the window is the ramp plus 1 ps
+            let mut early = Step::at(bound - 30e-12);
+            let hold = bisect_check(&mut early, &point, setup, guess).unwrap();
+            assert_eq!(hold, bound, "{guess:?}");
+            assert!(constraint::full_window(setup, hold, ramp(0.5e-9)).is_ok());
+            // missed 0.5 ps past the bound: the hold is bisected, not the bound
+            let mut late = Step::at(bound + 0.5e-12);
+            let hold = bisect_check(&mut late, &point, setup, guess).unwrap();
+            assert!(hold > bound && hold >= late.edge && hold - late.edge <= constraint::RESOLUTION * 1.000001, "{guess:?}: {hold:e}");
+            // a hold far past the first top: the top grows, and one past HOLD_MOST is refused
+            let mut far = Step::at(bound + 9e-9);
+            let hold = bisect_check(&mut far, &point, setup, guess).unwrap();
+            assert!(hold >= far.edge && hold - far.edge <= constraint::RESOLUTION * 1.000001, "{guess:?}: {hold:e}");
+            let mut never = Step::at(bound + HOLD_MOST + 1e-9);
+            assert!(bisect_check(&mut never, &point, setup, guess).is_err(), "{guess:?}");
+        }
+    }
+
+    #[test]
+    fn a_setup_met_at_the_bottom_of_its_bracket_is_refused_not_bounded() {
+        let point = Point { check: Check::Setup, rises: true, data_slew: 0.5e-9, clock_slew: 0.5e-9 };
+        let (missed, _) = point.bracket(0.0);
+        let mut early = Step::at(missed - 1e-12);
+        assert!(bisect_check(&mut early, &point, 0.0, None).unwrap_err().to_string().contains("met at the bracket's bottom"));
     }
 
     #[test]

@@ -26,8 +26,9 @@ const HAND: f64 = 0.25;
 const LIGHT: f64 = 80e-15;
 const HEAVY: f64 = 200e-15;
 
-/// One corner of DFFR_S1: its Liberty, the models and the extracted netlist.
+/// One corner of a flip-flop: its Liberty, the models and the extracted netlist.
 struct Bench {
+    cell: &'static str,
     corner: Corner,
     header: String,
     spiceinit: String,
@@ -39,15 +40,15 @@ struct Bench {
 /// and the kit under PDK_ROOT; a missing one fails the test. Each run starts at time 0 and
 /// passes a real clock cycle before its measured edge, as the characteriser's histories do,
 /// but never from a snapshot.
-fn bench(name: &str) -> Bench {
+fn bench(cell: &'static str, name: &str) -> Bench {
     let corners = read_corners(&root().join("signoff/elstak.limits.toml")).unwrap();
     let corner = corners.into_iter().find(|corner| corner.name == name).unwrap_or_else(|| panic!("no corner {name}"));
     let kit = Kit::find(std::env::var("PDK_ROOT").ok().as_deref()).unwrap();
     let library = read_library(&root().join("build/lib").join(format!("{}.lib", corner.library_name()))).unwrap();
-    let netlist = root().join("build/extracted").join(format!("{CELL}.spice"));
+    let netlist = root().join("build/extracted").join(format!("{cell}.spice"));
     assert!(netlist.is_file(), "{}: run make extract first", netlist.display());
-    let subckt = flipflop::read(&netlist, CELL).unwrap();
-    Bench { header: corner.header(&kit), spiceinit: kit.spiceinit(), corner, library, subckt }
+    let subckt = flipflop::read(&netlist, cell).unwrap();
+    Bench { cell, header: corner.header(&kit), spiceinit: kit.spiceinit(), corner, library, subckt }
 }
 
 // Liberty
@@ -71,7 +72,7 @@ fn parse_library(text: &str, place: &str) -> Result<Group, String> {
     Ok(library)
 }
 
-/// One table of DFFR_S1 in s, over its two indices: slews in s, then loads in F or, for a
+/// One table of a flip-flop in s, over its two indices: slews in s, then loads in F or, for a
 /// constraint, the clock's slew in s.
 struct Lookup {
     place: String,
@@ -87,10 +88,10 @@ impl Lookup {
 }
 
 /// The table `kind` of the one timing group of `pin` with `related` and `timing_type`.
-fn lookup(library: &Group, pin: &str, related: &str, timing_type: &str, kind: &str) -> Result<Lookup, String> {
-    let place = format!("{CELL} pin {pin}, {timing_type} to {related}, {kind}");
-    let cell = library.named("cell", CELL).ok_or_else(|| format!("{place}: the library has no cell {CELL}"))?;
-    let found = cell.named("pin", pin).ok_or_else(|| format!("{place}: the cell has no pin {pin}"))?;
+fn lookup(library: &Group, cell: &str, pin: &str, related: &str, timing_type: &str, kind: &str) -> Result<Lookup, String> {
+    let place = format!("{cell} pin {pin}, {timing_type} to {related}, {kind}");
+    let found = library.named("cell", cell).ok_or_else(|| format!("{place}: the library has no cell {cell}"))?;
+    let found = found.named("pin", pin).ok_or_else(|| format!("{place}: the cell has no pin {pin}"))?;
     let timings: Vec<&Group> =
         found.all("timing").filter(|timing| timing.get("related_pin") == Some(related) && timing.get("timing_type") == Some(timing_type)).collect();
     let [timing] = timings.as_slice() else { return Err(format!("{place}: {} timing groups, not one", timings.len())) };
@@ -113,19 +114,19 @@ fn lookup(library: &Group, pin: &str, related: &str, timing_type: &str, kind: &s
 }
 
 /// The table point of every run here: the middle of the constraint index, for data and clock.
-fn middle_point(library: &Group) -> Result<(f64, f64), String> {
-    let setup = lookup(library, "D", "CLK", "setup_rising", "rise_constraint")?;
+fn middle_point(library: &Group, cell: &str) -> Result<(f64, f64), String> {
+    let setup = lookup(library, cell, "D", "CLK", "setup_rising", "rise_constraint")?;
     let middle = |index: &[f64]| index[index.len() / 2];
     Ok((middle(&setup.index.slews), middle(&setup.index.loads)))
 }
 
 /// CLK to Q of one edge of Q at a clock slew and load.
-fn clock_to_q_table(library: &Group, q_rises: bool, clock_slew: f64, load: f64) -> Result<f64, String> {
-    lookup(library, "Q", "CLK", "rising_edge", if q_rises { "cell_rise" } else { "cell_fall" })?.at(clock_slew, load)
+fn clock_to_q_table(library: &Group, cell: &str, q_rises: bool, clock_slew: f64, load: f64) -> Result<f64, String> {
+    lookup(library, cell, "Q", "CLK", "rising_edge", if q_rises { "cell_rise" } else { "cell_fall" })?.at(clock_slew, load)
 }
 
 /// A constraint of D or RN at a data and clock slew.
-fn constraint_table(library: &Group, point: &Point) -> Result<f64, String> {
+fn constraint_table(library: &Group, cell: &str, point: &Point) -> Result<f64, String> {
     let (pin, timing_type) = match point.check {
         Check::Setup => ("D", "setup_rising"),
         Check::Hold => ("D", "hold_rising"),
@@ -133,7 +134,7 @@ fn constraint_table(library: &Group, point: &Point) -> Result<f64, String> {
         Check::Removal => ("RN", "removal_rising"),
     };
     let kind = if point.rises { "rise_constraint" } else { "fall_constraint" };
-    lookup(library, pin, "CLK", timing_type, kind)?.at(point.data_slew, point.clock_slew)
+    lookup(library, cell, pin, "CLK", timing_type, kind)?.at(point.data_slew, point.clock_slew)
 }
 
 // Comparisons
@@ -194,8 +195,8 @@ fn hand_growth(light: f64, heavy: f64, vdd: f64, current: f64) -> f64 {
 /// A transient run of `history` from time 0 to `end`, which writes Q and the inputs.
 fn transient(bench: &Bench, name: &str, history: &History, end: f64) -> Job {
     let vdd = bench.corner.vdd;
-    let title = format!("elstak char test: {CELL} {name} at {}", bench.corner.name);
-    let mut deck = history::deck(&title, &bench.header, &bench.subckt, vdd, history::BISECTION_RELTOL, None).unwrap();
+    let title = format!("elstak char test: {} {name} at {}", bench.cell, bench.corner.name);
+    let mut deck = history::deck(&title, &bench.header, &bench.subckt, vdd, flipflop::TIGHT, None).unwrap();
     deck += ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=10\n";
     deck += &history::wave_lines(history, vdd, 0.0, end, WAVE).unwrap().join("\n");
     deck += "\n.endc\n.end\n";
@@ -203,7 +204,7 @@ fn transient(bench: &Bench, name: &str, history: &History, end: f64) -> Job {
 }
 
 fn folder(bench: &Bench, name: &str) -> PathBuf {
-    root().join("build/char/tests/flip_flop_points").join(format!("{name}.{}", bench.corner.name))
+    root().join("build/char/tests/flip_flop_points").join(format!("{}.{name}.{}", bench.cell, bench.corner.name))
 }
 
 fn wave(job: &Job) -> Result<Wave, String> {
@@ -286,7 +287,7 @@ const HOLD: f64 = 2e-9;
 fn on_current_deck(bench: &Bench, gate: &str, pull_down: bool) -> String {
     let vdd = bench.corner.vdd;
     let volts = |high: bool| if high { vdd } else { 0.0 };
-    let title = format!("elstak char test: {CELL} output stage, gate at {}", volts(pull_down));
+    let title = format!("elstak char test: {} output stage, gate at {}", bench.cell, volts(pull_down));
     let mut deck = flipflop::top_level(&title, &bench.header, &bench.subckt, vdd, flipflop::TIGHT);
     let (start, half) = (volts(pull_down), vdd / 2.0);
     deck += &format!("v_clk CLK 0 0\nv_d D 0 {}\nv_rn RN 0 {vdd}\n", volts(!pull_down));
@@ -314,9 +315,9 @@ fn on_current(wave: &Wave, gate: &str, pull_down: bool, vdd: f64) -> Result<f64,
 
 #[test]
 fn setup_and_recovery_at_their_liberty_values_give_the_table_clock_to_q() {
-    let bench = bench("tt");
+    let bench = bench(CELL, "tt");
     let vdd = bench.corner.vdd;
-    let (data_slew, clock_slew) = middle_point(&bench.library).unwrap();
+    let (data_slew, clock_slew) = middle_point(&bench.library, CELL).unwrap();
     println!("{CELL} at tt, data slew {:.3} ns, clock slew {:.3} ns, Q loaded with {:.0} fF", data_slew * 1e9, clock_slew * 1e9, CONSTRAINT_LOAD * 1e15);
 
     // place each edge at its Liberty value
@@ -324,9 +325,9 @@ fn setup_and_recovery_at_their_liberty_values_give_the_table_clock_to_q() {
     let mut runs = Vec::new();
     for (check, rises, name) in cases {
         let point = Point { check, rises, data_slew, clock_slew };
-        let offset = constraint_table(&bench.library, &point).unwrap();
-        let expected = clock_to_q_table(&bench.library, point.q_rises(), clock_slew, CONSTRAINT_LOAD).unwrap();
-        let other = clock_to_q_table(&bench.library, !point.q_rises(), clock_slew, CONSTRAINT_LOAD).unwrap();
+        let offset = constraint_table(&bench.library, CELL, &point).unwrap();
+        let expected = clock_to_q_table(&bench.library, CELL, point.q_rises(), clock_slew, CONSTRAINT_LOAD).unwrap();
+        let other = clock_to_q_table(&bench.library, CELL, !point.q_rises(), clock_slew, CONSTRAINT_LOAD).unwrap();
         let job = transient(&bench, name, &point.history(Some(offset), 0.0, CONSTRAINT_LOAD), point_end(&point, expected));
         runs.push((name, point, offset, expected, other, job));
     }
@@ -357,11 +358,11 @@ const D_PULSE: &str = "plan:char:d_pulse:";
 
 #[test]
 fn the_clear_gives_the_table_rn_to_q_in_its_slowest_side_state() {
-    let bench = bench("tt");
+    let bench = bench(CELL, "tt");
     let vdd = bench.corner.vdd;
-    let (slew, _) = middle_point(&bench.library).unwrap();
-    let expected = lookup(&bench.library, "Q", "RN", "clear", "cell_fall").unwrap().at(slew, CONSTRAINT_LOAD).unwrap();
-    let clock_fall = clock_to_q_table(&bench.library, false, slew, CONSTRAINT_LOAD).unwrap();
+    let (slew, _) = middle_point(&bench.library, CELL).unwrap();
+    let expected = lookup(&bench.library, CELL, "Q", "RN", "clear", "cell_fall").unwrap().at(slew, CONSTRAINT_LOAD).unwrap();
+    let clock_fall = clock_to_q_table(&bench.library, CELL, false, slew, CONSTRAINT_LOAD).unwrap();
     println!("{CELL} at tt, RN slew {:.3} ns, Q loaded with {:.0} fF", slew * 1e9, CONSTRAINT_LOAD * 1e15);
 
     // clear Q from 1 in every side state that the table takes its slowest from
@@ -403,9 +404,9 @@ fn the_clear_gives_the_table_rn_to_q_in_its_slowest_side_state() {
 /// source.
 #[test]
 fn clock_to_q_grows_with_the_load_by_its_charge_over_the_output_current() {
-    let bench = bench("tt");
+    let bench = bench(CELL, "tt");
     let vdd = bench.corner.vdd;
-    let (_, clock_slew) = middle_point(&bench.library).unwrap();
+    let (_, clock_slew) = middle_point(&bench.library, CELL).unwrap();
     let gate = output_gate(&bench.subckt).unwrap();
 
     // measure each stack's current
@@ -428,7 +429,7 @@ fn clock_to_q_grows_with_the_load_by_its_charge_over_the_output_current() {
     // compare the table's growth with the hand figure of each edge
     let mut misses = Vec::new();
     for (q_rises, current, other) in [(false, nmos, pmos), (true, pmos, nmos)] {
-        let table = |load: f64| clock_to_q_table(&bench.library, q_rises, clock_slew, load).unwrap();
+        let table = |load: f64| clock_to_q_table(&bench.library, CELL, q_rises, clock_slew, load).unwrap();
         let growth = table(HEAVY) - table(LIGHT);
         let hand = hand_growth(LIGHT, HEAVY, vdd, current);
         let swapped = hand_growth(LIGHT, HEAVY, vdd, other);
@@ -444,41 +445,60 @@ fn clock_to_q_grows_with_the_load_by_its_charge_over_the_output_current() {
 
 // A D pulse at setup and hold together
 
+/// The slews of the D-pulse runs, data and clock alike: at 0.5 ns DFFR_S1's falling pulse sits
+/// at the ramp bound.
+const PULSE_SLEWS: [f64; 2] = [0.5e-9, 0.02e-9];
+/// How much earlier than the Liberty setup the pulse may also arrive.
+const EARLIER: [f64; 3] = [0.0, 0.3e-9, 1e-9];
+
 /// A high pulse, D rising at the setup of a rising D and falling at the hold of a falling
 /// return, is a hold run of a falling return; a low pulse the other way round. Each follows a
-/// clock cycle that stored the opposite value.
+/// clock cycle that stored the opposite value. The same pulse also arrives 0.3 and 1 ns
+/// earlier with its return where it was, because the hold was taken with D arriving at the
+/// setup and must also hold for a wider pulse.
 #[test]
 fn a_d_pulse_at_setup_and_hold_together_is_captured_at_tt_and_ss() {
     let mut failures = Vec::new();
     let mut misses = Vec::new();
-    for name in ["tt", "ss"] {
-        let bench = bench(name);
-        let vdd = bench.corner.vdd;
-        let (data_slew, clock_slew) = middle_point(&bench.library).unwrap();
-        println!("{CELL} at {name}, data slew {:.3} ns, clock slew {:.3} ns", data_slew * 1e9, clock_slew * 1e9);
+    for cell in ["DFFR_S1", "DFFR_N1"] {
+        for name in ["tt", "ss"] {
+            let bench = bench(cell, name);
+            let vdd = bench.corner.vdd;
 
-        // place D's two edges at the setup and hold of one point
-        let mut runs = Vec::new();
-        for (returns_rising, pulse) in [(false, "pulse_high"), (true, "pulse_low")] {
-            let point = Point { check: Check::Hold, rises: returns_rising, data_slew, clock_slew };
-            let arriving = Point { check: Check::Setup, rises: !returns_rising, ..point.clone() };
-            let setup = constraint_table(&bench.library, &arriving).unwrap();
-            let hold = constraint_table(&bench.library, &point).unwrap();
-            let expected = clock_to_q_table(&bench.library, point.q_rises(), clock_slew, CONSTRAINT_LOAD).unwrap();
-            let job = transient(&bench, pulse, &point.history(Some(hold), setup, CONSTRAINT_LOAD), point_end(&point, expected));
-            runs.push((pulse, point, setup, hold, expected, job));
-        }
-        println!("running {} runs from time 0", runs.len());
-        let jobs: Vec<Job> = runs.iter().map(|run| run.5.clone()).collect();
-        pool::run(&jobs, WORKERS, "ngspice").unwrap();
+            // place D's two edges at the setup and hold of one point
+            let mut runs = Vec::new();
+            for slew in PULSE_SLEWS {
+                for (returns_rising, pulse) in [(false, "pulse_high"), (true, "pulse_low")] {
+                    let point = Point { check: Check::Hold, rises: returns_rising, data_slew: slew, clock_slew: slew };
+                    let arriving = Point { check: Check::Setup, rises: !returns_rising, ..point.clone() };
+                    let setup = constraint_table(&bench.library, cell, &arriving).unwrap();
+                    let hold = constraint_table(&bench.library, cell, &point).unwrap();
+                    let expected = clock_to_q_table(&bench.library, cell, point.q_rises(), slew, CONSTRAINT_LOAD).unwrap();
+                    for earlier in EARLIER {
+                        let key = format!("{cell}:{name}:s{:.0}:{pulse}:e{:.0}", slew * 1e12, earlier * 1e12);
+                        let job = transient(&bench, &key.replace(':', "."), &point.history(Some(hold), setup + earlier, CONSTRAINT_LOAD), point_end(&point, expected));
+                        runs.push((key, point.clone(), setup, hold, earlier, expected, job));
+                    }
+                }
+            }
+            println!("{cell} at {name}: running {} runs from time 0", runs.len());
+            let jobs: Vec<Job> = runs.iter().map(|run| run.6.clone()).collect();
+            pool::run(&jobs, WORKERS, "ngspice").unwrap();
 
-        // compare CLK to Q with the table of its edge
-        for (pulse, point, setup, hold, expected, job) in &runs {
-            let what = format!("{name} {pulse}, setup {:.1} ps and hold {:.1} ps: CLK to Q", setup * 1e12, hold * 1e12);
-            let table = if point.q_rises() { "cell_rise" } else { "cell_fall" };
-            match wave(job).and_then(|wave| point_delay(&wave, point, vdd)) {
-                Ok(found) => compare(format!("{D_PULSE}{name}:{pulse}"), &what, found, (table, *expected), None, SECOND, &mut misses),
-                Err(error) => failures.push(format!("{}: {error}", job.folder.display())),
+            // compare CLK to Q with the table of its edge
+            for (key, point, setup, hold, earlier, expected, job) in &runs {
+                let what = format!(
+                    "{key}: slews {:.2} ns, D at setup {:.1} ps + {:.0} ps and hold {:.1} ps: CLK to Q",
+                    point.data_slew * 1e9,
+                    setup * 1e12,
+                    earlier * 1e12,
+                    hold * 1e12
+                );
+                let table = if point.q_rises() { "cell_rise" } else { "cell_fall" };
+                match wave(job).and_then(|wave| point_delay(&wave, point, vdd)) {
+                    Ok(found) => compare(format!("{D_PULSE}{key}"), &what, found, (table, *expected), None, SECOND, &mut misses),
+                    Err(error) => failures.push(format!("{}: {error}", job.folder.display())),
+                }
             }
         }
     }
@@ -552,14 +572,14 @@ const LIBRARY: &str = "library (x) {\n  time_unit : \"1ns\";\n  capacitive_load_
 #[test]
 fn reads_a_table_at_an_entry_and_between_entries_on_the_file_index() {
     let library = parse_library(LIBRARY, "made up").unwrap();
-    let rise = clock_to_q_table(&library, true, 0.5e-9, 0.01e-12).unwrap();
+    let rise = clock_to_q_table(&library, CELL, true, 0.5e-9, 0.01e-12).unwrap();
     assert!((rise - 1.4e-9).abs() < 1e-15, "{rise:e}");
-    let between = clock_to_q_table(&library, true, 0.3e-9, 0.105e-12).unwrap();
+    let between = clock_to_q_table(&library, CELL, true, 0.3e-9, 0.105e-12).unwrap();
     assert!((between - 2.1e-9).abs() < 1e-15, "{between:e}");
-    assert!(clock_to_q_table(&library, true, 1e-9, 0.01e-12).unwrap_err().contains("outside"));
+    assert!(clock_to_q_table(&library, CELL, true, 1e-9, 0.01e-12).unwrap_err().contains("outside"));
     let setup = Point { check: Check::Setup, rises: true, data_slew: 0.5e-9, clock_slew: 0.02e-9 };
-    assert!((constraint_table(&library, &setup).unwrap() - 0.7e-9).abs() < 1e-15);
-    assert_eq!(middle_point(&library).unwrap(), (0.5e-9, 0.5e-9));
+    assert!((constraint_table(&library, CELL, &setup).unwrap() - 0.7e-9).abs() < 1e-15);
+    assert_eq!(middle_point(&library, CELL).unwrap(), (0.5e-9, 0.5e-9));
 }
 
 #[test]
@@ -570,16 +590,16 @@ fn a_missing_or_garbled_liberty_or_a_missing_table_fails_with_a_clear_message() 
     assert!(parse_library(&LIBRARY.replace("\"1ns\"", "\"1ps\""), "units").unwrap_err().contains("time_unit"));
     assert!(parse_library(&LIBRARY.replace("(1, pf)", "(1, ff)"), "units").unwrap_err().contains("capacitive_load_unit"));
     let library = parse_library(LIBRARY, "made up").unwrap();
-    let no_fall = clock_to_q_table(&library, false, 0.5e-9, 0.01e-12).unwrap_err();
+    let no_fall = clock_to_q_table(&library, CELL, false, 0.5e-9, 0.01e-12).unwrap_err();
     assert!(no_fall.contains("cell_fall") && no_fall.contains("0 tables"), "{no_fall}");
     let hold = Point { check: Check::Hold, rises: true, data_slew: 0.5e-9, clock_slew: 0.5e-9 };
-    assert!(constraint_table(&library, &hold).unwrap_err().contains("hold_rising"));
+    assert!(constraint_table(&library, CELL, &hold).unwrap_err().contains("hold_rising"));
     let garbled = parse_library(&LIBRARY.replace("1.4, 3.0", "1.4, 3.0x"), "garbled").unwrap();
-    assert!(clock_to_q_table(&garbled, true, 0.5e-9, 0.01e-12).unwrap_err().contains("not a number"));
+    assert!(clock_to_q_table(&garbled, CELL, true, 0.5e-9, 0.01e-12).unwrap_err().contains("not a number"));
     let short = parse_library(&LIBRARY.replace("\"1.4, 3.0\"", "\"1.4\""), "short").unwrap();
-    assert!(clock_to_q_table(&short, true, 0.5e-9, 0.01e-12).unwrap_err().contains("3 values"));
+    assert!(clock_to_q_table(&short, CELL, true, 0.5e-9, 0.01e-12).unwrap_err().contains("3 values"));
     let other = parse_library(&LIBRARY.replace("DFFR_S1", "DFFR_N1"), "other").unwrap();
-    assert!(clock_to_q_table(&other, true, 0.5e-9, 0.01e-12).unwrap_err().contains("no cell DFFR_S1"));
+    assert!(clock_to_q_table(&other, CELL, true, 0.5e-9, 0.01e-12).unwrap_err().contains("no cell DFFR_S1"));
 }
 
 /// A run of made-up waveforms: CLK rising through 50% at `clock`, Q from `from` to the other

@@ -15,7 +15,7 @@ use elstak_char::measure::{Grid, Table};
 use elstak_char::pool::{self, Job};
 use elstak_char::pulse::Widths;
 use elstak_char::history;
-use elstak_char::sequential::{self, Check, PinFigures, Point, Runs, Tables, CONSTRAINTS};
+use elstak_char::sequential::{self, Check, PinFigures, Point, Ran, Runs, Tables, CONSTRAINTS};
 use elstak_char::wave::Wave;
 use elstak_layout::Error;
 
@@ -127,13 +127,27 @@ struct Item {
     setup: f64,
 }
 
-/// What a long bisection gave: its value, its runs, the seconds that ngspice took to load the
-/// deck and the seconds in all.
+/// What a long bisection gave: its value, its runs, how fast CLK to Q climbs there, the
+/// seconds that ngspice took to load the deck and the seconds in all.
 struct Found {
     long: f64,
     runs: usize,
+    climb: Result<f64, String>,
     load: f64,
     seconds: f64,
+}
+
+/// How fast CLK to Q climbs near `at` as the offset shrinks, in ps per ps: from the two runs
+/// nearest `at` that both saw Q cross. A steep climb leaves a missed run with no crossing, and
+/// fewer than two such runs cannot decide.
+fn climb(trials: &[Ran], at: f64) -> Result<f64, String> {
+    let mut crossed: Vec<(f64, f64)> = trials.iter().filter_map(|ran| ran.clock_to_q.map(|delay| (ran.offset, delay))).collect();
+    crossed.sort_by(|a, b| (a.0 - at).abs().total_cmp(&(b.0 - at).abs()).then(a.0.total_cmp(&b.0)));
+    crossed.dedup_by(|a, b| a.0 == b.0);
+    match crossed.as_slice() {
+        [(first, first_delay), (second, second_delay), ..] => Ok((second_delay - first_delay) / (first - second)),
+        _ => Err(format!("{} runs with a crossing, too few for a slope", crossed.len())),
+    }
 }
 
 /// The ample-margin CLK to Q of one family of points at a slew pair, from its settle run, as
@@ -161,20 +175,25 @@ fn bisect_long(bench: &Bench, item: &Item, ample: f64) -> Result<Found, Error> {
     let mut runs = Runs { process, point: point.clone(), shift: 0.0, setup: item.setup, ample, vdd: bench.vdd, folder, trials: Vec::new() };
     // start near the short value: a wrong start only widens the bracket until both ends hold
     let long = sequential::bisect_check(&mut runs, point, item.setup, Some(item.short))?;
-    Ok(Found { long, runs: runs.trials.len(), load, seconds: started.elapsed().as_secs_f64() })
+    let climb = match point.check {
+        Check::Removal => Err("removal reads no CLK to Q".to_string()),
+        _ => climb(&runs.trials, long),
+    };
+    Ok(Found { long, runs: runs.trials.len(), climb, load, seconds: started.elapsed().as_secs_f64() })
 }
 
 /// One point's line of the log.
 fn line(item: &Item, found: &Found) -> String {
     let point = &item.point;
     format!(
-        "{:<13} data slew {:>4.2} ns, clock slew {:>4.2} ns: short {:>9.3} ps, long {:>9.3} ps, difference {:>+7.3} ps, {:>2} runs in {:>5.1} s",
+        "{:<13} data slew {:>4.2} ns, clock slew {:>4.2} ns: short {:>9.3} ps, long {:>9.3} ps, difference {:>+7.3} ps, CLK to Q climbs {}, {:>2} runs in {:>5.1} s",
         title(point),
         point.data_slew * 1e9,
         point.clock_slew * 1e9,
         item.short * 1e12,
         found.long * 1e12,
         (found.long - item.short) * 1e12,
+        found.climb.as_ref().map_or_else(|why| format!("(no slope: {why})"), |slope| format!("{slope:.2} ps/ps")),
         found.runs,
         found.seconds
     )
@@ -321,6 +340,21 @@ fn scratch(name: &str) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("elstak-short-long-{}", std::process::id()));
     std::fs::create_dir_all(&folder).unwrap();
     folder.join(name)
+}
+
+#[test]
+fn the_climb_comes_from_the_two_crossed_runs_nearest_the_value_in_either_order() {
+    let ran = |offset: f64, delay: Option<f64>| Ran { offset, clock_to_q: delay, met: delay.is_some_and(|delay| delay <= 1.10e-9) };
+    // 4 ps of CLK to Q per ps near 600 ps, 0.5 ps per ps far above it; a miss without a crossing is passed over
+    let mut trials = vec![ran(700e-12, Some(1.00e-9)), ran(601e-12, Some(1.08e-9)), ran(600e-12, Some(1.084e-9)), ran(599e-12, None), ran(650e-12, Some(1.03e-9))];
+    let slope = climb(&trials, 600e-12).unwrap();
+    assert!((slope - 4.0).abs() < 1e-6, "{slope}");
+    trials.reverse();
+    assert!((climb(&trials, 600e-12).unwrap() - 4.0).abs() < 1e-6);
+    // a run repeated at one offset is one point, and one crossed run cannot decide
+    let error = climb(&[ran(600e-12, Some(1.084e-9)), ran(600e-12, Some(1.084e-9)), ran(599e-12, None)], 600e-12).unwrap_err();
+    assert!(error.contains("1 runs with a crossing"), "{error}");
+    assert!(climb(&[], 600e-12).is_err());
 }
 
 #[test]
