@@ -34,29 +34,33 @@ CI run c8a79d0     the same on commit c8a79d0, 2026-12-21, with the pulse widths
                    grid points, which the index of the next run answers
 CI run 391fee7     the same on commit 391fee7, 2026-12-21, with the index chosen for
                    interpolation
+CI run 0430de6     the same on commit 0430de6, 2026-12-21, with setup and hold on one 10%
+                   contour, every flip-flop run at reltol 1e-4 and the shift-register test
 =================  ==========================================================================
 
 Stage times
 -----------
 
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
-Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb    CI run 4ae4a37    CI run d179223    CI run e0422a9    CI run 45c1344    CI run 5e61b19    CI run c2bb642    CI run 391fee7
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
-install and engine build        5 min        68 s              82 s              89 s              109 s             76 s              105 s             119 s             96 s              115 s             120 s
-draw all cells                  10 s         below 1 s         below 1 s         below 1 s         below 1 s         6 s               7 s               8 s               4 s               5 s               5 s
-``signoff extract``             1 min        not built         not built         not timed         4 s               4 s               5 s               5 s               4 s               5 s               5 s
-characterisation, 2 corners     12 min       not built         not built         49 s              58 s              49 s              64 s              66 s              56 s              1153 s            1021 s
-stack-short extraction          none set     not built         not built         not built         not built         112 s             102 s             113 s             93 s              97 s              116 s
-pin-access test                 none set     not built         not built         not built         not built         not built         not built         not built         105 s             106 s             132 s
-own tests                       5 min        part of the next  7 s               25 s              102 s             198 s             227 s             281 s             217 s             268 s             592 s
-template probes                 none set     not built         24 s              34 s              40 s              31 s              35 s              33 s              35 s              31 s              46 s
-``signoff run``                 31 min       36 s              38 s              57 s              359 s             444 s             719 s             726 s             839 s             1071 s            1008 s
-total                           45 min       104 s             151 s             258 s             674 s             921 s             1294 s            1387 s            1553 s            2955 s            3182 s
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
+Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb    CI run 4ae4a37    CI run d179223    CI run e0422a9    CI run 45c1344    CI run 5e61b19    CI run c2bb642    CI run 391fee7  CI run 0430de6
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
+install and engine build        5 min        68 s              82 s              89 s              109 s             76 s              105 s             119 s             96 s              115 s             120 s             67 s
+draw all cells                  10 s         below 1 s         below 1 s         below 1 s         below 1 s         6 s               7 s               8 s               4 s               5 s               5 s               2 s
+``signoff extract``             1 min        not built         not built         not timed         4 s               4 s               5 s               5 s               4 s               5 s               5 s               2 s
+characterisation, 2 corners     12 min       not built         not built         49 s              58 s              49 s              64 s              66 s              56 s              1153 s            1021 s            575 s
+stack-short extraction          none set     not built         not built         not built         not built         112 s             102 s             113 s             93 s              97 s              116 s             61 s
+pin-access test                 none set     not built         not built         not built         not built         not built         not built         not built         105 s             106 s             132 s             54 s
+own tests                       5 min        part of the next  7 s               25 s              102 s             198 s             227 s             281 s             217 s             268 s             592 s             339 s
+template probes                 none set     not built         24 s              34 s              40 s              31 s              35 s              33 s              35 s              31 s              46 s              24 s
+``signoff run``                 31 min       36 s              38 s              57 s              359 s             444 s             719 s             726 s             839 s             1071 s            1008 s            637 s
+total                           45 min       104 s             151 s             258 s             674 s             921 s             1294 s            1387 s            1553 s            2955 s            3182 s            1827 s
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
 
-CI run 391fee7 adds the pulse widths, the own checks of the flip-flops (the runs at the Liberty values, the D pulse, the hand calculation, 24 long bisections and the test between grid points) and the index chosen for interpolation. Its characterisation took 1021 s (17 minutes) against the 12 minutes of the budget, the own tests 592 s against 5 minutes (the long bisections 225 s of them, the stack-short test 76 s and the function bench 58 s), and the whole run 3182 s (53 minutes) against 45, within the 60 minutes that CI must keep. Its ``signoff run`` took 1008 s: arcs 608 s, spec 484 s, logic 386 s and faults 357 s ran beside each other on the two cores. A second CI run of the next commit ran on two other cores of the machine from 12:42, during its own tests and ``signoff run``. The misses stand in ``signoff/pending`` (``plan:budget:char``).
+CI run 0430de6 puts setup and hold on one 10% contour and runs every flip-flop run at the solver's relative tolerance of 1e-4, where CI run 391fee7 ran bisections at 1e-3. Its characterisation took 575 s (9.6 minutes), within the 12 minutes of the budget. A clean clone of commit 56e945d, also held to two cores, had taken 539 s, and in side-by-side runs of ``elstak char --jobs 6`` on one machine the tighter tolerance cost no time that could be seen (232 s against 268 s). The own tests took 339 s against 5 minutes, and this miss stands in ``signoff/pending`` (``plan:budget:own_tests``). Their slowest parts were the long bisections (123 s), the stack-short test (43 s), the flip-flop points with their 48 D-pulse runs (35 s) and the shift-register test (under 2 s). The whole run took 1827 s (30 minutes) against 45. The ``signoff`` spec check at 322 s, logic at 323 s and arcs at 411 s ran side by side in 637 s.
 
-CI run c2bb642 characterises the flip-flops. Its characterisation took 1153 s (19 minutes) against the 12 minutes of the budget, and the whole run 2955 s (49 minutes) against 45; both misses stand in ``signoff/pending`` (``plan:budget:char``). Its ``signoff run`` took 1071 s: arcs took 645 s, because it now simulates the flip-flops' tables and constraints, and logic 419 s, faults 425 s and spec 359 s ran beside it on the two cores. The machine ran nothing else during the run.
+CI run 391fee7 adds the pulse widths, the own checks of the flip-flops (the runs at the Liberty values, the D pulse, the hand calculation, 24 long bisections and the test between grid points) and the index chosen for interpolation. Its characterisation took 1021 s (17 minutes) against the 12 minutes of the budget, the own tests 592 s against 5 minutes (the long bisections 225 s of them, the stack-short test 76 s and the function bench 58 s), and the whole run 3182 s (53 minutes) against 45, within the 60 minutes that CI must keep. Its ``signoff run`` took 1008 s: arcs 608 s, spec 484 s, logic 386 s and faults 357 s ran beside each other on the two cores. A second CI run of the next commit ran on two other cores of the machine from 12:42, during its own tests and ``signoff run``. The misses stood in ``signoff/pending`` (``plan:budget:char``) until CI run 0430de6.
+
+CI run c2bb642 characterises the flip-flops. Its characterisation took 1153 s (19 minutes) against the 12 minutes of the budget, and the whole run 2955 s (49 minutes) against 45; both misses stood in ``signoff/pending`` (``plan:budget:char``). Its ``signoff run`` took 1071 s: arcs took 645 s, because it now simulates the flip-flops' tables and constraints, and logic 419 s, faults 425 s and spec 359 s ran beside it on the two cores. The machine ran nothing else during the run.
 
 CI run 5e61b19 adds the pin-access test (``make pin-access``: its bad-input cases, then OpenROAD's pin access and detailed router on one instance of every row cell in four orientations), which took 105 s. Its "draw all cells" stage took 4 s against 8 s, because the router now finds the shapes near a wire by their position instead of reading every shape of the cell, and draws the same cells: on the same engine, with and without that lookup, every GDS and LEF came out byte-identical. Drawn alone on one core (``taskset -c 5 target/release/elstak library``, three times on the machine of CI run 5e61b19 while that run held two other cores), the library took 3.25 to 3.60 s, against the budget's 10 s; the engine of commit 4e16192, timed once the same day with ``taskset -c 3``, took 7.56 s. Its ``signoff run`` took 839 s, against 726 s in CI run 45c1344: logic 449 s, arcs 436 s, spec 409 s and faults 388 s ran side by side on the two cores, and the machine ran other work on its other cores. The total of 1553 s (26 minutes) is within the 30 minutes.
 
@@ -82,7 +86,7 @@ The characteriser of commit c8a79d0, which adds the pulse widths, was then held 
 - The clear's table is run in its slowest side state only, once that state is the slowest at all four corners of the grid by 5%.
 - Removal starts its bracket at minus the recovery, and one settling run serves the three families of a point.
 
-The same code took 838 s (14 minutes, 27.2 CPU minutes) in CI run c8a79d0, on the same two cores of the same machine a few minutes later, with 35% more CPU time for the same runs. The index of commit 391fee7 has as many points, and CI run 391fee7 took 1021 s (17 minutes, 32.7 CPU minutes) for it, with its constraint points alone 20% slower than in CI run c8a79d0 although their runs did not change. The machine's speed varies from hour to hour: one short run of DFFR_S1 from a snapshot, timed alone on one core, took 0.35 s and 0.53 s of ngspice analysis in two runs at 09:30 and 0.53 to 0.55 s in three runs during CI run 391fee7 (see also CI runs e0422a9 and d179223). The characterisation met the 12 minutes in the run at 10:32 and missed them by 2 and 5 minutes in the two CI runs after it; the miss stands in ``signoff/pending`` (``plan:budget:char``).
+The same code took 838 s (14 minutes, 27.2 CPU minutes) in CI run c8a79d0, on the same two cores of the same machine a few minutes later, with 35% more CPU time for the same runs. The index of commit 391fee7 has as many points, and CI run 391fee7 took 1021 s (17 minutes, 32.7 CPU minutes) for it, with its constraint points alone 20% slower than in CI run c8a79d0 although their runs did not change. The machine's speed varies from hour to hour: one short run of DFFR_S1 from a snapshot, timed alone on one core, took 0.35 s and 0.53 s of ngspice analysis in two runs at 09:30 and 0.53 to 0.55 s in three runs during CI run 391fee7 (see also CI runs e0422a9 and d179223). The characterisation met the 12 minutes in the run at 10:32 and missed them by 2 and 5 minutes in the two CI runs after it; the miss stood in ``signoff/pending`` (``plan:budget:char``) until CI run 0430de6 met the budget.
 
 Critical-charge bench
 ---------------------

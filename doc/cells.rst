@@ -199,50 +199,75 @@ Every run starts from the state that a real clock cycle leaves, not from a DC op
 
 - **CLK to Q, rising and falling**: 7 by 7 tables over CLK slew and Q's load, on the same index as the combinational cells; D has held its new value since just after the falling clock edge, 3 ns before the measured edge. The ``timing_type`` is ``rising_edge``. The energy of these runs, less the load's C V\ :sup:`2` on a rising Q, is Q's ``internal_power`` from CLK. A run from a snapshot starts while currents that the last cycle left still flow, so no standing current is taken off; the leakage over a run is a few pW.
 - **RN to Q**: the clear arc, Q falling from 1, as a 7 by 7 table over RN slew and load (``timing_type : clear``), in three side states: CLK low with D at 1 and at 0, and CLK high, where the clear must pass through the master first. Each side state is first run at the four corners of the grid. Where one of them is the slowest at all four by at least 5%, its table alone is run; otherwise all three are, and each point takes the side state with the longest delay, with its transition and energy, as ``signoff`` judges a delay by its slowest side state. CLK high is the slowest at every corner of both flip-flops at both corners of the specification, by 13% to 94%.
-- **Setup and hold of D, recovery and removal of RN**: 3 by 3 tables over the data (or RN) slew and the CLK slew, at 0.02, 0.5 and 4 ns of the library's index. Each is bisected on the data or reset edge to 1 ps. Setup, hold and recovery are met where CLK to Q has grown by at most 10% over its value with ample margin (D or RN changed just after the falling clock edge): a bisection that only asks whether Q settles would find the capture cliff instead. Hold is measured with D's arriving edge at that point's setup value, the worst lead that a timed path allows; with D arriving earlier the hold is shorter. A removal run passes where Q stays below 10% of VDD until the clock edge plus 1.5 times the ample-margin CLK to Q, and it ends there: RN released after the edge leaves Q low for the whole cycle, so there is no push-out to measure. Each point has one settling run that takes a snapshot and an ample-margin run for each of its three families (D rising first, D falling first, RN released), and one ngspice for each family keeps the models loaded between the bisection's runs. Removal lies close to minus the recovery of the same point, so its bracket starts 16 ps either side of that value and widens by doubling steps until its ends hold, which halves its runs and ends on the same 1 ps as a bracket over the whole range.
-- **Hold at the slowest data edges**: the earliest return that the runs place starts as the arriving edge ends. Where even that return meets the hold, the table holds that bound, the arriving edge's ramp less the setup. At 4 ns data slew the hold tables of DFFR_S1 read 5.5 to 6.0 ns at tt (D returning rising), most of it the 6.7 ns ramp of the arriving edge, which asks more of a hold path than the cell may need.
-- **Minimum pulse width** of CLK high, CLK low and RN low, as ``min_pulse_width`` groups over the constrained pin's slew at 0.02, 0.5 and 4 ns (``rise_constraint`` for a high pulse, ``fall_constraint`` for a low one). Each pulse starts from a snapshot of its state, taken after a clock cycle stored the value that the pulse must change: CLK high with D at 1 and at 0 (Q takes D and the slave must keep it once CLK falls), CLK low with D changed while CLK was high (the master must take D before CLK rises again), and RN low with 1 stored, with CLK low and D at 1 and with CLK high and D at 0. A pulse meets where the delay of Q from its measured edge is within 10% of that of a pulse 4 ns longer and Q ends within 10% of VDD of its new level, one ample delay after the pulse. The width, from 50% to 50% of the pulse, is bisected to 1 ps. The narrowest pulse has its two ramps touching, and where that pulse already meets, as at 4 ns of slew for every pulse, the width is the full ramp (6.667 ns), as in the kit's tables. Each figure is the greatest over its states. At tt and a 0.02 ns edge DFFR_S1 needs 722 ps of CLK high, 1152 ps of CLK low and 785 ps of RN low, and DFFR_N1 232, 347 and 236 ps.
+- **Setup and hold of D, recovery and removal of RN**: 3 by 3 tables over the data (or RN) slew and the CLK slew, at 0.02, 0.5 and 4 ns of the library's index. Each is bisected on the data or reset edge to 1 ps, against CLK to Q with ample margin (D or RN changed just after the falling clock edge): a bisection that only asks whether Q settles would find the capture cliff instead. Setup and hold share one 10% contour. Setup is met where CLK to Q has grown by at most 5% with D staying, and hold is bisected with D's arriving edge at that setup until CLK to Q has grown by 10% in all. Recovery keeps the whole 10%. A removal run passes where Q stays below 10% of VDD until the clock edge plus 1.5 times the ample-margin CLK to Q, and it ends there: RN released after the edge leaves Q low for the whole cycle, so there is no push-out to measure. Each point has one settling run that takes a snapshot and an ample-margin run for each of its three families (D rising first, D falling first, RN released), and one ngspice for each family keeps the models loaded between the bisection's runs. Removal lies close to minus the recovery of the same point, so its bracket starts 16 ps either side of that value and widens by doubling steps until its ends hold, which halves its runs and ends on the same 1 ps as a bracket over the whole range.
+- **Hold at the slowest data edges**: a window, setup plus hold, is never narrower than the full ramp of the data edge (its slew over the 60% of the swing that it spans, 6.667 ns at 4 ns), because no full-swing pulse is narrower, and the characteriser refuses a pair under it. The earliest return that the runs place starts as the arriving edge ends. Where even that return meets the hold, the table holds that bound, the full ramp less the setup plus 1 ps.
+- **Minimum pulse width** of CLK high, CLK low and RN low, as ``min_pulse_width`` groups over the constrained pin's slew at 0.02, 0.5 and 4 ns (``rise_constraint`` for a high pulse, ``fall_constraint`` for a low one). Each pulse starts from a snapshot of its state, taken after a clock cycle stored the value that the pulse must change: CLK high with D at 1 and at 0 (Q takes D and the slave must keep it once CLK falls), CLK low with D changed while CLK was high (the master must take D before CLK rises again), and RN low with 1 stored, with CLK low and D at 1 and with CLK high and D at 0. A pulse meets where the delay of Q from its measured edge is within 10% of that of a pulse 4 ns longer and Q ends within 10% of VDD of its new level, one ample delay after the pulse. The width, from 50% to 50% of the pulse, is bisected to 1 ps. The narrowest pulse has its two ramps touching, and where that pulse already meets, as at 4 ns of slew for every pulse, the width is the full ramp (6.667 ns), as in the kit's tables. Each figure is the greatest over its states. At tt and a 0.02 ns edge DFFR_S1 needs 721 ps of CLK high, 1151 ps of CLK low and 784 ps of RN low, and DFFR_N1 228, 344 and 235 ps (commit 0430de6).
 - **Pin capacitance and the energy of an input edge that switches no output**: CLK pulsed with D equal to Q (0 and 1), D moved with CLK low and high, and RN pulsed low with Q at 0, each edge at 0.1 ns. The charge of the pin's source and the supply's energy less its standing current are read in a window from just before the edge to 2 ns after it; each is the greatest over the pin's runs. These energies are the scalar ``internal_power`` of each input pin; the energy of a clock edge that switches Q is in Q's ``internal_power`` from CLK, from the CLK to Q runs, and that of the clear in Q's from RN.
 - **Leakage**: every state that can hold, twelve in all (RN low leaves Q at 0), each set by a clock cycle and then held for 10 ms from its snapshot, because the floating middles of the stacks settle over milliseconds (after 100 us some states still leaked four times their settled current). The supply current at the end is the state's leakage. A DC operating point could not serve: a flip-flop has two in most states, and one started from the state's levels with ``.nodeset`` came out in the other state in two states of DFFR_S1 at ss.
 
-The runs of a bisection are judged only by a 50% crossing of Q, and they use the solver's relative tolerance of 1e-3, as ``signoff`` does when it simulates again: against 1e-4, CLK to Q of DFFR_S1 moved by 0.02 ps, with a third fewer iterations. The tables use 1e-4, because at 1e-3 the 20% to 80% transition of DFFR_N1's Q at 20 fF came out 8% long.
+Setup and hold depend on each other, because DFFR_S1's master is still settling long after its setup time, so neither can be taken alone. A hold taken with D 10 ns early passes D pulses that the cell loses. The previous method took the hold with D arriving at a setup that had already spent the whole 10%, which left the hold nothing to resolve: CLK to Q climbed 0 to 0.16 ps per ps of the return, neighbouring points of a hold table lay far apart (DFFR_S1 at ss, 0.221 ns at 0.02/0.02 ns and 2.064 ns at 0.5/0.02 ns), and DFFR_N1's datasheet hold of 411 ps stood above its own CLK to Q fall of 406 ps. The plan's ninth review measured these figures and the slopes on the extracted cells ("Design review of the library plan", Ninth review). With the setup at 5%, the hold is well conditioned, and a shift register of either flip-flop meets hold at every stage (see Own checks). The price is a larger setup where CLK to Q climbs slowly: DFFR_S1 at 0.02 ns data and 4 ns clock slew, D falling, went from 8 ps to 224 ps at tt.
 
-``signoff`` compares the hold tables with a definition of its own, in which the cell works at 70% of these values, so ``signoff/elstak.toml`` declares the hold as differing (``models.differs``), and the own D-pulse test below stands in for it. ``signoff`` checks the setup, recovery, removal and pulse widths at one grid point: the cell works at each and is disturbed 30% short of it.
+The hold tables before and after the change, over both data edges and all nine slew pairs (18 points a flip-flop), are given below. "Before" is the Liberty of commit 56e945d, and "after" is that of commit 0430de6. A point at the ramp bound holds the full ramp less the setup plus 1 ps.
+
+==========  ======  ==================  ==================  ========================
+Flip-flop   Corner  Hold before, ns     Hold after, ns      At the ramp bound
+==========  ======  ==================  ==================  ========================
+DFFR_N1     tt      0.225 to 6.342      -0.168 to 6.341     11 before, 12 after
+DFFR_S1     tt      0.343 to 6.025      0.013 to 5.860      6 before, 9 after
+DFFR_N1     ss      0.066 to 6.375      0.002 to 6.179      10 before, 12 after
+DFFR_S1     ss      0.221 to 6.146      0.007 to 5.930      5 before, 6 after
+==========  ======  ==================  ==================  ========================
+
+Every point at 4 ns of data slew is at the bound, and so is every point of DFFR_N1 at 0.5 ns and, at tt, DFFR_S1's rising return at 0.5 ns. At 4 ns of data slew the holds stay large (5.08 to 6.34 ns) by design. They are the full 6.667 ns ramp less the setup, the price of one pair that a timing tool can apply to every path. With D 10 ns early the same cells hold -0.3 to -0.9 ns there, as the ninth review's probe found.
+
+Every flip-flop run, bisections included, uses the solver's relative tolerance of 1e-4. At 1e-3, the tolerance that ``signoff`` uses when it simulates again, the ample-margin CLK to Q of DFFR_N1 came out 455.1 ps against 448.6 ps at tt (0.02 ns slews, 10 fF), a 1.5% error that the setup's 5% cannot bear, and the 20% to 80% transition of its Q at 20 fF 8% long. DFFR_S1 moved by under 1 ps. In runs of ``elstak char --jobs 6`` on one machine, the code of commit 0430de6 took 232 s and that of commit 56e945d, at 1e-3, 268 s, so the tighter tolerance costs no time that these runs can see. The Budget page gives the time in CI.
+
+``signoff`` compares the hold tables with a definition of its own, in which it takes the hold with the setup at ample margin and finds the cell working at 70% of these values. ``signoff/elstak.toml`` therefore declares the hold as differing (``models.differs``), and the own D-pulse and shift-register tests below stand in for it. ``signoff`` checks the setup, recovery, removal and pulse widths at one grid point: the cell works at each and is disturbed 30% short of it.
 
 Own checks
 ~~~~~~~~~~
 
-The constraints and widths come from ``signoff``'s re-simulation only at one grid point, so the characteriser's figures are also checked by its own tests on the extracted DFFR_S1 (``char/tests/flip_flop_points.rs`` and ``char/tests/short_long.rs``). Every run of these tests starts at time 0 and passes a real clock cycle, never a snapshot. The figures below come from CI run 391fee7.
+The constraints and widths come from ``signoff``'s re-simulation only at one grid point, so the characteriser's figures are also checked by its own tests on the extracted flip-flops (``char/tests/flip_flop_points.rs``, ``char/tests/short_long.rs`` and ``char/tests/shift_register.rs``). Every ngspice run of these tests starts at time 0 and passes a real clock cycle, never a snapshot. The figures below come from these tests run on the Liberty of commit 0430de6, which is the committed Liberty.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 40 30
 
    * - Check
-     - Result at tt (0.5 ns slews, 10 fF)
+     - Result
      - Bar
-   * - CLK to Q with D rising at its Liberty setup, and with RN released at its recovery
-     - +9.91% and +9.79% over the table; the falling edge's table would fail both
+   * - DFFR_S1 at tt, 0.5 ns slews, 10 fF: CLK to Q with D rising and falling at its Liberty setup
+     - +5.07% and +5.18% over the table; the other edge's table would fail both
      - within 10% of the table
-   * - CLK to Q with D falling at its Liberty setup
-     - +10.21%: a listed miss (``plan:char:second_sim:tt:setup_fall``); the rising edge's table would also pass it
+   * - The same with RN released at its Liberty recovery
+     - +10.03%: a listed miss (``plan:char:second_sim:tt:recovery``)
      - within 10% of the table
    * - RN to Q in each side state, the slowest against the clear table
-     - +0.20% (CLK high, 1840 ps)
+     - +0.11% (CLK high, 1838.5 ps)
      - within 10%
-   * - Growth of CLK to Q from 80 to 200 fF against the load's charge to VDD/2 over the output stack's current (NMOS 331.5 uA, PMOS 205.8 uA)
+   * - Growth of DFFR_S1's CLK to Q from 80 to 200 fF against the load's charge to VDD/2 over the output stack's current
      - falling +5.6%, rising -0.9%; the other stack's current would miss by 34% and 60%
      - within 25%
-   * - A D pulse at the Liberty setup and hold together, at tt and ss
-     - high pulse +10.16% (tt) and +10.09% (ss), low pulse +10.23% (tt) and +10.21% (ss): four listed misses (``plan:char:d_pulse:*``)
+   * - A full-swing D pulse at the Liberty setup and hold together, high and low, at 0.5 and 0.02 ns slews, at tt and ss, on both flip-flops (16 pulses)
+     - 7 of 16 within 10%; 9 land 0.06% to 0.27% past the bar (listed misses ``plan:char:d_pulse:*``)
      - within 10% of the table
-   * - Each constraint at the four corner points of DFFR_S1's tables, bisected again with long runs from time 0
-     - 23 of 24 agree; the hold of a rising return at 0.02 ns data and clock slew differs by 36 ps (``plan:char:short_long:*``)
+   * - The same pulses arriving 0.3 ns and 1 ns earlier, with the same return (32 pulses)
+     - all within 10%, the worst +0.91%
+     - within 10% of the table
+   * - Each constraint at the four corner points of DFFR_S1's tables at tt, bisected again with long runs from time 0
+     - 24 of 24 agree, every one within 0.003 ps
      - within 1 ps
+   * - Shift registers of four stages of each flip-flop, Q to D, timed in OpenSTA with the committed Liberty at tt and ss and clock slews of 0.02, 0.5 and 4 ns
+     - every stage holds; the least slack is DFFR_N1's at tt and 0.02 ns, 132.6 ps
+     - a positive hold slack at every stage
 
-Setup and recovery pass, and the clear agrees within 0.2%. The checks at the Liberty setup sit on their own bar: the setup is bisected to a push-out of exactly 10% over the ample-margin run's CLK to Q, and the table, read at the constraint runs' 10 fF between its 7 and 14 fF points, lies about 2 ps under that run, so CLK to Q at that setup lands within a few tenths of a percent of 10% over the table either way. A D pulse adds the hold's return to that, which may push CLK to Q out no further, so the hold is where the return's effect has fallen below the setup's leftover margin of under 1 ps. Across returns between 0.5 and 1.5 ns CLK to Q wanders by about 2 ps, so that judge is not monotonic, and the short and long bisections of that hold can stop at different places. Setups, recoveries and removals agree between short and long runs at every corner point, which is the check that the snapshots carry the state of a real clock cycle. The long bisection starts its bracket at the short value and widens it until both ends hold, so it ends on the same 1 ps grid and costs 7 runs instead of 16.
+A check at a Liberty value reads the table against its own bar. The recovery is bisected to exactly 10% over the ample-margin run's CLK to Q, and a D pulse at the setup and hold together lands on the same 10%, because the hold is bisected to 10% in all. The table, read at the constraint runs' 10 fF between its 7 and 14 fF points, lies up to 0.2% under the ample-margin run, so these checks land a few tenths of a percent either side of 10% over the table. Each setup has 5% of room and passes. The pulses that arrive earlier than the setup are the ones that the one contour was made for: a pair taken with D 10 ns early loses them.
 
-``elstak specify`` gives each flip-flop a specify block: CLK to Q and RN to Q at a 0.1 ns edge into four D pins, ``$setup``, ``$hold``, ``$recovery`` and ``$removal``, each the worse of its Liberty tables at the middle of their index, and ``$width`` of CLK high, CLK low and RN low at the middle of theirs. The datasheet table below sets both flip-flops beside sg13g2_dfrbp_1 at the kit's typical corner: CLK's capacitance, CLK to Q at a 0.1 ns clock edge into four D pins, setup and hold at 0.1 ns on both edges (the worse of rising and falling D, interpolated in each library's own index), the energy of a clock cycle that switches no output, and ``cell_leakage_power``. The Liberty files behind both tables are those of commit 391fee7, which CI run 391fee7 characterised again and ``signoff``'s rebuilt check found within 1% of them.
+The short-against-long check prints, beside each point, how fast CLK to Q climbs there (ps per ps of offset), because a bisection where CLK to Q climbs slowly moves far for a small change of its bar. At DFFR_S1's falling setup with 0.02 ns data and 4 ns clock slew it climbs 0.12 ps per ps, and at the holds 2.5 to 8.1 ps per ps. At 4 ns of data slew the holds are at the ramp bound, where the bisection stops after two runs. The long bisection starts its bracket at the short value and widens it until both ends hold, so it ends on the same 1 ps grid.
+
+The shift-register test also runs a Liberty written for it, with DFFR_N1's hold raised above its CLK to Q (``tests/cases/shift_register``), on which every stage must show a negative slack, and it fails on a missing Liberty with one line.
+
+``elstak specify`` gives each flip-flop a specify block: CLK to Q and RN to Q at a 0.1 ns edge into four D pins, ``$setup``, ``$hold``, ``$recovery`` and ``$removal``, each the worse of its Liberty tables at the middle of their index, and ``$width`` of CLK high, CLK low and RN low at the middle of theirs. The datasheet table below sets both flip-flops beside sg13g2_dfrbp_1 at the kit's typical corner: CLK's capacitance, CLK to Q at a 0.1 ns clock edge into four D pins, setup and hold at 0.1 ns on both edges (the worse of rising and falling D, interpolated in each library's own index), the energy of a clock cycle that switches no output, and ``cell_leakage_power``. The Liberty files behind both tables are those of commit 0430de6, which CI run 0430de6 characterised again and ``signoff``'s rebuilt check found within 1% of them.
 
 FO4 figures
 ~~~~~~~~~~~

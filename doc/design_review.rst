@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan went through a design review that looked for failures in ordinary operation, at limits and mode changes, and against the budgets. A second review of the plan's hardening study added findings 13 to 20, a third, after a feasibility draw of both flip-flops, added findings 21 to 26 on the router and the TAP pitch, a fourth, after a routed probe, added findings 27 to 31 on pin access, a fifth added findings 32 to 35 on the critical-charge bench's range, and a sixth added findings 36 to 40 on the method and cost of the flip-flops' constraints. The tables hold each finding, its fix and what covers it today. A finding whose part is not built yet points at its row in ``signoff/pending``.
+Before any design work, the plan went through a design review that looked for failures in ordinary operation, at limits and mode changes, and against the budgets. A second review of the plan's hardening study added findings 13 to 20, a third, after a feasibility draw of both flip-flops, added findings 21 to 26 on the router and the TAP pitch, a fourth, after a routed probe, added findings 27 to 31 on pin access, a fifth added findings 32 to 35 on the critical-charge bench's range, a sixth added findings 36 to 40 on the method and cost of the flip-flops' constraints, and a ninth, after the hold tables could not be used, added findings 49 to 52 on setup and hold as one contour. The tables hold each finding, its fix and what covers it today. A finding whose part is not built yet points at its row in ``signoff/pending``.
 
 First review
 ------------
@@ -274,12 +274,12 @@ One reviewer ran about 180 single-thread ngspice runs on the extracted flip-flop
      - serious
      - A check of CLK to Q within 1% at one point cannot fail on these errors: near the 10% point CLK to Q climbs 4 to 10 ps per ps of offset.
      - Compare the constraints themselves: short against long bisection within 1 ps at tt, at the four corner points of each of DFFR_S1's tables.
-     - ``char/tests/short_long.rs``; one hold of a rising return differs, because the hold's judge has under 1 ps of room (listed miss ``plan:char:short_long:*``)
+     - ``char/tests/short_long.rs``, which since finding 49's fix agrees at all 24 points and prints how fast CLK to Q climbs at each (finding 51); the hold of a rising return that differed by 36 ps sat on a judge with under 1 ps of room, which the one contour replaced
    * - 38
      - serious
      - Hold depends on how early D arrived: +100 to +125 ps with D 0.8 ns ahead, -59.5 ps with D 10 ns ahead, so a pair of 625 ps setup and -94 ps hold would pass a D pulse that the cell loses.
      - Hold is measured with D's arriving edge at that point's setup value (``Check::Hold``), and an own test drives a D pulse that just meets setup and hold.
-     - the hold runs of ``constraint_point`` and the D-pulse test in ``char/tests/flip_flop_points.rs``, whose pulses land 0.09% to 0.23% past the 10% bar (listed misses ``plan:char:d_pulse:*``); ``signoff`` judges hold by a definition of its own, so it is declared as differing
+     - replaced by finding 49's one contour: the hold runs of ``constraint_point`` with the setup at 5%, the D-pulse test in ``char/tests/flip_flop_points.rs`` on both flip-flops with arrivals 0.3 and 1 ns earlier, and the shift-register test; ``signoff`` judges hold by a definition of its own, so it is declared as differing
    * - 39
      - minor
      - Removal has no push-out: RN released up to 1 ns after the clock leaves Q at or below 12 mV, and a run that ends once Q settles cannot see a capture 1.4 ns later.
@@ -290,3 +290,38 @@ One reviewer ran about 180 single-thread ngspice runs on the extracted flip-flop
      - The plan's 10 ps figure was low: an 8 ns run of DFFR_S1 took 3.7 to 3.8 s at a 10 ps step, and the constraints take about 7 minutes as short runs.
      - The figures corrected; the runs use a 50 ps maximum step.
      - the Budget page, with the measured time of the characterisation
+
+Ninth review
+------------
+
+The hold tables ran from 0.07 to 6.4 ns with neighbouring points far apart, and DFFR_N1's datasheet hold (411 ps) stood above its own CLK to Q fall (406 ps), so a shift register of it failed hold by 44 ps in OpenSTA. A probe on both extracted flip-flops found the hold of findings 37 and 38 ill-conditioned, and the plan moved setup and hold onto one 10% contour. One reviewer read the change with the probe's decks and a few runs of its own at tt. Findings 49 to 52 are built, and the method is described under "Flip-flop timing" on the Cells page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 49
+     - serious
+     - A shortest-pulse hold can pair with a setup into a window narrower than the data ramp: at tt and 0.5 ns slews, DFFR_N1 (173.1 ps, -139.9 ps) leaves 33.2 ps under an 833.3 ps ramp, and a pulse with those crossings is lost.
+     - Setup is met at 5% with D staying, hold at 10% in all with D arriving at that setup, and a window is never less than the full ramp: where the earliest full-swing return already meets, the hold is the full ramp less the setup plus 1 ps.
+     - the unit tests ``a_window_under_the_ramp_is_refused_and_one_exactly_at_it_is_kept`` and ``a_hold_is_the_ramp_bound_only_where_the_earliest_return_already_meets``, ``constraint::full_window`` on every characterised pair, and the D-pulse test at 0.5 ns slews, where DFFR_S1's low pulse sits at the bound at tt
+   * - 50
+     - serious
+     - The shortest-pulse search has no missing end at 4 ns data and 0.02 ns clock slew, so its bracket cannot hold.
+     - The search is not built; the one contour needs none.
+     - the bisection's refusal of a bracket met at both ends (``a_bracket_that_does_not_hold_the_constraint_is_refused``, ``a_setup_met_at_the_bottom_of_its_bracket_is_refused_not_bounded``)
+   * - 51
+     - minor
+     - The 5% setup is less well conditioned where CLK to Q climbs slowly: at 0.12 ps per ps a 1 ps change of the bar moves DFFR_N1's setup by up to 25 ps.
+     - The bar stays; the short-against-long check prints the slope beside each point.
+     - ``char/tests/short_long.rs``, whose log gives 0.12 ps per ps at DFFR_S1's falling setup with 0.02 ns data and 4 ns clock slew, where short and long runs agree to 0.003 ps
+   * - 52
+     - minor
+     - The shortest-pulse runs were not in the budget.
+     - None are run; the one contour costs the same runs as the method before it.
+     - the Budget page, with the characterisation time of CI run 0430de6

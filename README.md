@@ -27,7 +27,7 @@ The project needs the `signoff` command, which judges the cells in the kit's DRC
 | signoff | sign-off of every view |
 | cargo (Rust 1.95) | the engine and its tests |
 | ngspice 45 | the characteriser, and signoff |
-| OpenROAD | the pin-access test (block/) |
+| OpenROAD, with OpenSTA (sta) | the pin-access test (block/), and the flip-flops' shift-register hold test |
 | KLayout, Magic, Netgen | called by signoff |
 | IHP SG13G2 PDK in $PDK_ROOT/ihp-sg13g2 | rules, models and kit cells |
 | make, patch, git | the build, and planting faults in copies |
@@ -44,7 +44,7 @@ The project needs the `signoff` command, which judges the cells in the kit's DRC
 | signoff/ | elstak.toml, probe.toml, the locked elstak.limits.toml and pending |
 | doc/ | template, cells (with the generated datasheet table figures.rst), design review and budget |
 | block/ | the block's routing tracks and the pin-access test |
-| tests/cases/ | router cases, the pin-access case LEF, the probes' schematics, DFFR_N1's width table, the DFFR_S1 candidates and the study reference DFFR_N1_keeper, and stand-ins for a broken ngspice |
+| tests/cases/ | router cases, the pin-access case LEF, a Liberty with a hold above CLK to Q for the shift-register test, the probes' schematics, DFFR_N1's width table, the DFFR_S1 candidates and the study reference DFFR_N1_keeper, and stand-ins for a broken ngspice |
 | tests/faults/ | deliberate test bugs that signoff plants in copies |
 
 The `elstak` command draws one cell or the whole library:
@@ -69,4 +69,4 @@ The critical-charge bench strikes every node of DFFR_N1 and DFFR_S1 in four stat
 
 It strikes no pair above 1 pC: a pair that holds at 1 pC reads "> 1 pC". It writes each pair's outcome to OUT/CORNER/qcrit.txt and every strike to OUT/CORNER/strikes.txt.
 
-`elstak char` runs as many ngspice processes as there are cores (or N), each with one thread, in run folders under build/char, and writes build/lib/*.lib only when every run has been measured. It measures DFFR_N1 and DFFR_S1 as sequential cells: CLK to Q and RN to Q tables, setup, hold, recovery and removal bisected to 1 ps from snapshots of a real clock cycle, the least widths of CLK high, CLK low and RN low, pin capacitance, input energy and the leakage of every state (doc/cells.rst, "Flip-flop timing"). Its own checks at one point (char/tests/flip_flop_points.rs, char/tests/short_long.rs and char/tests/between.rs) read the Liberty that `make char` wrote under build/lib. A case that misses stays in as a listed row of signoff/pending under its own key, and the test fails on a miss without its row and on a row without its miss. After a layout or characteriser change, `make lef` and `make lib` copy the rebuilt abstracts, Liberty, Verilog models and datasheet table over the committed ones, which `signoff`'s rebuilt check compares.
+`elstak char` runs as many ngspice processes as there are cores (or N), each with one thread, in run folders under build/char, and writes build/lib/*.lib only when every run has been measured. It measures DFFR_N1 and DFFR_S1 as sequential cells: CLK to Q and RN to Q tables, setup, hold, recovery and removal bisected to 1 ps from snapshots of a real clock cycle, the least widths of CLK high, CLK low and RN low, pin capacitance, input energy and the leakage of every state (doc/cells.rst, "Flip-flop timing"). Its own checks at one point (char/tests/flip_flop_points.rs, char/tests/short_long.rs and char/tests/between.rs) read the Liberty that `make char` wrote under build/lib, and char/tests/shift_register.rs times four-stage shift registers of each flip-flop in OpenSTA with the committed Liberty and requires a positive hold slack at every stage. A case that misses stays in as a listed row of signoff/pending under its own key, and the test fails on a miss without its row and on a row without its miss. After a layout or characteriser change, `make lef` and `make lib` copy the rebuilt abstracts, Liberty, Verilog models and datasheet table over the committed ones, which `signoff`'s rebuilt check compares.
