@@ -42,6 +42,11 @@ pub fn ports(netlist: &Path, name: &str) -> Result<Vec<String>, Error> {
     Err(Error::new(format!("{}: no .subckt {name}", netlist.display())))
 }
 
+/// The name of every cell that the engine draws.
+pub fn names() -> Result<Vec<String>, Error> {
+    Ok(cells::library()?.iter().map(|cell| cell.name.clone()).collect())
+}
+
 /// Every cell of the library that the characteriser takes, with its netlist under `extracted`.
 pub fn library(extracted: &Path) -> Result<Vec<CellDef>, Error> {
     let mut found = Vec::new();

@@ -108,7 +108,8 @@ impl History {
 
 
 /// The most a run may step, s. The plan's sixth review measured a constraint at most 0.4 ps
-/// apart with this step and with 10 ps.
+/// apart with this step and with 10 ps. The table runs keep this step and follow Q's edge by
+/// a tighter truncation-error tolerance (sequential::TABLE_TRTOL), which costs far less.
 pub const MAX_STEP: f64 = 50e-12;
 
 /// A deck of a flip-flop at the top level, with its nets as they are named in the netlist,
@@ -203,8 +204,32 @@ pub fn snapshot_deck(title: &str, header: &str, subckt: &Subckt, vdd: f64, relto
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
+
+    /// The D edges of a history that start less than BEFORE after the end of the clock edge
+    /// whose 50% point is the last one before theirs: D must move only once CLK is steady.
+    pub(crate) fn early_d_edges(history: &History) -> Vec<String> {
+        let mut early = Vec::new();
+        for &(at, slew) in &history.d.edges {
+            let clock_end = history.clk.edges.iter().filter(|(clock, _)| *clock <= at).map(|&(clock, slew)| clock + ramp(slew) / 2.0).fold(f64::NEG_INFINITY, f64::max);
+            let start = at - ramp(slew) / 2.0;
+            if start < clock_end + BEFORE * (1.0 - 1e-9) {
+                early.push(format!("D's edge at {at:e} s starts {:.1} ps after the clock edge ends", (start - clock_end) * 1e12));
+            }
+        }
+        early
+    }
+
+    #[test]
+    fn a_d_edge_inside_the_clock_edge_or_just_after_it_is_early() {
+        let clock = Source::steady(false).then(1e-9, 0.1e-9).then(3e-9, 0.1e-9);
+        let end = 3e-9 + ramp(0.1e-9) / 2.0;
+        let history = |d_at: f64| History { clk: clock.clone(), d: Source::steady(false).then(d_at, 0.1e-9), rn: Source::steady(true), load: 1e-15 };
+        assert!(early_d_edges(&history(end + BEFORE + ramp(0.1e-9) / 2.0)).is_empty());
+        assert_eq!(early_d_edges(&history(end + BEFORE + ramp(0.1e-9) / 2.0 - 1e-12)).len(), 1);
+        assert_eq!(early_d_edges(&history(3e-9 + ramp(0.1e-9) - BEFORE)).len(), 1);
+    }
 
     #[test]
     fn a_source_writes_its_edges_as_ramps_from_the_run_start() {

@@ -38,6 +38,36 @@ pub struct Options {
     pub workers: usize,
     pub ngspice: String,
     pub pdk_root: Option<String>,
+    /// Only these cells, or every cell where empty.
+    pub cells: Vec<String>,
+    /// Only this corner, or every corner of the limits file.
+    pub corner: Option<String>,
+}
+
+impl Options {
+    /// Whether the run leaves out a cell or a corner, so that its Liberty is not the library's.
+    pub fn partial(&self) -> bool {
+        !self.cells.is_empty() || self.corner.is_some()
+    }
+
+    /// Where the run writes its Liberty: OUT/lib for the whole library, OUT/partial for a
+    /// partial run, so that a partial file is never taken for the library's.
+    pub fn liberty_folder(&self) -> PathBuf {
+        self.out.join(if self.partial() { "partial" } else { "lib" })
+    }
+}
+
+/// Refuses a name in `wanted` that is not in `known`, in one line that lists the known names.
+fn refuse_unknown(wanted: &[String], known: &[&str], what: &str) -> Result<(), Error> {
+    match wanted.iter().find(|name| !known.contains(&name.as_str())) {
+        Some(unknown) => Err(Error::new(format!("unknown {what} '{unknown}'; known: {}", known.join(", ")))),
+        None => Ok(()),
+    }
+}
+
+/// Whether `name` is among `wanted`, or `wanted` is empty.
+fn chosen(wanted: &[String], name: &str) -> bool {
+    wanted.is_empty() || wanted.iter().any(|wanted| wanted == name)
 }
 
 /// What one job is for, so that its runs can be measured once the pool is done.
@@ -104,17 +134,24 @@ fn when(state: &[(String, bool)]) -> String {
 /// out/lib, each with its slowest output edge in words. The ngspice runs stay under
 /// out/char/CORNER/CELL.JOB.
 pub fn characterise(options: &Options) -> Result<Vec<(PathBuf, String)>, Error> {
+    // choose the corners and cells before anything is written
+    let wanted_corner: Vec<String> = options.corner.iter().cloned().collect();
     let corners = corner::read_corners(&options.limits)?;
+    refuse_unknown(&wanted_corner, &corners.iter().map(|corner| corner.name.as_str()).collect::<Vec<_>>(), "corner")?;
+    let corners: Vec<Corner> = corners.into_iter().filter(|corner| chosen(&wanted_corner, &corner.name)).collect();
+    let names = cells::names()?;
+    refuse_unknown(&options.cells, &names.iter().map(String::as_str).collect::<Vec<_>>(), "cell")?;
+
     // a failed run leaves no Liberty of an earlier one behind
-    let folder = options.out.join("lib");
+    let folder = options.liberty_folder();
     for corner in &corners {
         let path = folder.join(format!("{}.lib", corner.library_name()));
         if path.exists() {
             std::fs::remove_file(&path).map_err(|error| Error::new(format!("{}: {error}", path.display())))?;
         }
     }
-    let cells = cells::library(&options.extracted)?;
-    let flip_flops = cells::flip_flops(&options.extracted)?;
+    let cells: Vec<CellDef> = cells::library(&options.extracted)?.into_iter().filter(|cell| chosen(&options.cells, &cell.name)).collect();
+    let flip_flops: Vec<cells::FlipFlopDef> = cells::flip_flops(&options.extracted)?.into_iter().filter(|flop| chosen(&options.cells, &flop.name)).collect();
     let kit = Kit::find(options.pdk_root.as_deref())?;
     let grid = Grid::library();
     let spiceinit = kit.spiceinit();
@@ -295,7 +332,7 @@ pub fn characterise(options: &Options) -> Result<Vec<(PathBuf, String)>, Error> 
 /// The slowest output edge of a library, in words: against max_transition, it shows how much
 /// of the slew index the cells use.
 pub fn largest_transition(library: &Library) -> String {
-    let mut largest = (0.0, String::from("no arc"));
+    let mut largest = (0.0, String::from("no combinational arc"));
     for cell in &library.cells {
         for timing in cell.output.iter().flat_map(|output| &output.timings) {
             for (edge, table) in [("rise", &timing.rise_transition), ("fall", &timing.fall_transition)] {

@@ -318,6 +318,15 @@ mod tests {
     }
 
     #[test]
+    fn each_pulse_moves_d_only_once_the_clock_is_steady() {
+        for pulse in PULSES {
+            let (history, _) = pulse.settle();
+            let early = crate::history::tests::early_d_edges(&history);
+            assert!(early.is_empty(), "{}: {}", pulse.key(), early.join("; "));
+        }
+    }
+
+    #[test]
     fn the_narrowest_pulse_has_its_ramps_touching() {
         let slew = 0.5e-9;
         let pulse = Pulse::ClockHigh { d: true };

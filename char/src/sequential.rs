@@ -534,11 +534,19 @@ pub fn arc_settle_deck(header: &str, subckt: &Subckt, vdd: f64, arcs: &[Arc]) ->
     snapshot_deck(&title, header, subckt, vdd, flipflop::TIGHT, &snapshots)
 }
 
+/// The truncation-error tolerance of the table runs, which read Q's 20% to 80% transition.
+/// At ngspice's 7 the solver crossed the edge of a light load in steps of its largest size:
+/// against a deck with 2 ps steps, DFFR_N1's transition at 1 fF came out 13% long and
+/// DFFR_S1's 11%; at 0.5 they are within 1.6% for 30% more time points, where steps of 10 ps
+/// would take 4.5 times as many and still leave 6.7%.
+pub const TABLE_TRTOL: f64 = 0.5;
+
 /// The deck of one arc: every slew and load of the grid, each run from the arc's snapshot,
 /// written to s{slew}_l{load}.txt.
-pub fn arc_deck(header: &str, subckt: &Subckt, vdd: f64, arc: &Arc, levels: &[f64], grid: &Grid) -> Result<String, Error> {
+pub fn arc_deck(header: &str, subckt: &Subckt, vdd: f64, arc: &Arc, levels: &[f64], grid: &Grid, trtol: f64) -> Result<String, Error> {
     let title = format!("elstak char: {} {} to Q, {}", subckt.name, arc.input(), arc.key());
     let mut text = deck(&title, header, subckt, vdd, flipflop::TIGHT, Some(levels))?;
+    let _ = writeln!(text, ".option trtol={trtol}");
     text += ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=10\n";
     for (slew_at, &slew) in grid.slews.iter().enumerate() {
         for (load_at, &load) in grid.loads.iter().enumerate() {
@@ -827,7 +835,7 @@ pub fn work(context: &Context, task: &Task, grid: &Grid, slews: &[f64]) -> Resul
             pool::run_one(&settle, context.ngspice)?;
             let levels = measure::printed(&pool::read(&settle.folder, pool::LOG)?, &arc.key(), nets(context.subckt).len())
                 .map_err(|error| Error::new(format!("{}: {error}", settle.folder.display())))?;
-            let runs = job(&arc.key(), arc_deck(context.header, context.subckt, context.vdd, arc, &levels, grid)?);
+            let runs = job(&arc.key(), arc_deck(context.header, context.subckt, context.vdd, arc, &levels, grid, TABLE_TRTOL)?);
             pool::run_one(&runs, context.ngspice)?;
             Ok(Done::Arc(measure_arc(&runs.folder, arc, grid, context.vdd, name)?))
         }
@@ -918,7 +926,7 @@ pub fn clear_tables(context: &Context, grid: &Grid) -> Result<[Table; 3], Error>
     let corners = Grid { slews: vec![slews[0], slews[slews.len() - 1]], loads: vec![loads[0], loads[loads.len() - 1]] };
     let mut delays = Vec::new();
     for (arc, levels) in sides.iter().zip(&levels) {
-        let probe = job(&format!("{}.corners", arc.key()), arc_deck(header, subckt, vdd, arc, levels, &corners)?);
+        let probe = job(&format!("{}.corners", arc.key()), arc_deck(header, subckt, vdd, arc, levels, &corners, TABLE_TRTOL)?);
         pool::run_one(&probe, context.ngspice)?;
         let [delay, _, _] = measure_arc(&probe.folder, arc, &corners, vdd, name)?;
         delays.push(delay);
@@ -928,7 +936,7 @@ pub fn clear_tables(context: &Context, grid: &Grid) -> Result<[Table; 3], Error>
     let chosen: Vec<usize> = slowest_side(&delays).map_or_else(|| (0..sides.len()).collect(), |side| vec![side]);
     let mut tables = Vec::new();
     for &side in &chosen {
-        let runs = job(&sides[side].key(), arc_deck(header, subckt, vdd, &sides[side], &levels[side], grid)?);
+        let runs = job(&sides[side].key(), arc_deck(header, subckt, vdd, &sides[side], &levels[side], grid, TABLE_TRTOL)?);
         pool::run_one(&runs, context.ngspice)?;
         tables.push(measure_arc(&runs.folder, &sides[side], grid, vdd, name)?);
     }
@@ -1156,6 +1164,30 @@ mod tests {
         let (missed, _) = point.bracket(0.0);
         let mut early = Step::at(missed - 1e-12);
         assert!(bisect_check(&mut early, &point, 0.0, None).unwrap_err().to_string().contains("met at the bracket's bottom"));
+    }
+
+    #[test]
+    fn each_arc_moves_d_only_once_the_clock_is_steady() {
+        for arc in Arc::ALL {
+            let (history, _) = arc.settle();
+            let early = crate::history::tests::early_d_edges(&history);
+            assert!(early.is_empty(), "{}: {}", arc.key(), early.join("; "));
+        }
+    }
+
+    #[test]
+    fn each_pin_run_names_the_sense_of_its_first_edge_as_its_source_moves() {
+        for run in pin_runs() {
+            let source = match run.pin {
+                "CLK" => &run.history.clk,
+                "D" => &run.history.d,
+                "RN" => &run.history.rn,
+                other => panic!("a pin run of {other}"),
+            };
+            let before = source.level_before(run.edges[0] - ramp(SETTLE_SLEW) / 2.0);
+            assert_eq!(run.first_rises, !before, "{}: the first edge at {:e} s starts from {}", run.pin, run.edges[0], if before { "1" } else { "0" });
+            assert!(source.edges.iter().any(|&(at, _)| at == run.edges[0]) && source.edges.iter().any(|&(at, _)| at == run.edges[1]), "{}", run.pin);
+        }
     }
 
     #[test]

@@ -1,4 +1,4 @@
-// INV_S1's typical tables between their index points
+// Tables between their index points
 //
 // The runs need the netlists of `make extract`, build/lib of `make char` and the kit under
 // PDK_ROOT; a missing one fails the test.
@@ -13,13 +13,14 @@ use elstak_char::cells::{self, CellDef};
 use elstak_char::corner::{read_corners, Corner, Kit};
 use elstak_char::deck::{self, Dut, Run};
 use elstak_char::figures::{lib_table, LibTable};
+use elstak_char::flipflop;
 use elstak_char::liberty;
 use elstak_char::logic::{arcs, Arc};
 use elstak_char::measure::{self, Grid, Probes, Table};
 use elstak_char::pool::{self, Job};
+use elstak_char::sequential;
 use elstak_char::wave::Wave;
 
-const CELL: &str = "INV_S1";
 /// Where between two index points each checked point lies, on either axis. A quarter of the
 /// way finds the worst error of the steep low end of a step, where the middle misses it.
 const FRACTIONS: [f64; 2] = [0.25, 0.5];
@@ -44,19 +45,24 @@ struct Edge {
     transition: LibTable,
 }
 
-/// The tables of `cell` from `related` to `pin` in a Liberty file: the rising edge, then the
-/// falling one.
-fn read_tables(path: &Path, cell: &str, pin: &str, related: &str) -> Result<[Edge; 2], String> {
+/// A Liberty file, read whole; a missing or garbled file is an error that names it.
+fn read_library(path: &Path) -> Result<liberty::Group, String> {
     let place = path.display();
     let text = std::fs::read_to_string(path).map_err(|error| format!("{place}: {error}; run make char first"))?;
-    let library = liberty::read(&text).map_err(|error| format!("{place}: {error}"))?;
+    liberty::read(&text).map_err(|error| format!("{place}: {error}"))
+}
+
+/// The tables of `cell` from `related` to `pin` in the Liberty file read from `path`: the
+/// rising edge, then the falling one. For a flip-flop, the timing from CLK is its CLK to Q.
+fn read_tables(library: &liberty::Group, path: &Path, cell: &str, pin: &str, related: &str) -> Result<[Edge; 2], String> {
+    let place = path.display();
     let group = library.named("cell", cell).ok_or_else(|| format!("{place}: no cell {cell}"))?;
     let output = group.named("pin", pin).ok_or_else(|| format!("{place}: {cell} has no pin {pin}"))?;
     let timing = output
         .all("timing")
         .find(|timing| timing.get("related_pin") == Some(related))
         .ok_or_else(|| format!("{place}: {cell} {pin} has no timing from {related}"))?;
-    let table = |kind: &str| lib_table(&library, timing, kind, false).map_err(|error| format!("{place}: {cell} {pin}: {error}"));
+    let table = |kind: &str| lib_table(library, timing, kind, false).map_err(|error| format!("{place}: {cell} {pin}: {error}"));
     Ok([
         Edge { delay: table("cell_rise")?, transition: table("rise_transition")? },
         Edge { delay: table("cell_fall")?, transition: table("fall_transition")? },
@@ -116,7 +122,7 @@ fn read_wave(folder: &Path, run: &Run) -> Wave {
 
 /// Delay and transition of one slew's runs at every load, the worse case kept at each, as the
 /// characteriser measures an arc.
-fn measure_slew(folder: &Path, arc: &Arc, runs: &[Run], corner: &Corner, index: &Grid, loads: usize) -> [Vec<f64>; 2] {
+fn measure_slew(folder: &Path, cell: &str, arc: &Arc, runs: &[Run], corner: &Corner, index: &Grid, loads: usize) -> [Vec<f64>; 2] {
     let mut worst: Option<[Table; 2]> = None;
     for case in runs.chunks(loads) {
         let mut found = (Vec::new(), Vec::new());
@@ -125,7 +131,7 @@ fn measure_slew(folder: &Path, arc: &Arc, runs: &[Run], corner: &Corner, index: 
             let (input, rises) = run.input.clone().expect("an arc's run has no input");
             let (input, output) = (format!("v({input})"), format!("v({})", arc.output));
             let probes = Probes { input: &input, output: &output, supply: "i(v_vdd)" };
-            let place = format!("{CELL} {} at {}, {}", arc.input, corner.name, folder.join(&run.file).display());
+            let place = format!("{cell} {} at {}, {}", arc.input, corner.name, folder.join(&run.file).display());
             let edge = measure::edge(&wave, &probes, rises, arc.output_rises, corner.vdd, run.load).unwrap_or_else(|error| panic!("{place}: {error}"));
             index.cover(edge.transition, &place).unwrap_or_else(|error| panic!("{error}"));
             found.0.push(edge.delay);
@@ -137,94 +143,191 @@ fn measure_slew(folder: &Path, arc: &Arc, runs: &[Run], corner: &Corner, index: 
             Some([delay, transition]) => [delay.worst(&tables[0]).unwrap(), transition.worst(&tables[1]).unwrap()],
         });
     }
-    let [delay, transition] = worst.unwrap_or_else(|| panic!("{CELL}: arc from {} has no case", arc.input));
+    let [delay, transition] = worst.unwrap_or_else(|| panic!("{cell}: arc from {} has no case", arc.input));
     [delay.0.concat(), transition.0.concat()]
 }
 
-/// Interpolating the typical tables of INV_S1 between their index points, as OpenSTA does,
-/// stays within 5% or 2 ps of ngspice, which runs each point with the characteriser's decks
-/// and measurements.
-#[test]
-fn inv_tables_hold_between_their_points() {
-    let corners = read_corners(&root().join("signoff/elstak.limits.toml")).unwrap_or_else(|error| panic!("{error}"));
-    let corner = corners.into_iter().find(|corner| corner.name == "tt").expect("no corner tt");
-    let path = root().join("build/lib").join(format!("{}.lib", corner.library_name()));
-    let edges = read_tables(&path, CELL, "Y", "A").unwrap_or_else(|error| panic!("{error}"));
-    let index = edges[0].delay.grid.clone();
-    let slews = between(&index.slews);
-    let loads = between(&index.loads);
-    println!("{}: index of {} slews and {} loads", path.display(), index.slews.len(), index.loads.len());
-    println!("checking {} slews by {} loads between them", slews.len(), loads.len());
+/// Delay and transition of a flip-flop's CLK to Q run at the `at`-th load of its job, as the
+/// characteriser measures its arcs; the transition must lie within the library's index.
+fn measure_clock_run(folder: &Path, at: usize, arc: &sequential::Arc, corner: &Corner, index: &Grid, load: f64) -> [f64; 2] {
+    let file = format!("s0_l{at}.txt");
+    let place = folder.join(&file).display().to_string();
+    let text = pool::read(folder, &file).unwrap_or_else(|error| panic!("{error}"));
+    let wave = Wave::parse(&text, &place).unwrap_or_else(|error| panic!("{error}"));
+    let probes = Probes { input: "v(clk)", output: "v(q)", supply: "i(v_vdd)" };
+    let edge = measure::edge(&wave, &probes, true, arc.q_rises(), corner.vdd, load).unwrap_or_else(|error| panic!("{place}: {error}"));
+    index.cover(edge.transition, &place).unwrap_or_else(|error| panic!("{error}"));
+    [edge.delay, edge.transition]
+}
 
-    // simulate one job a slew, so that the workers share an arc
+/// The corners and cells of the test.
+const CORNERS: [&str; 2] = ["tt", "ss"];
+const COMBINATIONAL: [&str; 2] = ["INV_S1", "NAND2_S1"];
+const FLIP_FLOPS: [&str; 2] = ["DFFR_N1", "DFFR_S1"];
+/// The flip-flops' loads, in F: the two lightest of the index and halfway between the first
+/// three, where Q's edge is the fastest.
+const FLIP_FLOP_LOADS: [f64; 4] = [1e-15, 2e-15, 3e-15, 5e-15];
+/// The truncation-error tolerance of the flip-flops' reference runs. Against a deck with 2 ps
+/// steps it read Q's transition at 1 fF within 0.5% at tt, where the characteriser's tolerance
+/// reads it within 1.6%.
+const REFERENCE_TRTOL: f64 = 0.1;
+
+/// One corner as the test needs it: its Liberty, read whole, and its models.
+struct Bench {
+    corner: Corner,
+    path: PathBuf,
+    library: liberty::Group,
+}
+
+fn bench(name: &str) -> Bench {
+    let corners = read_corners(&root().join("signoff/elstak.limits.toml")).unwrap_or_else(|error| panic!("{error}"));
+    let corner = corners.into_iter().find(|corner| corner.name == name).unwrap_or_else(|| panic!("no corner {name}"));
+    let path = root().join("build/lib").join(format!("{}.lib", corner.library_name()));
+    let library = read_library(&path).unwrap_or_else(|error| panic!("{error}"));
+    Bench { corner, path, library }
+}
+
+/// What a job's runs are for, to be measured once the pool is done.
+enum Plan {
+    Combinational { bench: usize, cell: String, arc: Arc, slew: f64, loads: Vec<f64>, folder: PathBuf, runs: Vec<Run> },
+    FlipFlop { bench: usize, cell: String, arc: sequential::Arc, slew: f64, folder: PathBuf },
+}
+
+/// A point over the bar: its table's key, its token and its line.
+type Miss = (String, String, String);
+
+/// Compares one simulated point with both tables of its edge, printing it; a point over the
+/// bar becomes a miss of its table.
+fn compare(key: &str, edge: &Edge, slew: f64, load: f64, simulated: [f64; 2], worst: &mut (f64, String), misses: &mut Vec<Miss>) -> usize {
+    for (kind, table, simulated) in [("delay", &edge.delay, simulated[0]), ("transition", &edge.transition, simulated[1])] {
+        let table = table.at(slew, load).unwrap_or_else(|error| panic!("{key}: {error}"));
+        let point = Point { slew, load, simulated, table };
+        let line = point.line(&format!("{key}_{kind}"));
+        println!("{line}");
+        let share = (table - simulated).abs() / bar(simulated);
+        if share > worst.0 {
+            *worst = (share, line.clone());
+        }
+        if !within(simulated, table) {
+            misses.push((format!("{MISSES}{key}_{kind}"), token(slew, load), line));
+        }
+    }
+    2
+}
+
+/// Interpolating the tables of INV_S1 and NAND2_S1 between their index points, and the
+/// flip-flops' CLK to Q tables at their lightest loads, as OpenSTA does, stays within 5% or
+/// 2 ps of ngspice at tt and ss. The combinational runs use the characteriser's decks and
+/// measurements; the flip-flops' use its decks at a tighter truncation-error tolerance, so that
+/// the grid points themselves are checked too.
+#[test]
+fn tables_hold_between_their_points() {
+    let benches: Vec<Bench> = CORNERS.iter().map(|name| bench(name)).collect();
     let kit = Kit::find(std::env::var("PDK_ROOT").ok().as_deref()).unwrap_or_else(|error| panic!("{error}"));
-    let library = cells::library(&root().join("build/extracted")).unwrap_or_else(|error| panic!("{error}"));
-    let cell = library.iter().find(|cell| cell.name == CELL).unwrap_or_else(|| panic!("no cell {CELL}"));
-    let netlist = std::fs::canonicalize(&cell.netlist).unwrap_or_else(|error| panic!("{}: {error}", cell.netlist.display()));
-    let dut = dut(cell, &netlist);
-    let (output, _, function) = cell.output.as_ref().unwrap_or_else(|| panic!("{CELL} has no output"));
-    let found = arcs(output, function, &cell.inputs).unwrap_or_else(|error| panic!("{error}"));
-    assert_eq!(found.len(), 2, "{CELL} should have one rising and one falling arc");
+    let index = Grid::library();
+    let (slews, loads) = (between(&index.slews), between(&index.loads));
     let base = root().join("build/char/tests/between");
-    let mut jobs = Vec::new();
-    let mut plan = Vec::new();
-    for (arc_at, arc) in found.iter().enumerate() {
-        for (slew_at, &slew) in slews.iter().enumerate() {
-            let grid = Grid { slews: vec![slew], loads: loads.clone() };
-            let (text, runs) = deck::arc_deck(&corner, &kit, &dut, arc, &grid);
-            let edge = if arc.output_rises { "rise" } else { "fall" };
-            let folder = base.join(format!("{}_{edge}_s{slew_at:02}", arc.input));
-            jobs.push(Job { folder: folder.clone(), deck: text, spiceinit: kit.spiceinit() });
-            plan.push((arc_at, slew_at, folder, runs));
+
+    // refuse tables of another index than the characteriser's
+    for bench in &benches {
+        let [edge, _] = read_tables(&bench.library, &bench.path, "INV_S1", "Y", "A").unwrap_or_else(|error| panic!("{error}"));
+        assert!(
+            same_index(&edge.delay.grid, &index),
+            "{}: its index {:?} ns by {:?} fF is not Grid::library(); run make char",
+            bench.path.display(),
+            edge.delay.grid.slews.iter().map(|s| s * 1e9).collect::<Vec<_>>(),
+            edge.delay.grid.loads.iter().map(|l| l * 1e15).collect::<Vec<_>>()
+        );
+    }
+
+    // settle the flip-flops' CLK to Q arcs, one snapshot each
+    let extracted = root().join("build/extracted");
+    let library = cells::library(&extracted).unwrap_or_else(|error| panic!("{error}"));
+    let flip_flops = cells::flip_flops(&extracted).unwrap_or_else(|error| panic!("{error}"));
+    let clock_arcs: Vec<sequential::Arc> = sequential::Arc::ALL.iter().copied().filter(|arc| matches!(arc, sequential::Arc::Clock { .. })).collect();
+    let mut settles = Vec::new();
+    for name in FLIP_FLOPS {
+        let flop = flip_flops.iter().find(|flop| flop.name == name).unwrap_or_else(|| panic!("no flip-flop {name}"));
+        let subckt = flipflop::read(&std::fs::canonicalize(&flop.netlist).unwrap(), name).unwrap_or_else(|error| panic!("{error}"));
+        for (at, bench) in benches.iter().enumerate() {
+            let deck = sequential::arc_settle_deck(&bench.corner.header(&kit), &subckt, bench.corner.vdd, &clock_arcs).unwrap_or_else(|error| panic!("{error}"));
+            let job = Job { folder: base.join(format!("{name}_{}_settle", bench.corner.name)), deck, spiceinit: kit.spiceinit() };
+            settles.push((at, name, subckt.clone(), job));
         }
     }
     let workers = pool::cores();
-    let runs: usize = plan.iter().map(|(_, _, _, runs)| runs.len()).sum();
-    println!("running {runs} ngspice runs in {} jobs on {workers} workers under {}", jobs.len(), base.display());
+    println!("settling {} flip-flop states on {workers} workers", settles.len() * clock_arcs.len());
+    pool::run(&settles.iter().map(|(_, _, _, job)| job.clone()).collect::<Vec<_>>(), workers, "ngspice").unwrap_or_else(|error| panic!("{error}"));
+
+    // one job a slew of each arc
+    let mut jobs = Vec::new();
+    let mut plans = Vec::new();
+    for (at, bench) in benches.iter().enumerate() {
+        for name in COMBINATIONAL {
+            let cell = library.iter().find(|cell| cell.name == name).unwrap_or_else(|| panic!("no cell {name}"));
+            let netlist = std::fs::canonicalize(&cell.netlist).unwrap_or_else(|error| panic!("{}: {error}", cell.netlist.display()));
+            let (output, _, function) = cell.output.as_ref().unwrap_or_else(|| panic!("{name} has no output"));
+            for arc in arcs(output, function, &cell.inputs).unwrap_or_else(|error| panic!("{error}")) {
+                for (slew_at, &slew) in slews.iter().enumerate() {
+                    let grid = Grid { slews: vec![slew], loads: loads.clone() };
+                    let (text, runs) = deck::arc_deck(&bench.corner, &kit, &dut(cell, &netlist), &arc, &grid);
+                    let edge = if arc.output_rises { "rise" } else { "fall" };
+                    let folder = base.join(format!("{name}_{}_{}_{edge}_s{slew_at:02}", bench.corner.name, arc.input));
+                    jobs.push(Job { folder: folder.clone(), deck: text, spiceinit: kit.spiceinit() });
+                    plans.push(Plan::Combinational { bench: at, cell: name.to_string(), arc: arc.clone(), slew, loads: loads.clone(), folder, runs });
+                }
+            }
+        }
+    }
+    for (at, name, subckt, settle) in &settles {
+        let bench = &benches[*at];
+        let log = pool::read(&settle.folder, pool::LOG).unwrap_or_else(|error| panic!("{error}"));
+        for arc in &clock_arcs {
+            let levels = measure::printed(&log, &arc.key(), flipflop::nets(subckt).len()).unwrap_or_else(|error| panic!("{}: {error}", settle.folder.display()));
+            for (slew_at, &slew) in index.slews.iter().enumerate() {
+                let grid = Grid { slews: vec![slew], loads: FLIP_FLOP_LOADS.to_vec() };
+                let text = sequential::arc_deck(&bench.corner.header(&kit), subckt, bench.corner.vdd, arc, &levels, &grid, REFERENCE_TRTOL).unwrap_or_else(|error| panic!("{error}"));
+                let folder = base.join(format!("{name}_{}_{}_s{slew_at}", bench.corner.name, arc.key()));
+                jobs.push(Job { folder: folder.clone(), deck: text, spiceinit: kit.spiceinit() });
+                plans.push(Plan::FlipFlop { bench: *at, cell: name.to_string(), arc: *arc, slew, folder });
+            }
+        }
+    }
+    println!("running {} jobs on {workers} workers under {}", jobs.len(), base.display());
     let start = std::time::Instant::now();
     pool::run(&jobs, workers, "ngspice").unwrap_or_else(|error| panic!("{error}"));
     println!("ngspice done in {:.1} s", start.elapsed().as_secs_f64());
 
     // compare every point with both tables of its edge
-    let mut over = Vec::new();
-    let mut misses: Vec<(String, String, String)> = Vec::new();
+    let mut misses: Vec<Miss> = Vec::new();
     let mut checked = 0;
     let mut worst = (0.0, String::new());
-    for (arc_at, slew_at, folder, runs) in &plan {
-        let arc = &found[*arc_at];
-        let edge = if arc.output_rises { "rise" } else { "fall" };
-        let tables = &edges[usize::from(!arc.output_rises)];
-        let [delays, transitions] = measure_slew(folder, arc, runs, &corner, &index, loads.len());
-        for (kind, table, values) in [("delay", &tables.delay, &delays), ("transition", &tables.transition, &transitions)] {
-            for (&load, &simulated) in loads.iter().zip(values) {
-                let slew = slews[*slew_at];
-                let table = table.at(slew, load).unwrap_or_else(|error| panic!("{error}"));
-                let point = Point { slew, load, simulated, table };
-                let line = point.line(&format!("{} {edge} {kind}", arc.input));
-                println!("{line}");
-                checked += 1;
-                let share = (table - simulated).abs() / bar(simulated);
-                if share > worst.0 {
-                    worst = (share, line.clone());
+    for plan in &plans {
+        match plan {
+            Plan::Combinational { bench, cell, arc, slew, loads, folder, runs } => {
+                let bench = &benches[*bench];
+                let edges = read_tables(&bench.library, &bench.path, cell, &arc.output, &arc.input).unwrap_or_else(|error| panic!("{error}"));
+                let edge = if arc.output_rises { "rise" } else { "fall" };
+                let [delays, transitions] = measure_slew(folder, cell, arc, runs, &bench.corner, &index, loads.len());
+                let key = format!("{cell}:{}:{}_{edge}", bench.corner.name, arc.input);
+                for ((&load, &delay), &transition) in loads.iter().zip(&delays).zip(&transitions) {
+                    checked += compare(&key, &edges[usize::from(!arc.output_rises)], *slew, load, [delay, transition], &mut worst, &mut misses);
                 }
-                if !within(simulated, table) {
-                    misses.push((format!("{MISSES}{}_{edge}_{kind}", arc.input), token(slew, load), line));
+            }
+            Plan::FlipFlop { bench, cell, arc, slew, folder } => {
+                let bench = &benches[*bench];
+                let edges = read_tables(&bench.library, &bench.path, cell, "Q", "CLK").unwrap_or_else(|error| panic!("{error}"));
+                let edge = if arc.q_rises() { "rise" } else { "fall" };
+                let key = format!("{cell}:{}:CLK_{edge}", bench.corner.name);
+                for (at, &load) in FLIP_FLOP_LOADS.iter().enumerate() {
+                    let simulated = measure_clock_run(folder, at, arc, &bench.corner, &index, load);
+                    checked += compare(&key, &edges[usize::from(!arc.q_rises())], *slew, load, simulated, &mut worst, &mut misses);
                 }
             }
         }
     }
     println!("{} of {checked} points over the bar; the worst at {:.2} of its bar:\n{}", misses.len(), worst.0, worst.1);
-
-    // refuse tables of another index than the characteriser's
-    if !same_index(&index, &Grid::library()) {
-        over.push(format!(
-            "{}: its index {:?} ns by {:?} fF is not Grid::library(); run make char",
-            path.display(),
-            index.slews.iter().map(|s| s * 1e9).collect::<Vec<_>>(),
-            index.loads.iter().map(|l| l * 1e15).collect::<Vec<_>>()
-        ));
-    }
-    assert!(over.is_empty(), "{}", over.join("\n"));
+    println!("the test took {:.0} s", start.elapsed().as_secs_f64());
 
     // a table that misses stays in as a listed row of signoff/pending, which names each point
     let pending = std::fs::read_to_string(root().join("signoff/pending")).unwrap_or_else(|error| panic!("signoff/pending: {error}"));
@@ -324,10 +427,15 @@ fn scratch(name: &str, text: Option<&str>) -> PathBuf {
     path
 }
 
+/// INV_S1's tables from A to Y in the file at `path`.
+fn tables_of(path: &Path) -> Result<[Edge; 2], String> {
+    read_library(path).and_then(|library| read_tables(&library, path, "INV_S1", "Y", "A"))
+}
+
 #[test]
 fn reads_both_edges_and_interpolates_in_ns_and_pf() {
     let path = scratch("small", Some(SMALL));
-    let [rise, fall] = read_tables(&path, "INV_S1", "Y", "A").unwrap();
+    let [rise, fall] = tables_of(&path).unwrap();
     assert!(same_index(&rise.delay.grid, &Grid { slews: vec![0.1e-9, 1e-9], loads: vec![1e-15, 100e-15] }));
     assert!(!same_index(&rise.delay.grid, &Grid { slews: vec![0.1e-9, 1e-9], loads: vec![1e-15, 101e-15] }));
     // the middle of both axes is the mean of the four corners
@@ -340,7 +448,7 @@ fn reads_both_edges_and_interpolates_in_ns_and_pf() {
 #[test]
 fn a_missing_liberty_file_fails_with_its_name() {
     let path = scratch("missing", None);
-    let error = read_tables(&path, "INV_S1", "Y", "A").err().expect("a missing file was read");
+    let error = tables_of(&path).err().expect("a missing file was read");
     assert!(error.contains(&path.display().to_string()) && error.contains("make char"), "{error}");
 }
 
@@ -351,11 +459,11 @@ fn a_garbled_liberty_file_fails_with_its_name() {
     let word = SMALL.replace("0.15, 0.8", "0.15, x");
     for (name, text, expected) in [("cut", cut, "no closing brace"), ("short", short.as_str(), "3 values"), ("word", word.as_str(), "not a number")] {
         let path = scratch(name, Some(text));
-        let error = read_tables(&path, "INV_S1", "Y", "A").err().unwrap_or_else(|| panic!("the {name} file was read"));
+        let error = tables_of(&path).err().unwrap_or_else(|| panic!("the {name} file was read"));
         assert!(error.contains(&path.display().to_string()) && error.contains(expected), "{name}: {error}");
         std::fs::remove_file(&path).unwrap();
     }
     let path = scratch("other", Some(&SMALL.replace("related_pin : \"A\"", "related_pin : \"B\"")));
-    assert!(read_tables(&path, "INV_S1", "Y", "A").err().unwrap().contains("no timing from A"));
+    assert!(tables_of(&path).err().unwrap().contains("no timing from A"));
     std::fs::remove_file(&path).unwrap();
 }

@@ -18,6 +18,8 @@ fn options(name: &str, extracted: &str, ngspice: &str) -> Options {
         workers: 2,
         ngspice: ngspice.to_string(),
         pdk_root: std::env::var("PDK_ROOT").ok(),
+        cells: Vec::new(),
+        corner: None,
     }
 }
 

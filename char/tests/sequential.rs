@@ -58,6 +58,8 @@ fn a_missing_flip_flop_netlist_fails_and_leaves_no_liberty() {
         workers: 2,
         ngspice: "ngspice".to_string(),
         pdk_root: std::env::var("PDK_ROOT").ok(),
+        cells: Vec::new(),
+        corner: None,
     };
     let error = characterise(&options).unwrap_err().to_string();
     assert!(error.contains("DFFR_S1.spice"), "{error}");

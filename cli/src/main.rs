@@ -13,7 +13,7 @@ const KIT: &str = "ihp-sg13g2";
 
 const USAGE: &str = "usage: elstak library [--out DIR] [--kit KIT]
        elstak cell FAMILY [--drive N] [--stack on|off] [--spacing UM] [--out DIR] [--kit KIT]
-       elstak char [--extracted DIR] [--limits FILE] [--out DIR] [--jobs N]
+       elstak char [--extracted DIR] [--limits FILE] [--out DIR] [--jobs N] [--cell NAME]... [--corner NAME]
        elstak specify [--lib FILE] [--verilog DIR] [--out DIR]
        elstak datasheet [--lib FILE] [--slow FILE] [--kit-lib FILE] [--out FILE]
        elstak qcrit [--plain FILE] [--stacked FILE] [--corner NAME] [--limits FILE] [--out DIR] [--jobs N]
@@ -121,10 +121,21 @@ fn expand(path: &str) -> Result<PathBuf, Error> {
 }
 
 fn characterise(args: &[String]) -> Result<(), Error> {
+    // take out each --cell, which may come more than once
+    let mut cells = Vec::new();
+    let mut rest = Vec::new();
+    let mut given = args.iter();
+    while let Some(arg) = given.next() {
+        if arg == "--cell" {
+            cells.push(given.next().ok_or_else(|| Error::new("--cell needs a value"))?.clone());
+        } else {
+            rest.push(arg.clone());
+        }
+    }
     let cores = elstak_char::pool::cores().to_string();
     let values = named(
-        args,
-        &[("--extracted", "build/extracted"), ("--limits", "signoff/elstak.limits.toml"), ("--out", "build"), ("--jobs", &cores)],
+        &rest,
+        &[("--extracted", "build/extracted"), ("--limits", "signoff/elstak.limits.toml"), ("--out", "build"), ("--jobs", &cores), ("--corner", "")],
     )?;
     let workers: usize = values[3].parse().ok().filter(|count| *count > 0).ok_or_else(|| Error::new(format!("jobs '{}': not a count above 0", values[3])))?;
     let options = elstak_char::Options {
@@ -134,6 +145,8 @@ fn characterise(args: &[String]) -> Result<(), Error> {
         workers,
         ngspice: "ngspice".to_string(),
         pdk_root: std::env::var("PDK_ROOT").ok(),
+        cells,
+        corner: Some(values[4].clone()).filter(|corner| !corner.is_empty()),
     };
     for (path, largest) in elstak_char::characterise(&options)? {
         println!("wrote {}: {largest}", path.display());

@@ -69,4 +69,8 @@ The critical-charge bench strikes every node of DFFR_N1 and DFFR_S1 in four stat
 
 It strikes no pair above 1 pC: a pair that holds at 1 pC reads "> 1 pC". It writes each pair's outcome to OUT/CORNER/qcrit.txt and every strike to OUT/CORNER/strikes.txt.
 
-`elstak char` runs as many ngspice processes as there are cores (or N), each with one thread, in run folders under build/char, and writes build/lib/*.lib only when every run has been measured. It measures DFFR_N1 and DFFR_S1 as sequential cells: CLK to Q and RN to Q tables, setup, hold, recovery and removal bisected to 1 ps from snapshots of a real clock cycle, the least widths of CLK high, CLK low and RN low, pin capacitance, input energy and the leakage of every state (doc/cells.rst, "Flip-flop timing"). Its own checks at one point (char/tests/flip_flop_points.rs, char/tests/short_long.rs and char/tests/between.rs) read the Liberty that `make char` wrote under build/lib, and char/tests/shift_register.rs times four-stage shift registers of each flip-flop in OpenSTA with the committed Liberty and requires a positive hold slack at every stage. A case that misses stays in as a listed row of signoff/pending under its own key, and the test fails on a miss without its row and on a row without its miss. After a layout or characteriser change, `make lef` and `make lib` copy the rebuilt abstracts, Liberty, Verilog models and datasheet table over the committed ones, which `signoff`'s rebuilt check compares.
+`elstak char` runs as many ngspice processes as there are cores (or N), each with one thread, in run folders under build/char, and writes build/lib/*.lib only when every run has been measured. After a change to one cell, you can characterise that cell alone, or one corner:
+
+    elstak char --cell DFFR_N1 --corner tt
+
+`--cell` may be given more than once. A run that leaves out a cell or a corner writes its Liberty to build/partial/ instead of build/lib/, so that it is never taken for the whole library, and a cell or corner that the library does not have ends with one line that lists the known names, before anything is written. It measures DFFR_N1 and DFFR_S1 as sequential cells: CLK to Q and RN to Q tables, setup, hold, recovery and removal bisected to 1 ps from snapshots of a real clock cycle, the least widths of CLK high, CLK low and RN low, pin capacitance, input energy and the leakage of every state (doc/cells.rst, "Flip-flop timing"). Its own checks at one point (char/tests/flip_flop_points.rs, char/tests/short_long.rs and char/tests/between.rs) read the Liberty that `make char` wrote under build/lib, and char/tests/shift_register.rs times four-stage shift registers of each flip-flop in OpenSTA with the committed Liberty and requires a positive hold slack at every stage. A case that misses stays in as a listed row of signoff/pending under its own key, and the test fails on a miss without its row and on a row without its miss. After a layout or characteriser change, `make lef` and `make lib` copy the rebuilt abstracts, Liberty, Verilog models and datasheet table over the committed ones, which `signoff`'s rebuilt check compares.
