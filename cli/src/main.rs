@@ -127,7 +127,8 @@ fn characterise(args: &[String]) -> Result<(), Error> {
     let mut given = args.iter();
     while let Some(arg) = given.next() {
         if arg == "--cell" {
-            cells.push(given.next().ok_or_else(|| Error::new("--cell needs a value"))?.clone());
+            // an option in its place is not a cell's name
+            cells.push(given.next().filter(|name| !name.starts_with('-')).ok_or_else(|| Error::new("--cell needs a value"))?.clone());
         } else {
             rest.push(arg.clone());
         }

@@ -136,7 +136,12 @@ fn missing_value_is_refused() {
 #[test]
 fn characterising_options_are_checked() {
     assert_refused("char_jobs", &["char", "--jobs", "0"], "jobs '0'");
-    assert_refused("char_option", &["char", "--corner", "tt"], "'--corner'");
+    assert_refused("char_option", &["char", "--seed", "1"], "'--seed'");
+    assert_refused("char_cell_value", &["char", "--cell"], "--cell needs a value");
+    let limits = Path::new(env!("CARGO_MANIFEST_DIR")).join("../signoff/elstak.limits.toml");
+    let limits = limits.to_str().unwrap();
+    assert_refused("char_cell", &["char", "--limits", limits, "--cell", "INV_S1", "--cell", "NOSUCH"], "unknown cell 'NOSUCH'");
+    assert_refused("char_corner", &["char", "--limits", limits, "--cell", "DFFR_N1", "--corner", "nocorner"], "unknown corner 'nocorner'");
     assert_refused("specify_lib", &["specify", "--lib", "/nonexistent/nokit.lib"], "/nonexistent/nokit.lib");
     assert_refused("datasheet_lib", &["datasheet", "--lib", "/nonexistent/nokit.lib"], "/nonexistent/nokit.lib");
 }
