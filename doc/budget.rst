@@ -36,25 +36,30 @@ CI run 391fee7     the same on commit 391fee7, 2026-12-21, with the index chosen
                    interpolation
 CI run 0430de6     the same on commit 0430de6, 2026-12-21, with setup and hold on one 10%
                    contour, every flip-flop run at reltol 1e-4 and the shift-register test
+CI run da96e58     the same on commit da96e58, 2026-12-21, with the flip-flops' table runs
+                   at a truncation-error tolerance of 0.5 and the test between index points
+                   on four cells at two corners
 =================  ==========================================================================
 
 Stage times
 -----------
 
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
-Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb    CI run 4ae4a37    CI run d179223    CI run e0422a9    CI run 45c1344    CI run 5e61b19    CI run c2bb642    CI run 391fee7  CI run 0430de6
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
-install and engine build        5 min        68 s              82 s              89 s              109 s             76 s              105 s             119 s             96 s              115 s             120 s             67 s
-draw all cells                  10 s         below 1 s         below 1 s         below 1 s         below 1 s         6 s               7 s               8 s               4 s               5 s               5 s               2 s
-``signoff extract``             1 min        not built         not built         not timed         4 s               4 s               5 s               5 s               4 s               5 s               5 s               2 s
-characterisation, 2 corners     12 min       not built         not built         49 s              58 s              49 s              64 s              66 s              56 s              1153 s            1021 s            575 s
-stack-short extraction          none set     not built         not built         not built         not built         112 s             102 s             113 s             93 s              97 s              116 s             61 s
-pin-access test                 none set     not built         not built         not built         not built         not built         not built         not built         105 s             106 s             132 s             54 s
-own tests                       5 min        part of the next  7 s               25 s              102 s             198 s             227 s             281 s             217 s             268 s             592 s             339 s
-template probes                 none set     not built         24 s              34 s              40 s              31 s              35 s              33 s              35 s              31 s              46 s              24 s
-``signoff run``                 31 min       36 s              38 s              57 s              359 s             444 s             719 s             726 s             839 s             1071 s            1008 s            637 s
-total                           45 min       104 s             151 s             258 s             674 s             921 s             1294 s            1387 s            1553 s            2955 s            3182 s            1827 s
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
+Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb    CI run 4ae4a37    CI run d179223    CI run e0422a9    CI run 45c1344    CI run 5e61b19    CI run c2bb642    CI run 391fee7    CI run 0430de6    CI run da96e58
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
+install and engine build        5 min        68 s              82 s              89 s              109 s             76 s              105 s             119 s             96 s              115 s             120 s             67 s              74 s
+draw all cells                  10 s         below 1 s         below 1 s         below 1 s         below 1 s         6 s               7 s               8 s               4 s               5 s               5 s               2 s               3 s
+``signoff extract``             1 min        not built         not built         not timed         4 s               4 s               5 s               5 s               4 s               5 s               5 s               2 s               3 s
+characterisation, 2 corners     12 min       not built         not built         49 s              58 s              49 s              64 s              66 s              56 s              1153 s            1021 s            575 s             739 s
+stack-short extraction          none set     not built         not built         not built         not built         112 s             102 s             113 s             93 s              97 s              116 s             61 s              73 s
+pin-access test                 none set     not built         not built         not built         not built         not built         not built         not built         105 s             106 s             132 s             54 s              49 s
+own tests                       5 min        part of the next  7 s               25 s              102 s             198 s             227 s             281 s             217 s             268 s             592 s             339 s             512 s
+template probes                 none set     not built         24 s              34 s              40 s              31 s              35 s              33 s              35 s              31 s              46 s              24 s              18 s
+``signoff run``                 31 min       36 s              38 s              57 s              359 s             444 s             719 s             726 s             839 s             1071 s            1008 s            637 s             553 s
+total                           45 min       104 s             151 s             258 s             674 s             921 s             1294 s            1387 s            1553 s            2955 s            3182 s            1827 s            2082 s
+==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
+
+CI run da96e58 runs the flip-flops' CLK to Q and clear tables at a truncation-error tolerance of 0.5 (the Cells page, "Flip-flop timing"). Its characterisation took 739 s (12.3 minutes), over the 12 minutes of the budget, and this miss stands in ``signoff/pending`` (``plan:budget:char``). A first run on commit e1fae5c, which stopped in the own tests at a command-line test that still used ``--corner`` as an option that ``char`` does not take, had characterised in 709 s. To part the change from the machine, ``elstak char --jobs 2`` of commit 7be5dfa and of commit da96e58 ran side by side on the same netlists, each held to two other cores of the same machine with ``taskset``: 604 s and 651 s, so the tighter tolerance costs about 47 s on two cores, and the rest of the difference from CI run 0430de6 lies with the machine. Each wrote, byte for byte, the Liberty committed at its own commit, and so did CI runs e1fae5c and da96e58. The own tests took 512 s against 5 minutes (``plan:budget:own_tests``): the test between index points, now over INV_S1, NAND2_S1 and both flip-flops at tt and ss, took 161 s of them, against the 3 minutes that it may take on two cores, and the long bisections 116 s. The side-by-side runs above ran on four other cores from the fourth minute of the own tests to the middle of ``signoff run``, so both stages shared the machine with them. The ``signoff`` arcs check took 334 s, logic 256 s, spec 236 s and faults 217 s, side by side in 553 s. The whole run took 2082 s (35 minutes) against 45.
 
 CI run 0430de6 puts setup and hold on one 10% contour and runs every flip-flop run at the solver's relative tolerance of 1e-4, where CI run 391fee7 ran bisections at 1e-3. Its characterisation took 575 s (9.6 minutes), within the 12 minutes of the budget. A clean clone of commit 56e945d, also held to two cores, had taken 539 s, and in side-by-side runs of ``elstak char --jobs 6`` on one machine the tighter tolerance cost no time that could be seen (232 s against 268 s). The own tests took 339 s against 5 minutes, and this miss stands in ``signoff/pending`` (``plan:budget:own_tests``). Their slowest parts were the long bisections (123 s), the stack-short test (43 s), the flip-flop points with their 48 D-pulse runs (35 s) and the shift-register test (under 2 s). The whole run took 1827 s (30 minutes) against 45. The ``signoff`` spec check at 322 s, logic at 323 s and arcs at 411 s ran side by side in 637 s.
 

@@ -188,7 +188,9 @@ Tables between their points
 
 A timing tool reads a table between its points by bilinear interpolation, so the index is chosen for that, not only for its range. Delay and transition bend most at light loads, where the output already moves while the input still ramps, and with a slow input the delay of INV_S1's falling edge passes through zero. The earlier index (0.02, 0.1, 0.25, 0.5, 1, 2 and 4 ns by 1, 10, 20, 40, 80, 140 and 200 fF) read up to 38 ps early between its first two loads. The points now in use came from a scan of INV_S1 and NAND2_S1 at tt and ss on a fine grid of 28 slews by 36 loads, run with the characteriser's decks outside the project's tests and not kept, as the 7 by 7 choice with the fewest points of the scan over the bar of max(5%, 2 ps): 124 of them, against 1129 for the earlier index. No 7 by 7 index met the bar at every point of the scan; the best by its worst point was still 1.6 times over. A finer scan of 55 slews by 71 loads put 8 by 8 points at 1.37 times the bar and 9 by 9 at 1.09, and 11 slews by 9 loads (0.02, 0.065, 0.1125, 0.175, 0.25, 0.35, 0.75, 1.4, 2.2, 3.0 and 4 ns by 1, 2, 3.25, 5, 7, 13, 30, 75 and 200 fF) met it everywhere, with a worst of 0.82. That index doubles the runs of every table, the flip-flops' included, which the budget of the characterisation does not allow, so the library keeps 7 by 7 and lists its misses.
 
-The own test ``char/tests/between.rs`` simulates INV_S1 at tt a quarter and half of the way between every pair of neighbouring index points on both axes (12 slews by 12 loads, 576 points over both edges' delay and transition), with the characteriser's own decks and measurements, and interpolates the Liberty file that ``make char`` wrote. Each table with points over the bar stands in ``signoff/pending`` under ``plan:char:between:``, with every such point named.
+The own test ``char/tests/between.rs`` simulates INV_S1 and NAND2_S1 at tt and ss a quarter and half of the way between every pair of neighbouring index points on both axes (12 slews by 12 loads, 3456 points over every arc's delay and transition), with the characteriser's own decks and measurements, and interpolates the Liberty files that ``make char`` wrote. It also runs both flip-flops' CLK to Q arcs at tt and ss at every slew of the index, at 1 and 3 fF on the grid and at 2 and 5 fF between the first three loads, where Q's edge is fastest (448 points). These runs use the characteriser's decks from their snapshots with a tighter truncation-error tolerance (0.1), so that the grid points themselves are checked as well. Each table with points over the bar stands in ``signoff/pending`` under ``plan:char:between:CELL:CORNER:``, with every such point named. It took 161 s on two cores in CI run da96e58.
+
+In that run the flip-flops' 448 points all lie within the bar, the worst at 0.26 of it (DFFR_N1's rising transition at ss, 0.08 ns and 1 fF, 0.73 ps). Of the combinational cells' points, 43 in eight tables lie over it, all at loads under 9 fF, where the edges bend most.
 
 Flip-flop timing
 ~~~~~~~~~~~~~~~~
@@ -197,7 +199,7 @@ Flip-flop timing
 
 Every run starts from the state that a real clock cycle leaves, not from a DC operating point. A run of the cycle (CLK rises, captures the old value, falls, and D takes its new value) saves the level of every net of the extracted netlist at a fixed time in the clock's low phase, and the runs that follow load that snapshot with ``.ic``. Each snapshot is taken before the first edge that any run from it moves.
 
-- **CLK to Q, rising and falling**: 7 by 7 tables over CLK slew and Q's load, on the same index as the combinational cells; D has held its new value since just after the falling clock edge, 3 ns before the measured edge. The ``timing_type`` is ``rising_edge``. The energy of these runs, less the load's C V\ :sup:`2` on a rising Q, is Q's ``internal_power`` from CLK. A run from a snapshot starts while currents that the last cycle left still flow, so no standing current is taken off; the leakage over a run is a few pW.
+- **CLK to Q, rising and falling**: 7 by 7 tables over CLK slew and Q's load, on the same index as the combinational cells; D has held its new value since just after the falling clock edge, 3 ns before the measured edge. The ``timing_type`` is ``rising_edge``. These runs, and those of the clear, tighten the solver's truncation-error tolerance from ngspice's 7 to 0.5, because at a light load Q's edge lasts less than the runs' largest step of 50 ps and the solver crossed it in too few steps (see below). The energy of these runs, less the load's C V\ :sup:`2` on a rising Q, is Q's ``internal_power`` from CLK. A run from a snapshot starts while currents that the last cycle left still flow, so no standing current is taken off; the leakage over a run is a few pW.
 - **RN to Q**: the clear arc, Q falling from 1, as a 7 by 7 table over RN slew and load (``timing_type : clear``), in three side states: CLK low with D at 1 and at 0, and CLK high, where the clear must pass through the master first. Each side state is first run at the four corners of the grid. Where one of them is the slowest at all four by at least 5%, its table alone is run; otherwise all three are, and each point takes the side state with the longest delay, with its transition and energy, as ``signoff`` judges a delay by its slowest side state. CLK high is the slowest at every corner of both flip-flops at both corners of the specification, by 13% to 94%.
 - **Setup and hold of D, recovery and removal of RN**: 3 by 3 tables over the data (or RN) slew and the CLK slew, at 0.02, 0.5 and 4 ns of the library's index. Each is bisected on the data or reset edge to 1 ps, against CLK to Q with ample margin (D or RN changed just after the falling clock edge): a bisection that only asks whether Q settles would find the capture cliff instead. Setup and hold share one 10% contour. Setup is met where CLK to Q has grown by at most 5% with D staying, and hold is bisected with D's arriving edge at that setup until CLK to Q has grown by 10% in all. Recovery keeps the whole 10%. A removal run passes where Q stays below 10% of VDD until the clock edge plus 1.5 times the ample-margin CLK to Q, and it ends there: RN released after the edge leaves Q low for the whole cycle, so there is no push-out to measure. Each point has one settling run that takes a snapshot and an ample-margin run for each of its three families (D rising first, D falling first, RN released), and one ngspice for each family keeps the models loaded between the bisection's runs. Removal lies close to minus the recovery of the same point, so its bracket starts 16 ps either side of that value and widens by doubling steps until its ends hold, which halves its runs and ends on the same 1 ps as a bracket over the whole range.
 - **Hold at the slowest data edges**: a window, setup plus hold, is never narrower than the full ramp of the data edge (its slew over the 60% of the swing that it spans, 6.667 ns at 4 ns), because no full-swing pulse is narrower, and the characteriser refuses a pair under it. The earliest return that the runs place starts as the arriving edge ends. Where even that return meets the hold, the table holds that bound, the full ramp less the setup plus 1 ps.
@@ -222,12 +224,27 @@ Every point at 4 ns of data slew is at the bound, and so is every point of DFFR_
 
 Every flip-flop run, bisections included, uses the solver's relative tolerance of 1e-4. At 1e-3, the tolerance that ``signoff`` uses when it simulates again, the ample-margin CLK to Q of DFFR_N1 came out 455.1 ps against 448.6 ps at tt (0.02 ns slews, 10 fF), a 1.5% error that the setup's 5% cannot bear, and the 20% to 80% transition of its Q at 20 fF 8% long. DFFR_S1 moved by under 1 ps. In runs of ``elstak char --jobs 6`` on one machine, the code of commit 0430de6 took 232 s and that of commit 56e945d, at 1e-3, 268 s, so the tighter tolerance costs no time that these runs can see. The Budget page gives the time in CI.
 
+The table runs keep the largest step of 50 ps and tighten the solver's truncation-error tolerance instead. A probe with decks of its own had found the flip-flops' CLK to Q transitions too long at light loads on the grid itself, by up to 13.4%. The characteriser's CLK to Q rise decks of commit 7be5dfa at tt (49 runs each) were therefore run again with only the step or the tolerance changed, and compared with the same decks at steps of at most 2 ps:
+
+=====================================  ===========================  =======================  =================
+Table runs                             Worst transition, N1 / S1    Worst delay, N1 / S1     Time points
+=====================================  ===========================  =======================  =================
+50 ps, tolerance 7 (before)            +13.2% / +10.8%              2.45 / 4.86 ps           12324 / 11781
+10 ps, tolerance 7                     +6.7% / +1.3%                0.73 / 0.26 ps           53046 / 53032
+5 ps, tolerance 7                      +1.6% / +0.3%                0.18 / 0.15 ps           105224 / 105203
+50 ps, tolerance 1                     +2.8% / +2.2%                0.80 / 1.69 ps           14374 / 14225
+50 ps, tolerance 0.5 (now)             +1.6% / +1.3%                0.63 / 1.10 ps           15533 / 15534
+50 ps, tolerance 0.1 (own test)        +0.4% / +0.5%                0.29 / 0.49 ps           19424 / 20237
+=====================================  ===========================  =======================  =================
+
+A smaller step buys the same accuracy only at four to eight times the time points, because it also shortens every quiet stretch of a run, while the tolerance shortens the steps only where Q moves. The worst points that the probe named moved onto their reference: DFFR_N1's rising transition at tt, 1.2 ns and 1 fF went from 42.7 ps to 38.3 ps (37.9 ps in the own test's run), and DFFR_S1's at ss, 0.5 ns and 1 fF from 147.7 ps to 138.8 ps (137.5 ps). The combinational decks keep ngspice's tolerance, because their step already follows the input's ramp and their tables agree with a finer deck within 0.2 ps on the grid.
+
 ``signoff`` compares the hold tables with a definition of its own, in which it takes the hold with the setup at ample margin and finds the cell working at 70% of these values. ``signoff/elstak.toml`` therefore declares the hold as differing (``models.differs``), and the own D-pulse and shift-register tests below stand in for it. ``signoff`` checks the setup, recovery, removal and pulse widths at one grid point: the cell works at each and is disturbed 30% short of it.
 
 Own checks
 ~~~~~~~~~~
 
-The constraints and widths come from ``signoff``'s re-simulation only at one grid point, so the characteriser's figures are also checked by its own tests on the extracted flip-flops (``char/tests/flip_flop_points.rs``, ``char/tests/short_long.rs`` and ``char/tests/shift_register.rs``). Every ngspice run of these tests starts at time 0 and passes a real clock cycle, never a snapshot. The figures below come from these tests run on the Liberty of commit 0430de6, which is the committed Liberty.
+The constraints and widths come from ``signoff``'s re-simulation only at one grid point, so the characteriser's figures are also checked by its own tests on the extracted flip-flops (``char/tests/flip_flop_points.rs``, ``char/tests/short_long.rs`` and ``char/tests/shift_register.rs``). Every ngspice run of these tests starts at time 0 and passes a real clock cycle, never a snapshot. The figures below come from these tests run on the Liberty of commit e1fae5c, which is the committed Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -237,37 +254,37 @@ The constraints and widths come from ``signoff``'s re-simulation only at one gri
      - Result
      - Bar
    * - DFFR_S1 at tt, 0.5 ns slews, 10 fF: CLK to Q with D rising and falling at its Liberty setup
-     - +5.07% and +5.18% over the table; the other edge's table would fail both
+     - +5.34% and +5.11% over the table; the other edge's table would fail both
      - within 10% of the table
    * - The same with RN released at its Liberty recovery
-     - +10.03%: a listed miss (``plan:char:second_sim:tt:recovery``)
+     - +10.31%: a listed miss (``plan:char:second_sim:tt:recovery``)
      - within 10% of the table
    * - RN to Q in each side state, the slowest against the clear table
-     - +0.11% (CLK high, 1838.5 ps)
+     - +0.09% (CLK high, 1838.5 ps)
      - within 10%
    * - Growth of DFFR_S1's CLK to Q from 80 to 200 fF against the load's charge to VDD/2 over the output stack's current
-     - falling +5.6%, rising -0.9%; the other stack's current would miss by 34% and 60%
+     - falling +5.7%, rising -0.8%; the other stack's current would miss by 34% and 60%
      - within 25%
    * - A full-swing D pulse at the Liberty setup and hold together, high and low, at 0.5 and 0.02 ns slews, at tt and ss, on both flip-flops (16 pulses)
-     - 7 of 16 within 10%; 9 land 0.06% to 0.27% past the bar (listed misses ``plan:char:d_pulse:*``)
+     - 5 of 16 within 10%; 11 land 0.02% to 0.69% past the bar (listed misses ``plan:char:d_pulse:*``)
      - within 10% of the table
    * - The same pulses arriving 0.3 ns and 1 ns earlier, with the same return (32 pulses)
-     - all within 10%, the worst +0.91%
+     - all within 10%, the worst +0.96%
      - within 10% of the table
    * - Each constraint at the four corner points of DFFR_S1's tables at tt, bisected again with long runs from time 0
      - 24 of 24 agree, every one within 0.003 ps
      - within 1 ps
    * - Shift registers of four stages of each flip-flop, Q to D, timed in OpenSTA with the committed Liberty at tt and ss and clock slews of 0.02, 0.5 and 4 ns
-     - every stage holds; the least slack is DFFR_N1's at tt and 0.02 ns, 132.6 ps
+     - every stage holds; the least slack is DFFR_N1's at tt and 0.02 ns, 133.8 ps
      - a positive hold slack at every stage
 
-A check at a Liberty value reads the table against its own bar. The recovery is bisected to exactly 10% over the ample-margin run's CLK to Q, and a D pulse at the setup and hold together lands on the same 10%, because the hold is bisected to 10% in all. The table, read at the constraint runs' 10 fF between its 7 and 14 fF points, lies up to 0.2% under the ample-margin run, so these checks land a few tenths of a percent either side of 10% over the table. Each setup has 5% of room and passes. The pulses that arrive earlier than the setup are the ones that the one contour was made for: a pair taken with D 10 ns early loses them.
+A check at a Liberty value reads the table against its own bar. The recovery is bisected to exactly 10% over the ample-margin run's CLK to Q, and a D pulse at the setup and hold together lands on the same 10%, because the hold is bisected to 10% in all. The table, read at the constraint runs' 10 fF between its 7 and 14 fF points, lies up to 0.7% under the ample-margin run, because the table runs follow Q's edge at a tighter truncation-error tolerance than the bisections, so these checks land up to 0.7% past 10% over the table. Each setup has 5% of room and passes. The pulses that arrive earlier than the setup are the ones that the one contour was made for: a pair taken with D 10 ns early loses them.
 
 The short-against-long check prints, beside each point, how fast CLK to Q climbs there (ps per ps of offset), because a bisection where CLK to Q climbs slowly moves far for a small change of its bar. At DFFR_S1's falling setup with 0.02 ns data and 4 ns clock slew it climbs 0.12 ps per ps, and at the holds 2.5 to 8.1 ps per ps. At 4 ns of data slew the holds are at the ramp bound, where the bisection stops after two runs. The long bisection starts its bracket at the short value and widens it until both ends hold, so it ends on the same 1 ps grid.
 
 The shift-register test also runs a Liberty written for it, with DFFR_N1's hold raised above its CLK to Q (``tests/cases/shift_register``), on which every stage must show a negative slack, and it fails on a missing Liberty with one line.
 
-``elstak specify`` gives each flip-flop a specify block: CLK to Q and RN to Q at a 0.1 ns edge into four D pins, ``$setup``, ``$hold``, ``$recovery`` and ``$removal``, each the worse of its Liberty tables at the middle of their index, and ``$width`` of CLK high, CLK low and RN low at the middle of theirs. The datasheet table below sets both flip-flops beside sg13g2_dfrbp_1 at the kit's typical corner: CLK's capacitance, CLK to Q at a 0.1 ns clock edge into four D pins, setup and hold at 0.1 ns on both edges (the worse of rising and falling D, interpolated in each library's own index), the energy of a clock cycle that switches no output, and ``cell_leakage_power``. The Liberty files behind both tables are those of commit 0430de6, which CI run 0430de6 characterised again and ``signoff``'s rebuilt check found within 1% of them.
+``elstak specify`` gives each flip-flop a specify block: CLK to Q and RN to Q at a 0.1 ns edge into four D pins, ``$setup``, ``$hold``, ``$recovery`` and ``$removal``, each the worse of its Liberty tables at the middle of their index, and ``$width`` of CLK high, CLK low and RN low at the middle of theirs. The datasheet table below sets both flip-flops beside sg13g2_dfrbp_1 at the kit's typical corner: CLK's capacitance, CLK to Q at a 0.1 ns clock edge into four D pins, setup and hold at 0.1 ns on both edges (the worse of rising and falling D, interpolated in each library's own index), the energy of a clock cycle that switches no output, and ``cell_leakage_power``. The Liberty files behind both tables are those of commit e1fae5c, which CI run da96e58 characterised again and ``signoff``'s rebuilt check found within 1% of them.
 
 FO4 figures
 ~~~~~~~~~~~
