@@ -330,31 +330,29 @@ pub fn characterise(options: &Options) -> Result<Vec<(PathBuf, String)>, Error> 
 }
 
 /// The slowest output edge of a library, in words: against max_transition, it shows how much
-/// of the slew index the cells use.
+/// of the slew index the cells use. A library of flip-flops, ties and fill has no such edge.
 pub fn largest_transition(library: &Library) -> String {
-    let mut largest = (0.0, String::from("no combinational arc"));
+    let limits = format!("max_transition {} ns, max_capacitance {} fF", library.grid.max_transition() * 1e9, library.grid.max_capacitance() * 1e15);
+    let mut largest: Option<(f64, String)> = None;
     for cell in &library.cells {
         for timing in cell.output.iter().flat_map(|output| &output.timings) {
             for (edge, table) in [("rise", &timing.rise_transition), ("fall", &timing.fall_transition)] {
                 for (row, values) in table.0.iter().enumerate() {
                     for (column, &value) in values.iter().enumerate() {
-                        if value > largest.0 {
+                        if largest.as_ref().is_none_or(|(most, _)| value > *most) {
                             let (slew, load) = (library.grid.slews[row], library.grid.loads[column]);
                             let place = format!("{} {} {edge}, slew {} ns, load {} fF", cell.name, timing.related, slew * 1e9, load * 1e15);
-                            largest = (value, place);
+                            largest = Some((value, place));
                         }
                     }
                 }
             }
         }
     }
-    format!(
-        "largest output transition {:.3} ns ({}); max_transition {} ns, max_capacitance {} fF",
-        largest.0 * 1e9,
-        largest.1,
-        library.grid.max_transition() * 1e9,
-        library.grid.max_capacitance() * 1e15
-    )
+    match largest {
+        Some((value, place)) => format!("largest output transition {:.3} ns ({place}); {limits}", value * 1e9),
+        None => format!("no combinational arc, so no largest output transition; {limits}"),
+    }
 }
 
 #[cfg(test)]
@@ -432,6 +430,9 @@ mod tests {
         assert!(named([(3e-9, 1e-9), (2e-9, 1e-9)]).starts_with("largest output transition 3.000 ns (C0 A rise, slew 1 ns, load 2 fF)"));
         assert!(named([(2e-9, 2.5e-9), (1e-9, 1e-9)]).starts_with("largest output transition 2.500 ns (C0 A fall,"));
         assert!(named([(2.5e-9, 2e-9), (1e-9, 1e-9)]).starts_with("largest output transition 2.500 ns (C0 A rise,"));
+        let mut bare = library_of([(1e-9, 1e-9), (1e-9, 1e-9)]);
+        bare.cells.iter_mut().for_each(|cell| cell.output = None);
+        assert!(largest_transition(&bare).starts_with("no combinational arc, so no largest output transition; max_transition"));
     }
 
     #[test]
