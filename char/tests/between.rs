@@ -7,7 +7,7 @@ mod common;
 
 use std::path::{Path, PathBuf};
 
-use common::{root, settle_misses};
+use common::{read_library, root, settle_misses};
 
 use elstak_char::cells::{self, CellDef};
 use elstak_char::corner::{read_corners, Corner, Kit};
@@ -43,13 +43,6 @@ fn same_index(a: &Grid, b: &Grid) -> bool {
 struct Edge {
     delay: LibTable,
     transition: LibTable,
-}
-
-/// A Liberty file, read whole; a missing or garbled file is an error that names it.
-fn read_library(path: &Path) -> Result<liberty::Group, String> {
-    let place = path.display();
-    let text = std::fs::read_to_string(path).map_err(|error| format!("{place}: {error}; run make char first"))?;
-    liberty::read(&text).map_err(|error| format!("{place}: {error}"))
 }
 
 /// The tables of `cell` from `related` to `pin` in the Liberty file read from `path`: the

@@ -4,11 +4,11 @@ mod common;
 
 use std::path::{Path, PathBuf};
 
-use common::{root, settle_misses};
+use common::{parse_library, read_library, root, settle_misses};
 
 use elstak_char::corner::{read_corners, Corner, Kit};
 use elstak_char::flipflop::{self, Subckt};
-use elstak_char::liberty::{self, Group};
+use elstak_char::liberty::Group;
 use elstak_char::measure::{ramp, Grid, Table};
 use elstak_char::pool::{self, Job};
 use elstak_char::history::{self, History, Source, CONSTRAINT_LOAD};
@@ -52,25 +52,6 @@ fn bench(cell: &'static str, name: &str) -> Bench {
 }
 
 // Liberty
-
-/// A Liberty file as read. A missing, garbled or truncated file, or one in units other than
-/// ns and pF, is an error that names it.
-fn read_library(path: &Path) -> Result<Group, String> {
-    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}; make char writes it", path.display()))?;
-    parse_library(&text, &path.display().to_string())
-}
-
-fn parse_library(text: &str, place: &str) -> Result<Group, String> {
-    let library = liberty::read(text).map_err(|error| format!("{place}: {error}"))?;
-    if library.get("time_unit") != Some("1ns") {
-        return Err(format!("{place}: time_unit is {:?}, not 1ns", library.get("time_unit")));
-    }
-    let load_unit = library.complex.iter().find(|(key, _)| key == "capacitive_load_unit").map(|(_, args)| args.join(", ").to_lowercase());
-    if load_unit.as_deref() != Some("1, pf") {
-        return Err(format!("{place}: capacitive_load_unit is {load_unit:?}, not (1, pf)"));
-    }
-    Ok(library)
-}
 
 /// One table of a flip-flop in s, over its two indices: slews in s, then loads in F or, for a
 /// constraint, the clock's slew in s.

@@ -42,17 +42,12 @@ fn agrees(short: f64, long: f64) -> bool {
 }
 
 /// The Liberty file of `corner`, read whole: a missing or garbled file, one of another corner
-/// or one not in ns is an error.
+/// or one not in ns and pF is an error.
 fn read_library(path: &Path, corner: &Corner) -> Result<Group, Error> {
-    let place = path.display().to_string();
-    let text = std::fs::read_to_string(path).map_err(|error| Error::new(format!("{place}: {error}")))?;
-    let library = liberty::read(&text).map_err(|error| Error::new(format!("{place}: {error}")))?;
+    let library = common::read_library(path).map_err(Error::new)?;
     let name = corner.library_name();
     if library.args.first() != Some(&name) {
-        return Err(Error::new(format!("{place}: the library is {}, not {name}", library.args.join(","))));
-    }
-    if library.get("time_unit") != Some("1ns") {
-        return Err(Error::new(format!("{place}: the time unit is {:?}, not 1ns", library.get("time_unit"))));
+        return Err(Error::new(format!("{}: the library is {}, not {name}", path.display(), library.args.join(","))));
     }
     Ok(library)
 }

@@ -2,6 +2,8 @@
 
 use std::path::{Path, PathBuf};
 
+use elstak_char::liberty::{self, Group};
+
 pub fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).parent().unwrap().to_path_buf()
 }
@@ -58,4 +60,26 @@ mod tests {
         let error = unlisted(PENDING, "plan:char:d_pulse:", &[]).unwrap();
         assert!(error.contains("remove its row"), "{error}");
     }
+}
+
+/// A Liberty file as read. A missing, garbled or truncated file, or one in units other than
+/// ns and pF, is an error that names it.
+#[allow(dead_code)]
+pub fn read_library(path: &Path) -> Result<Group, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}; make char writes it", path.display()))?;
+    parse_library(&text, &path.display().to_string())
+}
+
+/// As `read_library`, from the text of a file at `place`.
+#[allow(dead_code)]
+pub fn parse_library(text: &str, place: &str) -> Result<Group, String> {
+    let library = liberty::read(text).map_err(|error| format!("{place}: {error}"))?;
+    if library.get("time_unit") != Some("1ns") {
+        return Err(format!("{place}: time_unit is {:?}, not 1ns", library.get("time_unit")));
+    }
+    let load_unit = library.complex.iter().find(|(key, _)| key == "capacitive_load_unit").map(|(_, args)| args.join(", ").to_lowercase());
+    if load_unit.as_deref() != Some("1, pf") {
+        return Err(format!("{place}: capacitive_load_unit is {load_unit:?}, not (1, pf)"));
+    }
+    Ok(library)
 }
