@@ -8,7 +8,7 @@ PROBES := CINV TGMUX
 PROBE_CHECKS := drc,abutment,lvs,pex,lef,original
 ROW_CELLS := INV_S1 NAND2_S1 DFFR_S1 DFFR_N1 TIEHI TAP FILL
 
-.PHONY: all engine cells probes lef extract char views lib qcrit stack-short pin-access unit probe signoff test clean
+.PHONY: all engine cells probes lef extract char views lib qcrit stack-short pin-access block block-tests block-picture unit probe signoff test clean
 
 all: cells
 
@@ -64,6 +64,25 @@ pin-access: cells
 	block/pin_access_cases.sh build/lef build/pin_access_cases
 	time block/pin_access.sh build/lef build/pin_access $(ROW_CELLS)
 
+# The release 1 block: synthesis, place and route on ElstakSite, its GDS from the library's
+# own cells, and its timing at tt and ss with the extracted parasitics.
+BLOCK := build/block
+block: cells
+	time { block/synth.sh $(BLOCK) && block/flow.sh build/lef build/gds $(BLOCK) \
+	  && block/timing.sh $(BLOCK)/6_final.v $(BLOCK)/6_final.spef $(BLOCK); }
+
+# The block's signature tests on its RTL and netlist, and the cases of its own checks.
+block-tests: cells
+	block/signature.sh $(BLOCK)/synth.v build/block_tests/signature
+	block/synth_cases.sh $(BLOCK)/synth.v build/block_tests/synth
+	block/check_placed_cases.sh build/lef build/block_tests/placed
+	block/timing_cases.sh build/block_tests/timing
+
+# A picture of the routed block, drawn by KLayout with the kit's layer colours.
+block-picture:
+	klayout -b -r block/picture.py -rd gds=$(BLOCK)/6_final.gds \
+	  -rd lyp=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd out=$(BLOCK)/bist.png
+
 # Each passing test's printed figures follow its binary's results in the log.
 unit:
 	time $(CARGO) test --release --locked -- --show-output
@@ -79,9 +98,9 @@ signoff: cells
 qcrit: engine
 	for corner in tt ss; do time $(ELSTAK) qcrit --corner $$corner || exit 1; done
 
-# The own tests read the extracted netlists and the committed Liberty.
+# The own tests read the extracted netlists and the committed Liberty, and signoff the block.
 test: cells
-	$(MAKE) --no-print-directory extract char views stack-short pin-access unit probe signoff
+	$(MAKE) --no-print-directory extract char views block stack-short pin-access block-tests unit probe signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,12 @@
+// Case: a cell of another library
+module foreign_cell (clk, rst_n, a, y, z);
+  input clk, rst_n, a;
+  output y, z;
+  wire one, a_n, d, q;
+  TIEHI tie (.Y(one));
+  INV_S1 inv (.A(a), .Y(a_n));
+  NAND2_S1 nand2 (.A(a_n), .B(one), .Y(d));
+  DFFR_S1 flop (.CLK(clk), .D(d), .RN(rst_n), .Q(q));
+  DFFR_N1 start (.CLK(clk), .D(one), .RN(rst_n), .Q(y));
+  AND2_X1 gate (.A(q), .B(a), .Y(z));
+endmodule

@@ -1,0 +1,3 @@
+// Case: no module
+
+// The netlist was cut before its module.
