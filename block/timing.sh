@@ -1,5 +1,5 @@
+#!/usr/bin/env bash
 # Timing of the routed block at tt and ss
-# Sign-off timing of a block
 set -uo pipefail
 if (($# != 3)); then
   echo "timing: usage: $0 NETLIST SPEF|none OUT_FOLDER" >&2

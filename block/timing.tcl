@@ -166,6 +166,24 @@ proc endpoints {corner min_max} {
   lsort -real -index 0 $ends
 }
 
+# The clock pins' count and their least and greatest arrival, each as value and pin, from a
+# dict of each pin's arrivals
+proc arrival_range {arrivals} {
+  set least ""
+  set greatest ""
+  dict for {pin values} $arrivals {
+    foreach value $values {
+      if {$least eq "" || $value < [lindex $least 0]} {
+        set least [list $value $pin]
+      }
+      if {$greatest eq "" || $value > [lindex $greatest 0]} {
+        set greatest [list $value $pin]
+      }
+    }
+  }
+  list [dict size $arrivals] $least $greatest
+}
+
 # Stop here for the report cases
 if {[info exists timing_procs_only]} {
   return
@@ -344,19 +362,7 @@ foreach corner $corners {
       }
     }
   }
-  set least ""
-  set greatest ""
-  dict for {pin values} $arrivals {
-    foreach value $values {
-      if {$least eq "" || $value < [lindex $least 0]} {
-        set least [list $value $pin]
-      }
-      if {$greatest eq "" || $value > [lindex $greatest 0]} {
-        set greatest [list $value $pin]
-      }
-    }
-  }
-  dict set clock_spread $corner [list [dict size $arrivals] $least $greatest]
+  dict set clock_spread $corner [arrival_range $arrivals]
 }
 
 # Write the report

@@ -85,6 +85,17 @@ expect_error name_first "unparsed line '  q'" {
   parse_check_setup 0 "  q\n"
 }
 
+# Find the clock's least and greatest arrival, in both orders
+expect_read arrival_rising {2 {1e-11 a/CLK} {3e-11 b/CLK}} {
+  arrival_range {a/CLK {1e-11 2e-11} b/CLK 3e-11}
+}
+expect_read arrival_falling {2 {1e-11 a/CLK} {3e-11 b/CLK}} {
+  arrival_range {b/CLK 3e-11 a/CLK {2e-11 1e-11}}
+}
+expect_read arrival_none {0 {} {}} {
+  arrival_range {}
+}
+
 if {$failures > 0} {
   puts "report cases: $failures of $count failed"
   exit 1
