@@ -65,18 +65,20 @@ pin-access: cells
 	time block/pin_access.sh build/lef build/pin_access $(ROW_CELLS)
 
 # The release 1 block: synthesis, place and route on ElstakSite, its GDS from the library's
-# own cells, and its timing at tt and ss with the extracted parasitics.
+# own cells, its timing at tt and ss with the extracted parasitics, and its figures against
+# hand calculations at one point each.
 BLOCK := build/block
 block: cells
 	time { block/synth.sh $(BLOCK) && block/flow.sh build/lef build/gds $(BLOCK) \
-	  && block/timing.sh $(BLOCK)/6_final.v $(BLOCK)/6_final.spef $(BLOCK); }
+	  && block/timing.sh $(BLOCK)/6_final.v $(BLOCK)/6_final.spef $(BLOCK) && python3 block/hand_check.py $(BLOCK); }
 
 # The block's signature tests on its RTL and netlist, and the cases of its own checks.
 block-tests: cells
-	block/signature.sh $(BLOCK)/synth.v build/block_tests/signature
-	block/synth_cases.sh $(BLOCK)/synth.v build/block_tests/synth
-	block/check_placed_cases.sh build/lef build/block_tests/placed
-	block/timing_cases.sh build/block_tests/timing
+	time { block/signature.sh $(BLOCK)/synth.v build/block_tests/signature \
+	  && block/synth_cases.sh $(BLOCK)/synth.v build/block_tests/synth \
+	  && block/check_placed_cases.sh build/lef build/block_tests/placed \
+	  && block/timing_cases.sh build/block_tests/timing \
+	  && block/hand_check_cases.sh build/block_tests/hand; }
 
 # A picture of the routed block, drawn by KLayout with the kit's layer colours.
 block-picture:

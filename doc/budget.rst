@@ -39,25 +39,30 @@ CI run 0430de6     the same on commit 0430de6, 2026-12-21, with setup and hold o
 CI run da96e58     the same on commit da96e58, 2026-12-21, with the flip-flops' table runs
                    at a truncation-error tolerance of 0.5 and the test between index points
                    on four cells at two corners
+CI run 885bedb     the same on commit 885bedb, 2026-12-21, with the release 1 block built
+                   by ``make block`` and judged by ``signoff``'s routed check
 =================  ==========================================================================
 
 Stage times
 -----------
 
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
-Stage                           Budget       CI run 0bc6068    CI run dbd4725    CI run 1dbaadb    CI run 4ae4a37    CI run d179223    CI run e0422a9    CI run 45c1344    CI run 5e61b19    CI run c2bb642    CI run 391fee7    CI run 0430de6    CI run da96e58
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
-install and engine build        5 min        68 s              82 s              89 s              109 s             76 s              105 s             119 s             96 s              115 s             120 s             67 s              74 s
-draw all cells                  10 s         below 1 s         below 1 s         below 1 s         below 1 s         6 s               7 s               8 s               4 s               5 s               5 s               2 s               3 s
-``signoff extract``             1 min        not built         not built         not timed         4 s               4 s               5 s               5 s               4 s               5 s               5 s               2 s               3 s
-characterisation, 2 corners     12 min       not built         not built         49 s              58 s              49 s              64 s              66 s              56 s              1153 s            1021 s            575 s             739 s
-stack-short extraction          none set     not built         not built         not built         not built         112 s             102 s             113 s             93 s              97 s              116 s             61 s              73 s
-pin-access test                 none set     not built         not built         not built         not built         not built         not built         not built         105 s             106 s             132 s             54 s              49 s
-own tests                       5 min        part of the next  7 s               25 s              102 s             198 s             227 s             281 s             217 s             268 s             592 s             339 s             512 s
-template probes                 none set     not built         24 s              34 s              40 s              31 s              35 s              33 s              35 s              31 s              46 s              24 s              18 s
-``signoff run``                 31 min       36 s              38 s              57 s              359 s             444 s             719 s             726 s             839 s             1071 s            1008 s            637 s             553 s
-total                           45 min       104 s             151 s             258 s             674 s             921 s             1294 s            1387 s            1553 s            2955 s            3182 s            1827 s            2082 s
-==============================  ===========  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================  ================
+================================  ========  ================  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
+Stage                             Budget    CI run 0bc6068    CI run dbd4725  CI run 1dbaadb  CI run 4ae4a37  CI run d179223  CI run e0422a9  CI run 45c1344  CI run 5e61b19  CI run c2bb642  CI run 391fee7  CI run 0430de6  CI run da96e58  CI run 885bedb
+================================  ========  ================  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
+install and engine build          5 min     68 s              82 s            89 s            109 s           76 s            105 s           119 s           96 s            115 s           120 s           67 s            74 s            51 s
+draw all cells                    10 s      below 1 s         below 1 s       below 1 s       below 1 s       6 s             7 s             8 s             4 s             5 s             5 s             2 s             3 s             2 s
+``signoff extract``               1 min     not built         not built       not timed       4 s             4 s             5 s             5 s             4 s             5 s             5 s             2 s             3 s             2 s
+characterisation, 2 corners       12 min    not built         not built       49 s            58 s            49 s            64 s            66 s            56 s            1153 s          1021 s          575 s           739 s           414 s
+block synthesis, place and route  5 min     not built         not built       not built       not built       not built       not built       not built       not built       not built       not built       not built       not built       16 s
+stack-short extraction            none set  not built         not built       not built       not built       112 s           102 s           113 s           93 s            97 s            116 s           61 s            73 s            46 s
+pin-access test                   none set  not built         not built       not built       not built       not built       not built       not built       105 s           106 s           132 s           54 s            49 s            36 s
+own tests                         5 min     part of the next  7 s             25 s            102 s           198 s           227 s           281 s           217 s           268 s           592 s           339 s           512 s           340 s
+template probes                   none set  not built         24 s            34 s            40 s            31 s            35 s            33 s            35 s            31 s            46 s            24 s            18 s            16 s
+``signoff run``                   31 min    36 s              38 s            57 s            359 s           444 s           719 s           726 s           839 s           1071 s          1008 s          637 s           553 s           405 s
+total                             45 min    104 s             151 s           258 s           674 s           921 s           1294 s          1387 s          1553 s          2955 s          3182 s          1827 s          2082 s          1380 s
+================================  ========  ================  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
+
+CI run 885bedb builds the release 1 block before the own tests (``make block``: synthesis, place and route, the GDS and the timing at tt and ss), in 16 s against the 5 minutes of its stage, and ``signoff``'s routed check took 33 s on it. The block's own tests (``make block-tests``: the signature tests and the cases of the synthesis, placement, timing and hand checks) ran untimed between the pin-access test and the unit tests; run alone on two cores of the same machine they took 17 s, and from the next run ``make`` times them apart. Characterisation took 414 s (6.9 minutes), against 739 s for the same characteriser in CI run da96e58 and 643 s in the CI run of commit 5624ae9, so the machine was faster, and the stage is within its 12 minutes in the last two runs; ``plan:budget:char`` is removed. The own tests took 340 s against 5 minutes (``plan:budget:own_tests``), the test between index points 113 s of them and the long bisections 76 s. The ``signoff`` arcs check took 245 s, logic 173 s, spec 162 s and faults 159 s with the two block faults, side by side in 405 s. The whole run took 1380 s (23 minutes) against 45.
 
 CI run da96e58 runs the flip-flops' CLK to Q and clear tables at a truncation-error tolerance of 0.5 (the Cells page, "Flip-flop timing"). Its characterisation took 739 s (12.3 minutes), over the 12 minutes of the budget, and this miss stands in ``signoff/pending`` (``plan:budget:char``). A first run on commit e1fae5c, which stopped in the own tests at a command-line test that still used ``--corner`` as an option that ``char`` does not take, had characterised in 709 s. To part the change from the machine, ``elstak char --jobs 2`` of commit 7be5dfa and of commit da96e58 ran side by side on the same netlists, each held to two other cores of the same machine with ``taskset``: 604 s and 651 s, so the tighter tolerance costs about 47 s on two cores, and the rest of the difference from CI run 0430de6 lies with the machine. Each wrote, byte for byte, the Liberty committed at its own commit, and so did CI runs e1fae5c and da96e58. The own tests took 512 s against 5 minutes (``plan:budget:own_tests``): the test between index points, now over INV_S1, NAND2_S1 and both flip-flops at tt and ss, took 161 s of them, against the 3 minutes that it may take on two cores, and the long bisections 116 s. The side-by-side runs above ran on four other cores from the fourth minute of the own tests to the middle of ``signoff run``, so both stages shared the machine with them. The ``signoff`` arcs check took 334 s, logic 256 s, spec 236 s and faults 217 s, side by side in 553 s. The whole run took 2082 s (35 minutes) against 45.
 
@@ -118,4 +123,4 @@ commit 45c1344, no strike above 1 pC        208.6 s     193.1 s     402 s       
 
 Both printed the same least critical charges and gains. Commit a2777f6 had placed the bisection's probes on a grid from 1 fC to 1 pC instead. That moved the figures by up to 0.4% and took 138 and 140 strike runs, because more pairs fell within 1% of the least so far and were bisected to it again, and timed side by side with the earlier bench it took 237.3 s against 219.1 s at tt and 246.5 s against 201.5 s at ss. The bench therefore keeps the earlier grid (see the Hardening page).
 
-On one core (``taskset -c 0``) and timed with GNU time, the engine drew all five library cells in under 0.01 s, and TGMUX_S1, the heaviest probe with its three Metal2 jumpers, in under 0.01 s too, on the build of CI run dbd4725. With the flip-flops, all seven library cells took 4.5 s on one core (``taskset -c 3``, GNU time) on the build of commit d179223, within the 10 s budget; DFFR_S1 takes most of it. The block is not built yet, so it is not in the table.
+On one core (``taskset -c 0``) and timed with GNU time, the engine drew all five library cells in under 0.01 s, and TGMUX_S1, the heaviest probe with its three Metal2 jumpers, in under 0.01 s too, on the build of CI run dbd4725. With the flip-flops, all seven library cells took 4.5 s on one core (``taskset -c 3``, GNU time) on the build of commit d179223, within the 10 s budget; DFFR_S1 takes most of it.

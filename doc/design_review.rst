@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan went through a design review that looked for failures in ordinary operation, at limits and mode changes, and against the budgets. A second review of the plan's hardening study added findings 13 to 20, a third, after a feasibility draw of both flip-flops, added findings 21 to 26 on the router and the TAP pitch, a fourth, after a routed probe, added findings 27 to 31 on pin access, a fifth added findings 32 to 35 on the critical-charge bench's range, a sixth added findings 36 to 40 on the method and cost of the flip-flops' constraints, and a ninth, after the hold tables could not be used, added findings 49 to 52 on setup and hold as one contour. The tables hold each finding, its fix and what covers it today. A finding whose part is not built yet points at its row in ``signoff/pending``.
+Before any design work, the plan went through a design review that looked for failures in ordinary operation, at limits and mode changes, and against the budgets. A second review of the plan's hardening study added findings 13 to 20, a third, after a feasibility draw of both flip-flops, added findings 21 to 26 on the router and the TAP pitch, a fourth, after a routed probe, added findings 27 to 31 on pin access, a fifth added findings 32 to 35 on the critical-charge bench's range, a sixth added findings 36 to 40 on the method and cost of the flip-flops' constraints, an eighth, before the release 1 block was built, added findings 46 to 48, and a ninth, after the hold tables could not be used, added findings 49 to 52 on setup and hold as one contour. The tables hold each finding, its fix and what covers it today. A finding whose part is not built yet points at its row in ``signoff/pending``.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - serious
      - With only the release 1 cells, OpenROAD's clock_tree_synthesis stops (RSZ-0110, RSZ-0022), and ORFS needs TIELO and buffers.
      - The release 1 block is placed and routed by the project's own script with no CTS, port buffering or repair. ORFS takes over in release 2.
-     - not built yet: ``elstak:routed``, ``plan:block:bist``
+     - block/flow.tcl, whose block ``signoff`` routed passes in CI run 885bedb (the Block page); the ORFS flow is not built yet: ``plan:block:orfs``
    * - 2
      - serious
      - The critical-charge study takes about 43 minutes on 2 cores and would run twice.
@@ -134,7 +134,7 @@ The second review read the hardening study once more, with short schematic simul
 Third review
 ------------
 
-A feasibility draw of both flip-flops, with a scratch family of the same column kinds at main d5435d4, gave DFFR_N1 40 sites and DFFR_S1 82 sites, and the plan's TAP pitch was set from it. The change was read against the requirements with stand-in cells placed by OpenROAD's tapcell. A second simulation of the critical-charge bench, with decks written apart from the project's, reproduced both weakest pairs at tt within 1%. Findings 21 to 24 are built here; the block's own TAP check of findings 25 and 26 comes with the block.
+A feasibility draw of both flip-flops, with a scratch family of the same column kinds at main d5435d4, gave DFFR_N1 40 sites and DFFR_S1 82 sites, and the plan's TAP pitch was set from it. The change was read against the requirements with stand-in cells placed by OpenROAD's tapcell. A second simulation of the critical-charge bench, with decks written apart from the project's, reproduced both weakest pairs at tt within 1%. Findings 21 to 24 were built with the flip-flops, and the block's own TAP check of findings 25 and 26 with the release 1 block.
 
 .. list-table::
    :header-rows: 1
@@ -159,27 +159,27 @@ A feasibility draw of both flip-flops, with a scratch family of the same column 
      - serious
      - Tapcell makes pitches only in whole TAP widths (1.68 um): 35.28, 36.96 and 38.64 um. A pitch near 38 um cannot be made, and 38.64 um keeps only 0.90 um of the 1 um latch-up margin in one row.
      - The pitch is 88 sites (36.96 um, ``-distance 18.48``), with 84 sites between TAPs. DFFR_S1's 82 sites are a hard limit (finding 29).
-     - the unit tests ``the_tap_pitch_keeps_the_latch_up_margin_and_the_next_pitch_does_not`` and ``the_widest_cell_fits_between_taps_with_two_sites_to_spare`` (DFFR_S1 is drawn at 82 sites), and the Template page; the routed block is not built yet: ``plan:block:taps``
+     - the unit tests ``the_tap_pitch_keeps_the_latch_up_margin_and_the_next_pitch_does_not`` and ``the_widest_cell_fits_between_taps_with_two_sites_to_spare`` (DFFR_S1 is drawn at 82 sites), the Template page, and the routed block, whose rows keep the pitch under the flow's TAP-row check and pass the kit's LU.a and LU.b in ``signoff`` routed in CI run 885bedb
    * - 24
      - serious
      - Finding 9's ``-distance 18`` gives 35.28 um, which leaves 80 sites between TAPs, and 32 stand-in DFFR_S1 cells failed detailed placement there (DPL-0034).
      - Findings 8 and 9 are superseded by finding 23.
-     - not built yet: the routed block's placement, ``plan:block:bist``
+     - the routed block's placement at ``-distance 18.48``: 24 DFFR_S1 among 162 logic cells place legally (``check_placement`` in block/flow.tcl) in CI run 885bedb
    * - 25
      - minor
      - The kit's deck grows ties through the NWell that two abutted rows share, so it passes a pitch of 73.92 um inside rows and cannot see the one-row latch-up limit.
      - The block's flow reads every row's TAP positions after tapcell and stops when a row does not start and end with a TAP or two neighbouring TAPs stand further apart than the pitch.
-     - not built yet: ``plan:block:bist``
+     - ``tap_row_problems`` in block/checks.tcl, run by block/flow.tcl after tapcell, and its cases in tests/cases/block/placed (``make block-tests``): rows exactly at the pitch pass, and an inner row 89 sites apart, a bottom row 45 sites apart, a row without a TAP at its start and one without a TAP at its end fail
    * - 26
      - minor
      - Without an endcap master, a flipped inner row's first TAP stood 36.96 um in, and a PMOS at the row's start was 37.3 um from a tie of its own row.
      - TAP is also tapcell's ``-endcap_master``.
-     - not built yet: ``plan:block:bist``, with the flow's own TAP check of finding 25
+     - block/flow.tcl, whose TAP-row check of finding 25 passes on all 16 rows of the block in CI run 885bedb, with 32 TAPs as row ends
 
 Fourth review
 -------------
 
-A probe routed a design written outside the project with the drawn library at main e0422a9: several hundred cells, 35 of them DFFR_S1, placed on ElstakSite with the committed LEF. Detailed routing stopped at pin access on DFFR_S1's D and RN and DFFR_N1's D, and with those pins left open the block routed to no violation and passed the routed check's DRC and LVS. The plan gained a pin-access row in the template and a pin-access test. Findings 27, 29, 30 and 31 are built with the router's access points, described under "Pin access" on the Template page; finding 28 comes with the block.
+A probe routed a design written outside the project with the drawn library at main e0422a9: several hundred cells, 35 of them DFFR_S1, placed on ElstakSite with the committed LEF. Detailed routing stopped at pin access on DFFR_S1's D and RN and DFFR_N1's D, and with those pins left open the block routed to no violation and passed the routed check's DRC and LVS. The plan gained a pin-access row in the template and a pin-access test. Findings 27, 29, 30 and 31 are built with the router's access points, described under "Pin access" on the Template page, and finding 28 with the release 1 block.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +199,7 @@ A probe routed a design written outside the project with the drawn library at ma
      - serious
      - ``dfflibmap`` picks the smaller DFFR_N1 for every register, so the hardened block would hold no DFFR_S1, and ``abc -liberty`` ends with status B on this library.
      - ``dfflibmap -dont_use DFFR_N1``, the one DFFR_N1 register instantiated by name, ``hilomap -hicell TIEHI Y``, and ``abc -g NAND`` with a techmap onto INV_S1 and NAND2_S1.
-     - not built yet: the block flow's cell-use check, ``plan:block:bist``
+     - the synthesis check (block/synth_check.py), which finds all five logic cells in the block's netlist (24 DFFR_S1 and the named DFFR_N1) and refuses its cases without DFFR_N1 and with a foreign cell; the flow's count of all seven row cells, and ``signoff`` routed in CI run 885bedb
    * - 29
      - serious
      - Ties of its own would not let a wider DFFR_S1 into the rows: the inner rows leave 84 sites between TAPs, and the next pitch keeps only 0.90 um of latch-up margin.
@@ -290,6 +290,36 @@ One reviewer ran about 180 single-thread ngspice runs on the extracted flip-flop
      - The plan's 10 ps figure was low: an 8 ns run of DFFR_S1 took 3.7 to 3.8 s at a 10 ps step, and the constraints take about 7 minutes as short runs.
      - The figures corrected; the runs use a 50 ps maximum step.
      - the Budget page, with the measured time of the characterisation
+
+Eighth review
+-------------
+
+One reviewer worked the block's plan through with short runs: a small LFSR and MISR synthesised and simulated in Icarus Verilog, OpenROAD's extraction and OpenSTA on a copy of a routed probe, and a tapcell sweep over core widths of 133 to 212 sites. The TAP check and the block's 5-minute budget held, and three findings followed. All three are built with the block, described on the Block page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 46
+     - serious
+     - Swapping a NAND2_S1's inputs changes nothing, so a netlist with that fault gave the clean signature in 40 of 40 cycles. Every DFFR also clears to 0, so an XOR LFSR that is only reset stays at zero.
+     - The fault moves one NAND2_S1 input to another net, planted in a copy by a script that finds the instance by its nets and fails if nothing changed, and the model predicts the changed signature. The LFSR's bit 0 resets to 1 (DFFR_S1 with INV_S1 on D and Q), and the testbench fails on an all-zero reset state.
+     - block/signature.sh (``make block-tests``): the RTL and the netlist give 0xaac after 100 clocks as the model does; tests/faults/nand_input_moved.py moves the lfsr[7] input of the lfsr[5] and lfsr[7] NAND2_S1 to lfsr[9], and the netlist then gives 0x5ef, as the model predicts; tests/faults/lfsr_zero_reset.patch makes the RTL test fail on the all-zero state; both are ``signoff`` faults, caught in CI run 885bedb
+   * - 47
+     - serious
+     - The timing step had no pass condition. ``extract_parasitics`` alone left 602 drivers unannotated in OpenSTA and no wire on the clock, an ideal clock hid a 16 to 94 ps spread, and flip-flops without arcs gave an infinite slack with exit status 0.
+     - The SPEF is written and read back, and every driver with a load must be annotated. The clock is propagated. The step stops on an unconstrained endpoint, an infinite slack and a negative setup or hold slack at either corner, and states the ss figure's RC corner.
+     - block/timing.tcl on the routed block (164 of 164 drivers annotated, slack at tt and ss on the Block page), and its cases (block/timing_cases.sh): an unannotated driver, flip-flops without arcs, a negative setup and a negative hold slack 5 ps past zero, an unconstrained output, a clock delayed behind two inverters, and missing or garbled inputs each fail
+   * - 48
+     - minor
+     - TAP and FILL are in the Liberty but never in the synthesised netlist, and ``signoff``'s routed check only notes a missing cell without devices.
+     - The synthesis check covers the five logic cells, and the flow counts all seven row cells in the final database and stops on a zero.
+     - ``row_cell_counts`` in block/checks.tcl, run by block/flow.tcl, and the placed case without FILL (tests/cases/block/placed/no_fill.def), which fails
 
 Ninth review
 ------------

@@ -244,7 +244,7 @@ OpenROAD's tapcell places TAPs only at whole multiples of the TAP's width (1.68 
 
 The worst distances come from the drawn TAP. Its N+ tie is 0.44 um wide and its P+ tie 1.14 um, both centred in the cell, so a Y-flipped TAP puts them in the same place. Two TAPs one pitch apart leave 36.96 - 0.44 = 36.52 um between their N+ ties and 35.82 um between their P+ ties. The point farthest from both ties lies halfway, 18.26 um and 17.91 um from them. The actives of the row cells overlap the ties' heights (NMOS 0.40 to 1.40 um against the P+ tie's 0.27 to 0.71 um, PMOS 2.64 to 4.64 um against the N+ tie's 3.96 to 4.70 um), so the distance is horizontal. Every cell with diffusion can stand at that point. The next pitch, 38.64 um, would give 19.10 um and keep only 0.90 um of margin. The unit test ``the_tap_pitch_keeps_the_latch_up_margin_and_the_next_pitch_does_not`` reads both ties from the drawn TAP and checks these figures, and ``the_widest_cell_fits_between_taps_with_two_sites_to_spare`` checks the pitch against every drawn cell of the library.
 
-DFFR_S1 came out at the 82 sites of the feasibility draw, so it carries no ties of its own. At 82 sites it stands only in the inner rows, and DFFR_N1 (40 sites) fills the 40 sites between TAPs in the top and bottom rows exactly. The kit's DRC deck grows ties through the NWell that two abutted rows share, so it would pass a pitch twice as long. The block's flow therefore checks every row's TAP positions itself, and the routed block is what proves the pitch (``plan:block:taps``).
+DFFR_S1 came out at the 82 sites of the feasibility draw, so it carries no ties of its own. At 82 sites it stands only in the inner rows, and DFFR_N1 (40 sites) fills the 40 sites between TAPs in the top and bottom rows exactly. The kit's DRC deck grows ties through the NWell that two abutted rows share, so it would pass a pitch twice as long. The block's flow therefore checks every row's TAP positions itself. The release 1 block proves the pitch: its 16 rows pass that check, and the kit's LU.a and LU.b hold on its routed GDS in ``signoff`` routed (the Block page, CI run 885bedb).
 
 Measured size
 -------------

@@ -14,11 +14,20 @@ which writes build/gds/CELL.gds, build/lef/CELL.lef and build/lef/site.lef. Run 
 
     make test
 
-which extracts the cells (`signoff extract`), characterises them at tt and ss (`elstak char`; the flip-flops' constraint bisections make this the longest stage, see doc/budget.rst), regenerates the views made from the committed Liberty (`elstak specify`, `elstak datasheet`), extracts DFFR_S1 with its stack_short fault for the own test of that fault (`make stack-short`), runs the pin-access test (`make pin-access`: OpenROAD's pin access and detailed router on one instance of every row cell in each orientation, and the test's bad-input cases), and runs the own tests, the template probes (`signoff run signoff/probe.toml` on the drawn checks only) and then `signoff run signoff/elstak.toml`, and fails when any of them fails. The probes are two cells that are not in the library, CINV_S1 and TGMUX_S1, drawn to put the split gate contacts and the router's Metal2 jumpers through the kit's DRC and LVS before a library cell needs them.
+which extracts the cells (`signoff extract`), characterises them at tt and ss (`elstak char`; the flip-flops' constraint bisections make this the longest stage, see doc/budget.rst), regenerates the views made from the committed Liberty (`elstak specify`, `elstak datasheet`), builds the release 1 block (`make block`: synthesis, place and route on ElstakSite, its GDS and its timing at tt and ss, see doc/block.rst), extracts DFFR_S1 with its stack_short fault for the own test of that fault (`make stack-short`), runs the pin-access test (`make pin-access`: OpenROAD's pin access and detailed router on one instance of every row cell in each orientation, and the test's bad-input cases), runs the block's signature tests and the cases of its own checks (`make block-tests`), and runs the own tests, the template probes (`signoff run signoff/probe.toml` on the drawn checks only) and then `signoff run signoff/elstak.toml`, and fails when any of them fails. The probes are two cells that are not in the library, CINV_S1 and TGMUX_S1, drawn to put the split gate contacts and the router's Metal2 jumpers through the kit's DRC and LVS before a library cell needs them.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges the cells in the kit's DRC and LVS, extracts them, simulates them again in ngspice and compares every view. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which CI prints at the end of every run. That file also lists each part of the plan that is not built yet, so the library is complete only when it is empty.
+
+## The release 1 block
+
+The test block `bist` (block/) is a 12-bit pattern generator and signature register that uses every row cell. After `make`, build it and look at it with
+
+    make block            # build/block: synth.v, 6_final.odb, 6_final.gds, report.txt, timing.txt
+    make block-picture    # build/block/bist.png
+
+doc/block.rst describes it, with its cell counts, area and slack at tt and ss.
 
 ## Tools
 
@@ -27,8 +36,10 @@ The project needs the `signoff` command, which judges the cells in the kit's DRC
 | signoff | sign-off of every view |
 | cargo (Rust 1.95) | the engine and its tests |
 | ngspice 45 | the characteriser, and signoff |
-| OpenROAD, with OpenSTA (sta) | the pin-access test (block/), and the flip-flops' shift-register hold test |
-| KLayout, Magic, Netgen | called by signoff |
+| OpenROAD, with OpenSTA (sta) | the block's place and route and timing, the pin-access test (block/), and the flip-flops' shift-register hold test |
+| Yosys, Icarus Verilog, python3 | the block's synthesis and check, its signature tests and model |
+| KLayout | the block's GDS and picture |
+| Magic, Netgen | called by signoff |
 | IHP SG13G2 PDK in $PDK_ROOT/ihp-sg13g2 | rules, models and kit cells |
 | make, patch, git | the build, and planting faults in copies |
 
@@ -42,10 +53,10 @@ The project needs the `signoff` command, which judges the cells in the kit's DRC
 | lef/ | committed abstracts, equal to the rebuilt ones |
 | lib/ | committed Liberty, elstak_typ_3p30V_25C.lib and elstak_slow_3p30V_125C.lib, within 1% of the rebuilt ones |
 | signoff/ | elstak.toml, probe.toml, the locked elstak.limits.toml and pending |
-| doc/ | template, cells (with the generated datasheet table figures.rst), design review and budget |
-| block/ | the block's routing tracks and the pin-access test |
-| tests/cases/ | router cases, the pin-access case LEF, a Liberty with a hold above CLK to Q for the shift-register test, the probes' schematics, DFFR_N1's width table, the DFFR_S1 candidates and the study reference DFFR_N1_keeper, and stand-ins for a broken ngspice |
-| tests/faults/ | deliberate test bugs that signoff plants in copies |
+| doc/ | template, cells (with the generated datasheet table figures.rst), the release 1 block, design review and budget |
+| block/ | the release 1 block (RTL, model, testbench, synthesis, place and route, GDS, timing and their checks), the routing tracks and the pin-access test |
+| tests/cases/ | the block's synthesis, placement and timing cases, router cases, the pin-access case LEF, a Liberty with a hold above CLK to Q for the shift-register test, the probes' schematics, DFFR_N1's width table, the DFFR_S1 candidates and the study reference DFFR_N1_keeper, and stand-ins for a broken ngspice |
+| tests/faults/ | deliberate test bugs that signoff and the block's signature test plant in copies |
 
 The `elstak` command draws one cell or the whole library:
 
