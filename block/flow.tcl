@@ -1,7 +1,7 @@
 # Release 1 block: place and route on ElstakSite
 #
 # Environment: BLOCK_LEF (folder with site.lef and CELL.lef), BLOCK_NETLIST, BLOCK_SDC,
-# BLOCK_LIB (Liberty for the report), BLOCK_OUT (run folder), BLOCK_TECH (the kit's
+# BLOCK_LIB (the tt Liberty), BLOCK_OUT (run folder), BLOCK_TECH (the kit's
 # technology LEF), BLOCK_RCX (the kit's RC rules).
 
 proc fail {message} {

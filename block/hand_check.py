@@ -15,6 +15,7 @@ UTILISATION_BAR = 0.1
 DELAY_BAR = 0.01
 DELAY_FLOOR = 0.001
 ARRIVAL_BAR = 0.10
+WIRE_LENGTH_BAR = 1.0
 WIRE_SHARE = 0.1
 CAP_ROUNDING = 0.0005
 TIME_ROUNDING = 0.0005
@@ -85,7 +86,7 @@ def read_report(path):
                 break
         else:
             raise Refusal(f"unparsed line {number} in {path}: '{line}'")
-    for key in ("core", "area", "utilisation"):
+    for key in ("core", "area", "utilisation", "wire"):
         if key not in report:
             raise Refusal(f"{path} has no {key} line")
     if not report["cells"]:
@@ -660,6 +661,55 @@ def check_area(report, sizes):
             f"{UTILISATION_BAR} percentage point")
 
 
+# Wire length
+
+def routed_length(path):
+    text = read_text(path, "DEF")
+    start = re.search(r"^NETS \d+ ;$", text, re.M)
+    end = re.search(r"^END NETS$", text, re.M)
+    if not start or not end or end.start() < start.end():
+        raise Refusal(f"{path} has no NETS section")
+    units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;$", text, re.M)
+    if not units:
+        raise Refusal(f"{path} has no UNITS DISTANCE MICRONS line")
+
+    # Sum each routed segment's length, point to point; a '*' repeats the point before
+    total = 0
+    segments = 0
+    body = text[start.end():end.start()]
+    for statement in re.finditer(r"\+ ROUTED (.*?)(?=\+ (?!ROUTED)[A-Z]|;)", body, re.S):
+        for part in re.split(r"\bNEW\b", statement[1]):
+            fields = part.split()
+            if not fields:
+                raise Refusal(f"{path} holds an empty routed segment")
+            points = re.findall(r"\(\s*(\S+)\s+(\S+)(?:\s+\S+)?\s*\)", part)
+            previous = None
+            for x, y in points:
+                try:
+                    if previous is None:
+                        point = (int(x), int(y))
+                    else:
+                        point = (previous[0] if x == "*" else int(x), previous[1] if y == "*" else int(y))
+                except ValueError:
+                    raise Refusal(f"{path} holds a routed point ({x} {y}) that is not a number")
+                if previous is not None:
+                    total += abs(point[0] - previous[0]) + abs(point[1] - previous[1])
+                previous = point
+            segments += 1
+    if segments == 0:
+        raise Refusal(f"{path} holds no routed segment")
+    return total / int(units[1]), segments
+
+
+def check_wire_length(report, block):
+    print("wire length", flush=True)
+    hand, segments = routed_length(block / "6_final.def")
+    print(f"  {segments} routed segments in {block / '6_final.def'}", flush=True)
+    reported = report["wire"][0]
+    compare("wire length", reported, hand, "um", abs(reported - hand) <= WIRE_LENGTH_BAR + SLACK,
+            f"{WIRE_LENGTH_BAR:g} um, the report's rounding")
+
+
 # Cell delays
 
 def check_delay(title, reported, hand):
@@ -894,6 +944,7 @@ def main():
 
         # Compare the figures
         check_area(report, sizes)
+        check_wire_length(report, block)
         check_cell_delays(design, summary, sections, timing)
         check_clock(design, summary, sections, timing)
     except Refusal as refusal:

@@ -60,6 +60,12 @@ expect_fail report_garbled "^hand check: unparsed line [0-9]+ in .*/report\.txt:
 expect_fail lef_missing '^hand check: no LEF size of NAND2_S1'
 expect_fail lef_garbled '^hand check: unparsed SIZE line [0-9]+ in .*/NAND2_S1\.lef'
 
+# Wire length
+expect_fail wire_doubled '^hand check: wire length: report \S+ um and hand \S+ um differ .*\(ratio (1\.99|2\.00)[0-9]*\)$'
+expect_fail wire_past "^hand check: wire length: report \S+ um and hand \S+ um differ by more than 1 um, the report's rounding"
+expect_fail def_without_nets '^hand check: .*/6_final\.def has no NETS section$'
+expect_fail def_point_garbled '^hand check: .*/6_final\.def holds a routed point \(x[0-9]+ [0-9*]+\) that is not a number$'
+
 # Cell delays at ss
 expect_fail clk_to_q_doubled '^hand check: DFFR_\w+ \S+ CLK to Q rise at ss: .*\(ratio (1\.9[5-9]|2\.0[0-4])[0-9]*\)$'
 expect_fail clk_to_q_edge_swapped '^hand check: DFFR_\w+ \S+ CLK to Q fall at ss: report '

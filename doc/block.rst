@@ -184,6 +184,10 @@ Checks at one point
      - that area over the core
      - 63.2%
      - 63.20%
+   * - Wire length
+     - the routed segments of the DEF's nets, summed point to point
+     - 4425 um
+     - 4425.66 um
    * - CLK to Q of the launching DFFR_S1 on the worst register-to-register path at ss (rise)
      - cell_rise of the ss Liberty, interpolated at the path's CLK slew and the load summed from the SPEF and the pin capacitances
      - 3.064 ns
@@ -205,4 +209,4 @@ Checks at one point
      - 0.321 pF
      - 0.321 pF
 
-A cell delay must agree within 1% or 1 ps, the clock arrival within 10% and the report's 0.5 ps rounding, and the areas within the report's rounding. The tables are read at the load summed from the SPEF, because the report rounds loads to 1 fF, which alone moves the NAND2_S1 stage by 1.1%; the report's load must equal that sum within its rounding. The cases of ``make block-tests`` double each figure, swap CLK to Q's edge, move each just past its bar and garble or remove each input, and every one fails.
+A cell delay must agree within 1% or 1 ps, the clock arrival within 10% and the report's 0.5 ps rounding, the wire length within the report's 1 um, and the areas within the report's rounding. The tables are read at the load summed from the SPEF, because the report rounds loads to 1 fF, which alone moves the NAND2_S1 stage by 1.1%; the report's load must equal that sum within its rounding. The cases of ``make block-tests`` double each figure, swap CLK to Q's edge, move each just past its bar and garble or remove each input, and every one fails.

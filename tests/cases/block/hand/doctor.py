@@ -82,13 +82,14 @@ def main():
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    for name in ("report.txt", "timing.txt", "6_final.spef"):
+    for name in ("report.txt", "timing.txt", "6_final.spef", "6_final.def"):
         shutil.copy(block / name, folder / name)
     shutil.copytree(repository / "lef", folder / "lef")
     report = folder / "report.txt"
     timing = folder / "timing.txt"
     spef = folder / "6_final.spef"
-    text = {path: path.read_text() for path in (report, timing, spef)}
+    routes = folder / "6_final.def"
+    text = {path: path.read_text() for path in (report, timing, spef, routes)}
     lines = text[timing].splitlines()
 
     def liberty_copy(corner):
@@ -125,6 +126,19 @@ def main():
     elif case == "lef_garbled":
         path = folder / "lef" / "NAND2_S1.lef"
         path.write_text(re.sub(r"SIZE (\S+) BY \S+ ;", r"SIZE \1 BY ;", path.read_text()))
+
+    # Wire length
+    elif case == "wire_doubled":
+        found = re.search(rf"^wire length: ({NUMBER}) um$", text[report], re.M)
+        text[report] = text[report].replace(found[0], f"wire length: {2 * float(found[1]):g} um")
+    elif case == "wire_past":
+        _, hand = hand_value(output, "wire length")
+        found = re.search(rf"^wire length: ({NUMBER}) um$", text[report], re.M)
+        text[report] = text[report].replace(found[0], f"wire length: {hand + 1.01:.2f} um")
+    elif case == "def_without_nets":
+        text[routes] = re.sub(r"^NETS \d+ ;$(?:\n.*)*?^END NETS$\n", "", text[routes], flags=re.M)
+    elif case == "def_point_garbled":
+        text[routes] = re.sub(r"(\+ ROUTED \S+ \( )(\d+)", r"\1x\2", text[routes], count=1)
 
     # Cell delays
     elif case in ("clk_to_q_doubled", "clk_to_q_edge_swapped", "clk_to_q_past"):
