@@ -166,7 +166,7 @@ The longest register-to-register path at ss arrives 6.21 ns after the clock edge
 Checks at one point
 -------------------
 
-``signoff`` does not time the block, so ``make block`` ends with block/hand_check.py, which recomputes one figure of each kind by hand and stops when it disagrees. The figures below come from a run of ``make block`` on two cores of this project's machine, 2026-12-21, whose block report and timing figures equal those of CI run 885bedb.
+``signoff`` does not time the block, so ``make block`` ends with block/hand_check.py, which recomputes one figure of each kind from the files that the flow and the Liberty give, with a calculation of its own, and stops when the two disagree. The figures below come from a run of ``make block`` on two cores of this project's machine, 2026-12-21, whose block report and timing figures equal those of CI run 885bedb.
 
 .. list-table::
    :header-rows: 1
