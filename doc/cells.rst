@@ -291,7 +291,7 @@ FO4 figures
 
 The table below compares each cell at tt and ss with the kit's thin-oxide cell of the same function (sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_tiehi, 1.2 V) at the kit's typical corner. All figures are read from the Liberty files, by ``elstak datasheet``:
 
-- **FO4 delay**: the cell drives four copies of the input that the row names, in a chain of equal stages, so each edge's input slew is the transition of the edge before it.
+- **FO4 delay**: the delay read from the tables into the capacitance of four copies of the input that the row names, at the slews where each edge's input slew is the table's transition of the edge before it. The tables' inputs are ramps, and a chain of real cells is slower on its rising edges, by more than a tenth for NAND2_S1 from B at tt and at ss and by 8% for INV_S1 at tt (the own test at the end of this section).
 - **Energy**: the internal energy per output transition at that point, the mean of the rising and falling one. The load's C V\ :sup:`2` is not in it.
 - **Leakage**: ``cell_leakage_power``.
 - **Input**: the pin's ``capacitance``.
@@ -304,4 +304,4 @@ INV_S1's FO4 delay is 8.3 times the kit inverter's on the rising edge and 6.6 ti
 
 The flip-flops are slower than sg13g2_dfrbp_1 by a larger factor than the inverter: DFFR_S1's CLK to Q is 6.7 times the kit's rising and 6.0 times falling at tt, and DFFR_N1's 2.2 and 1.8 times. Setup is 632 ps for DFFR_S1 and 140 ps for DFFR_N1 against the kit's 126 ps. The holds are not comparable: the kit's -41 ps comes from its own definition, and Elstak's are measured with D arriving at the setup value, which makes them long (696 and 242 ps). A clock cycle that switches no output costs DFFR_S1 856 fJ, 28 times the kit's, because its clocks drive about twice as many thick-oxide gates as DFFR_N1's (488 fJ), at 3.3 V. Leakage at tt is 2.3 pW for DFFR_S1 and 4.1 pW for DFFR_N1, against the kit's 567 pW. These figures come from the Liberty files of commit c2bb642, which CI run c2bb642 characterised again and found within 1% of them.
 
-Two own tests check these figures against the transistors (``char/tests/second.rs``; the figures below are what they printed on a clean clone of commit 1dbaadb with ``cargo test -- --nocapture``). INV_S1's table delay into 200 fF from a 20 ps input, 1032 ps falling and 1646 ps rising at tt, lies within 4% of the load's charge from VDD to VDD/2 over the stack's measured on-current (332 uA NMOS, 206 uA PMOS). A chain of INV_S1 in ngspice, each stage driving four, gives FO4 delays of 558 ps rising and 401 ps falling, within 8% of the figures above. Both bounds are tight enough to catch a factor of two or a swapped edge, because the edges differ by 39%.
+Two own tests check these figures against the transistors (``char/tests/second.rs``; the figures below are what they printed on a clean clone of commit 1dbaadb with ``cargo test -- --nocapture``). INV_S1's table delay into 200 fF from a 20 ps input, 1032 ps falling and 1646 ps rising at tt, lies within 4% of the load's charge from VDD to VDD/2 over the stack's measured on-current (332 uA NMOS, 206 uA PMOS). A chain of INV_S1 in ngspice, each stage driving four, gives FO4 delays of 558 ps rising and 401 ps falling, within 8% of the figures above. The chain test runs INV_S1 only. Both bounds are tight enough to catch a factor of two or a swapped edge, because the edges differ by 39%.

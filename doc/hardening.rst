@@ -83,13 +83,13 @@ The choice
 
 DFFR_S1 is the smallest candidate whose weakest node clears 1.10 times DFFR_N1's at both corners on schematics. This leaves margin for the extracted netlists, which the drawn cells now give (see `The drawn flip-flops`_). The figures come from bench runs on a clean clone of commit b1a90d4, on 2 cores (``taskset -c 2,3``, ``--jobs 2``). ``signoff run`` gave the same figures for DFFR_N1 and the chosen circuit in CI run 4ae4a37.
 
-================  =========  ======  ==============================  ===========  =====  ==============================  ===========  =====
-circuit           devices    sites   weakest at tt                   Qcrit tt     gain   weakest at ss                   Qcrit ss     gain
-================  =========  ======  ==============================  ===========  =====  ==============================  ===========  =====
+================  =========  ======  ===============================  ===========  =====  ===============================  ===========  =====
+circuit           devices    sites   weakest at tt                    Qcrit tt     gain   weakest at ss                    Qcrit ss     gain
+================  =========  ======  ===============================  ===========  =====  ===============================  ===========  =====
 DFFR_N1           32         34      MN3, clock high, 0 stored, down  105.5 fC     -      MN3, clock high, 0 stored, down  85.8 fC      -
 twin              64         66      MN3, clock high, 0 stored, down  113.4 fC     1.075  MN3, clock high, 0 stored, down  101.8 fC     1.186
 keeper (chosen)   64 (68)    74      MA, clock high, 1 stored, up     127.5 fC     1.208  MA, clock high, 1 stored, up     114.4 fC     1.334
-================  =========  ======  ==============================  ===========  =====  ==============================  ===========  =====
+================  =========  ======  ===============================  ===========  =====  ===============================  ===========  =====
 
 Devices counts the devices of the schematic, with the fingers in brackets where there are more. Sites is the estimate made before the layouts: two sites for each gate column, one column for each NMOS or PMOS finger (whichever kind has more), and two sites more. It gives INV_S1's 6 sites and NAND2_S1's 10, but it leaves out the diffusion breaks that the flip-flops' parallel PMOS devices need. The drawn cells have 40 sites (DFFR_N1) and 82 sites (DFFR_S1): DFFR_N1's three diffusion breaks and DFFR_S1's four each add two sites to the estimate.
 
@@ -108,29 +108,31 @@ Stacking apart from the wider keeper
 
 The chosen DFFR_S1 changes more than the stacking: its master keeper's pull-up has two fingers, which DFFR_N1 lacks. ``tests/cases/dffr/DFFR_N1_keeper.spice`` is DFFR_N1 with the same change (MK_PB and MK_PC at m=2), a study reference and not a library cell. The test ``the_keeper_reference_is_dffr_n1_with_the_wider_keeper`` holds it to DFFR_N1 in every other device, and the function bench passes on it at tt and ss. Its figures come from ``elstak qcrit --plain tests/cases/dffr/DFFR_N1_keeper.spice --stacked cells/DFFR_S1.spice`` on the files of commit d179223, once for each corner:
 
-==========================  ==============================  ===========  ==============================  ===========
-flip-flop (schematic)       weakest at tt                   Qcrit tt     weakest at ss                   Qcrit ss
-==========================  ==============================  ===========  ==============================  ===========
+==========================  ===============================  ===========  ===============================  ===========
+flip-flop (schematic)       weakest at tt                    Qcrit tt     weakest at ss                    Qcrit ss
+==========================  ===============================  ===========  ===============================  ===========
 DFFR_N1                     MN3, clock high, 0 stored, down  105.5 fC     MN3, clock high, 0 stored, down  85.8 fC
 DFFR_N1 with the keeper     MA, clock high, 1 stored, up     116.5 fC     MA, clock high, 1 stored, up     95.6 fC
 DFFR_S1                     MA, clock high, 1 stored, up     127.5 fC     MA, clock high, 1 stored, up     114.4 fC
-==========================  ==============================  ===========  ==============================  ===========
+==========================  ===============================  ===========  ===============================  ===========
 
-The wider keeper alone raises DFFR_N1's least critical charge by 10% at tt and 11% at ss, and moves its weakest node from MN3 to MA, as it does in the stacked circuit. Over the reference, DFFR_S1 gains 1.094 at tt and 1.197 at ss. That is what stacking buys apart from the keeper, against 1.208 and 1.334 over DFFR_N1 itself. Both flip-flops are weakest at MA held low with the clock high, where a p+ strike on the node's own drain is not blocked by any stack.
+The wider keeper alone raises DFFR_N1's least critical charge by 10% at tt and 11% at ss, and moves its weakest node from MN3 to MA, as it does in the stacked circuit. With the bench's pulse (50 ps rise, 200 ps fall), DFFR_S1 gains 1.094 at tt and 1.197 at ss over the reference. That is what stacking buys apart from the keeper at that pulse, against 1.208 and 1.334 over DFFR_N1 itself. A slower pulse is treated under `The drawn flip-flops`_. Both flip-flops are weakest at MA held low with the clock high, where a p+ strike on the node's own drain is not blocked by any stack.
 
 The drawn flip-flops
 --------------------
 
-Both flip-flops are drawn by one family (``elstak cell DFFR --stack off`` and ``--stack on``), described on the Cells page. ``signoff`` runs the bench on their extracted netlists, with Magic's wiring capacitance, in every CI run. Since commit 5e61b19 the router keeps an access point of every pin free for the block router (see "Pin access" on the Template page), which re-routed both flip-flops at the same widths. In CI run 5e61b19, on the re-routed cells, it printed:
+Both flip-flops are drawn by one family (``elstak cell DFFR --stack off`` and ``--stack on``), described on the Cells page. ``signoff`` runs the bench on their extracted netlists, with Magic's wiring capacitance, in every CI run. Since commit 5e61b19 the router keeps an access point of every pin free for the block router (see "Pin access" on the Template page), which re-routed both flip-flops at the same widths. In CI run 5e61b19, on the re-routed cells and with the bench's pulse (50 ps rise, 200 ps fall), it printed:
 
-=====================  ==============================  ===========  =====  ==============================  ===========  =====
-flip-flop (extracted)  weakest at tt                   Qcrit tt     gain   weakest at ss                   Qcrit ss     gain
-=====================  ==============================  ===========  =====  ==============================  ===========  =====
+=====================  ===============================  ===========  =====  ===============================  ===========  =====
+flip-flop (extracted)  weakest at tt                    Qcrit tt     gain   weakest at ss                    Qcrit ss     gain
+=====================  ===============================  ===========  =====  ===============================  ===========  =====
 DFFR_N1                mn3, clock high, 0 stored, down  102.7 fC     -      mn3, clock high, 0 stored, down  82.8 fC      -
 DFFR_S1                ma, clock high, 1 stored, up     123.0 fC     1.197  ma, clock high, 1 stored, up     108.4 fC     1.310
-=====================  ==============================  ===========  =====  ==============================  ===========  =====
+=====================  ===============================  ===========  =====  ===============================  ===========  =====
 
 The run struck 129 times at tt and 122 times at ss (``strikes.txt``), the highest strike 1 pC. The extracted netlists give 37 node and state pairs in DFFR_N1 and 46 in DFFR_S1 at tt, and 38 and 45 at ss: a stack's middle node that sits near a rail in one corner and not in the other is struck in one only. The weakest pairs are those of the schematics. Every critical charge is 2.6 to 5.2% lower than on the schematic, and the gain falls from 1.208 to 1.197 at tt and from 1.334 to 1.310 at ss, well above the row's 1.02. Net names are lower case in the extracted netlists. No node of DFFR_S1 has a critical charge, or a bound, that is not above DFFR_N1's weakest at either corner, so ``signoff/pending`` gains no row for such a node.
+
+The gain holds for the bench's pulse, the only pulse at which the row qcrit_gain is judged. Charge collection in bulk silicon commonly lasts hundreds of picoseconds, and for such a pulse the stacked flip-flop fails at tt. With a 100 ps rise and a 500 ps fall, DFFR_S1's weakest node (MA, clock high, 1 stored) upsets at a lower charge than DFFR_N1's weakest at tt, so DFFR_S1 is not the harder flip-flop for slow collection. A critical charge is roughly the node's charge to the switching point plus the restoring current times the pulse's length. Stacking gains on the first term and halves the second, so the longer the pulse, the more the halved restoring current of MA's keeper chain decides.
 
 The routing before the repair gave 101.8 and 120.8 fC at tt (gain 1.186) and 82.0 and 107.5 fC at ss (gain 1.310), in CI runs d179223 to 4e16192. The re-routing raised the least critical charges by 0.9 to 1.8%, and moved the gain at ss by less than 0.0001.
 

@@ -85,8 +85,10 @@ pub fn lib_table(library: &Group, owner: &Group, kind: &str, energy: bool) -> Re
     Ok(LibTable { grid: Grid { slews, loads }, values: Table(rows) })
 }
 
-/// FO4 figures of one input: the output driving four copies of that input, in a chain of
-/// equal stages, so that each edge's input slew is the transition of the edge before it.
+/// FO4 figures of one input, read from the tables: the output drives the capacitance of four
+/// copies of that input, at the slews where each edge's input slew is the table's transition
+/// of the edge before it. The tables' inputs are ramps, so a chain of real cells is slower on
+/// its rising edges.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Fo4 {
     pub related: String,
