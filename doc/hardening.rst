@@ -132,7 +132,7 @@ DFFR_S1                ma, clock high, 1 stored, up     123.0 fC     1.197  ma, 
 
 The run struck 129 times at tt and 122 times at ss (``strikes.txt``), the highest strike 1 pC. The extracted netlists give 37 node and state pairs in DFFR_N1 and 46 in DFFR_S1 at tt, and 38 and 45 at ss: a stack's middle node that sits near a rail in one corner and not in the other is struck in one only. The weakest pairs are those of the schematics. Every critical charge is 2.6 to 5.2% lower than on the schematic, and the gain falls from 1.208 to 1.197 at tt and from 1.334 to 1.310 at ss, well above the row's 1.02. Net names are lower case in the extracted netlists. No node of DFFR_S1 has a critical charge, or a bound, that is not above DFFR_N1's weakest at either corner, so ``signoff/pending`` gains no row for such a node.
 
-The gain holds for the bench's pulse, the only pulse at which the row qcrit_gain is judged. Charge collection in bulk silicon commonly lasts hundreds of picoseconds, and for such a pulse the stacked flip-flop fails at tt. With a 100 ps rise and a 500 ps fall, DFFR_S1's weakest node (MA, clock high, 1 stored) upsets at a lower charge than DFFR_N1's weakest at tt, so DFFR_S1 is not the harder flip-flop for slow collection. A critical charge is roughly the node's charge to the switching point plus the restoring current times the pulse's length. Stacking gains on the first term and halves the second, so the longer the pulse, the more the halved restoring current of MA's keeper chain decides.
+The gain holds for the bench's pulse, the only pulse at which the row qcrit_gain is judged. Charge collection in bulk silicon commonly lasts hundreds of picoseconds, and for such a pulse the gain fails at tt. With a 100 ps rise and a 500 ps fall, DFFR_S1's weakest node (MA, clock high, 1 stored) upsets at a lower charge than DFFR_N1's weakest, so DFFR_S1 is not the harder flip-flop for slow collection. A critical charge is roughly the node's charge to the switching point plus the restoring current times the pulse's length. Stacking gains on the first term and halves the second, so the longer the pulse, the more the halved restoring current of MA's keeper chain decides.
 
 The routing before the repair gave 101.8 and 120.8 fC at tt (gain 1.186) and 82.0 and 107.5 fC at ss (gain 1.310), in CI runs d179223 to 4e16192. The re-routing raised the least critical charges by 0.9 to 1.8%, and moved the gain at ss by less than 0.0001.
 
